@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/duntone.toml
+CORNER ?= tt
+
+.PHONY: build kit test tone signoff clean
+
+build: kit cosim
+
+# KIT CELLS WITH JUNCTION AREAS
+kit:
+	$(PYTHON) scripts/kit_cells.py sky130_fd_sc_hd__buf_2
+
+include mk/*.mk
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+tone: build
+	signoff sim $(SIGNOFF_CONFIG) tone --corner $(CORNER)
+	$(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png
+
+signoff: build
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

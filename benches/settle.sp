@@ -1,0 +1,57 @@
+duntone settle: int1 settling after the clock edge that starts P2, largest steps up and down
+.include circuits/chain.spice
+.include benches/adc_load.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* BENCH REFERENCES
+vrefp refp 0 1.3
+rrefp refp vrefp 100
+vrefn refn 0 0.5
+rrefn refn vrefn 100
+vcm cm 0 0.9
+rcm cm vcm 100
+iref 0 iref 10u
+riref iref 0 10meg
+ciref iref 0 1p
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} 10n 2n 2n 123n 250n)
+rclk clk_source clk 50
+
+* BITSTREAM
+* Twelve ones then twenty zeros drive V1 to about +0.27 V and -0.30 V from VCM, the widest
+* swings of a half-scale tone. Bits change 20 ns into P2.
+vbit bit_source 0 pwl(0 0 30n 0 31n {vddd} 3030n {vddd} 3031n 0)
+rbit bit_source bitin 50
+cckl ckl 0 20f
+
+* ADC SAMPLING AT FCLK/4
+vtrack track_source 0 pulse(0 {vdd} 1.1885u 2n 2n 498n 1u)
+rtrack track_source track 50
+vtrackb trackb_source 0 pulse({vdd} 0 1.1885u 2n 2n 498n 1u)
+rtrackb trackb_source trackb 50
+vreset reset_source 0 pulse(0 {vdd} 1.8385u 2n 2n 146n 1u)
+rreset reset_source reset 50
+vresetb resetb_source 0 pulse({vdd} 0 1.8385u 2n 2n 146n 1u)
+rresetb resetb_source resetb 50
+
+* START
+* Nothing holds V2 at DC until the loop has run for tens of microseconds, so the integrators
+* start from VCM.
+.ic v(xdut.v1)=0.9 v(xdut.v2)=0.9 v(out)=0.9 v(xdut.xint1.s)=0.9 v(xdut.xint1.y)=0.9 v(xdut.xint2.s2)=0.9
+
+* DEVICE UNDER TEST
+xdut vdda vddd 0 clk iref vrefp vrefn vcm bitin ckl out chain
+xadc out adc vcm track trackb reset resetb 0 vdda adc_load
+
+.save v(clk) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.v1)
+.tran 0.1n 8.51u 0 0.2n
+
+.control
+run
+wrdata settle.txt v(clk) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.v1)
+.endc
+.end

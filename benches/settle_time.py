@@ -1,0 +1,127 @@
+"""Settling time of V1 from the clock edge that starts P2, worst of the largest steps up and down."""
+
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("clk", "p1e", "p2", "p2e", "v1")
+TOLERANCE = 1e-3
+GUARD = 0.5e-9
+LEAST_STEP = 0.05
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} cannot be read: {error}") from error
+    if data.shape[0] < 100 or data.shape[1] != 2 * len(COLUMNS):
+        raise MeasurementError(f"{path} has shape {data.shape}, expected {2 * len(COLUMNS)} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path} has time running backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def value_at(time, signal, when):
+    return float(np.interp(when, time, signal))
+
+
+def transfers(time, columns):
+    """One entry per P2: clock edge, end of P2E, V1 at the end of the previous P1E and of this P2E."""
+    top = max(columns["clk"].max(), columns["p2"].max())
+    if top < 1.0:
+        raise MeasurementError(f"clock and phases peak at {top:.3g} V")
+    half = top / 2
+    clock_edges = crossings(time, columns["clk"], half, True)
+    p2e_rise = crossings(time, columns["p2e"], half, True)
+    p2e_fall = crossings(time, columns["p2e"], half, False)
+    p1e_fall = crossings(time, columns["p1e"], half, False)
+    result = []
+    for edge in clock_edges:
+        rise = p2e_rise[(p2e_rise > edge) & (p2e_rise < edge + 20e-9)]
+        if len(rise) == 0:
+            raise MeasurementError(f"no P2E rises within 20 ns of the clock edge at {edge:.4g} s")
+        fall = p2e_fall[p2e_fall > rise[0]]
+        before = p1e_fall[p1e_fall < edge]
+        if len(fall) == 0 or len(before) == 0:
+            continue
+        end = fall[0] - GUARD
+        inside = (time > rise[0] + 5e-9) & (time < end)
+        if np.any(columns["p2"][inside] < half) or np.any(columns["p1e"][inside] > half):
+            raise MeasurementError(f"P2 is not held from {rise[0]:.4g} to {end:.4g} s")
+        start_value = value_at(time, columns["v1"], before[-1] - GUARD)
+        final_value = value_at(time, columns["v1"], end)
+        result.append((edge, end, start_value, final_value))
+    if not result:
+        raise MeasurementError("no complete P2 in the record")
+    return result
+
+
+def settling_time(time, v1, edge, end, start_value, final_value):
+    band = TOLERANCE * abs(final_value - start_value)
+    inside = (time >= edge) & (time <= end)
+    outside = np.nonzero(inside & (np.abs(v1 - final_value) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        return end - edge
+    # interpolate to where the error re-enters the band
+    e0 = abs(v1[last] - final_value) - band
+    e1 = abs(v1[last + 1] - final_value) - band
+    share = e0 / (e0 - e1) if e0 != e1 else 0.0
+    return time[last] + share * (time[last + 1] - time[last]) - edge
+
+
+def worst_settling(time, columns):
+    steps = transfers(time, columns)
+    sizes = [final - start for _, _, start, final in steps]
+    up = int(np.argmax(sizes))
+    down = int(np.argmin(sizes))
+    if sizes[up] < LEAST_STEP or -sizes[down] < LEAST_STEP:
+        raise MeasurementError(f"largest steps are {sizes[up]:.3g} V up and {sizes[down]:.3g} V down")
+    times = {}
+    for name, k in (("up", up), ("down", down)):
+        edge, end, start_value, final_value = steps[k]
+        times[name] = (settling_time(time, columns["v1"], edge, end, start_value, final_value), sizes[k])
+    return times
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "settle.txt")
+    try:
+        times = worst_settling(*read_wrdata(path))
+    except MeasurementError as error:
+        print(f"settle_time: {error}", file=sys.stderr)
+        return 1
+    print(f"int1_up_ns = {times['up'][0] * 1e9:.4g}")
+    print(f"int1_down_ns = {times['down'][0] * 1e9:.4g}")
+    print(f"int1_step_up_v = {times['up'][1]:.4g}")
+    print(f"int1_step_down_v = {times['down'][1]:.4g}")
+    print(f"int1_ns = {max(times['up'][0], times['down'][0]) * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

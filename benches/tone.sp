@@ -1,0 +1,20 @@
+duntone tone: whole chain with the resonator logic, 800 clocks from reset
+
+.include circuits/chain.spice
+.include benches/adc_load.spice
+.include rtl/resonator_logic.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+.include benches/setup.spice
+.include benches/logic_setup.spice
+
+.save v(out) v(adc) v(track) v(xdut.v2)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 1n 201.1885u 0 2n
+wrdata tone.txt v(out) v(adc) v(track) v(xdut.v2)
+.endc
+.end
