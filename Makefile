@@ -18,7 +18,7 @@ test: build
 # MAIN JOB
 tone: build
 	signoff sim $(SIGNOFF_CONFIG) tone --corner $(CORNER)
-	$(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png
+	PYTHONPATH=python $(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png
 
 signoff: build
 	for config in signoff/*.toml; do \

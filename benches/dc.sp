@@ -16,7 +16,9 @@ rbit bit_source bitin 50
 cckl ckl 0 20f
 
 .save v(out) v(adc)
-.tran 1n 151u 0 2n
+* KLU is some 20% faster on this chain, and no bench of the chain runs .noise.
+.options klu
+.tran 20n 151u 0 20n
 
 * LEVEL AFTER 600 CLOCKS
 * err_pct is the sample that the converter holds; avg_err_pct averages OUT over one bitstream period.

@@ -1,5 +1,3 @@
-"""Phase margin of each OTA from the loop bench's tone injection."""
-
 import os
 import sys
 

@@ -63,4 +63,5 @@ vholdd xd.xint1.y xd.v1 0
 .meas tran v2d avg v(xd.v2) from=56.01u to=60.01u
 .meas tran cds_mv param='(v2a - v2b)*1000'
 .meas tran no_cds_mv param='(v2c - v2d)*1000'
+.meas tran v2_error_mv param='(v2b - 0.9)*1000'
 .end

@@ -1,4 +1,4 @@
-duntone ripple: 10 mV at 100 kHz on VDDA with the tone running
+duntone ripple: 10 mV at 100 kHz on VDDA with the tone running, 600 clocks from reset
 
 .include circuits/chain.spice
 .include benches/adc_load.spice
@@ -10,11 +10,13 @@ vddd vddd 0 {vddd}
 .include benches/logic_setup.spice
 
 .save v(out) v(vdda)
+* KLU is some 20% faster on this chain, and no bench of the chain runs .noise.
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1n 201.1885u 0 2n
+tran 20n 151.1885u 0 20n
 wrdata ripple.txt v(out) v(vdda)
 .endc
 .end

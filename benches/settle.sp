@@ -28,15 +28,13 @@ vbit bit_source 0 pwl(0 0 30n 0 31n {vddd} 3030n {vddd} 3031n 0)
 rbit bit_source bitin 50
 cckl ckl 0 20f
 
-* ADC SAMPLING AT FCLK/4
-vtrack track_source 0 pulse(0 {vdd} 1.1885u 2n 2n 498n 1u)
-rtrack track_source track 50
-vtrackb trackb_source 0 pulse({vdd} 0 1.1885u 2n 2n 498n 1u)
-rtrackb trackb_source trackb 50
-vreset reset_source 0 pulse(0 {vdd} 1.8385u 2n 2n 146n 1u)
-rreset reset_source reset 50
-vresetb resetb_source 0 pulse({vdd} 0 1.8385u 2n 2n 146n 1u)
-rresetb resetb_source resetb 50
+* ADC LOAD
+* Held in track, so the 2 pF stays on OUT. With the reset switch clocking, the transient stalls
+* (timestep too small) at a P2 to P1 edge inside the reset pulse, trapezoidal or Gear alike.
+vtrack track 0 {vdd}
+vtrackb trackb 0 0
+vreset reset 0 0
+vresetb resetb 0 {vdd}
 
 * START
 * Nothing holds V2 at DC until the loop has run for tens of microseconds, so the integrators

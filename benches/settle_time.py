@@ -1,5 +1,3 @@
-"""Settling time of V1 from the clock edge that starts P2, worst of the largest steps up and down."""
-
 import os
 import sys
 

@@ -20,9 +20,9 @@ vtrack track_source 0 pulse(0 {vdd} 1.1885u 2n 2n 498n 1u)
 rtrack track_source track 50
 vtrackb trackb_source 0 pulse({vdd} 0 1.1885u 2n 2n 498n 1u)
 rtrackb trackb_source trackb 50
-vreset reset_source 0 pulse(0 {vdd} 1.8385u 2n 2n 146n 1u)
+vreset reset_source 0 pulse(0 {vdd} 2.0365u 2n 2n 146n 1u)
 rreset reset_source reset 50
-vresetb resetb_source 0 pulse({vdd} 0 1.8385u 2n 2n 146n 1u)
+vresetb resetb_source 0 pulse({vdd} 0 2.0365u 2n 2n 146n 1u)
 rresetb resetb_source resetb 50
 
 * CHAIN INTO THE CONVERTER

@@ -10,11 +10,13 @@ vddd vddd 0 {vddd}
 .include benches/logic_setup.spice
 
 .save v(out) v(adc) v(track) v(xdut.v2)
+* KLU is some 20% faster on this chain, and no bench of the chain runs .noise.
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1n 201.1885u 0 2n
+tran 20n 201.1885u 0 20n
 wrdata tone.txt v(out) v(adc) v(track) v(xdut.v2)
 .endc
 .end

@@ -17,8 +17,8 @@ xm4 n1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 
 xm6 OUT n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 7x load density, matches the 140 uA sink
 
 * COMPENSATION
-xrz n1 nz VSS sky130_fd_pr__res_high_po w=1 l=6 $ about 2.3 kohm, zero near the output pole with 5 to 7 pF and no gain plateau with light loads
-xcc1 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 20 units, 2 pF: 20 V/us from the 40 uA tail
+xrz n1 nz VSS sky130_fd_pr__res_high_po w=1 l=7 $ about 2.6 kohm, zero near the output pole with 5 to 7 pF and no gain plateau with light loads
+xcc1 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 22 units, 2.2 pF: 18 V/us from the 40 uA tail, 70 degrees in int1's P1 at ff_hot
 xcc2 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcc3 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcc4 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -38,6 +38,8 @@ xcc17 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcc18 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcc19 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcc20 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcc21 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcc22 nz OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * WIRE LOADS
 Cwn1 n1 VSS 20f
