@@ -10,7 +10,7 @@ far above the nulling zero. Above the zero the Miller path looks resistive and t
 falling.
 
 **Fix.**
-- Nulling resistor reduced to about 2.3 kohm with the Miller capacitor at 20 units. The AC model
-  then gives one crossover for int2 (31 MHz, 111 degrees at tt) and 63 to 66 degrees for int1 in P1
-  at every corner.
+- Nulling resistor reduced to about 2.6 kohm with the Miller capacitor at 22 units. The AC model
+  then gives one crossover for int2 at every corner (32 MHz, 118 degrees at tt) and 70 to 73
+  degrees for int1 in P1.
 - The loop bench's tones now reach 250 MHz, and the margin is the lowest over every unity crossing.

@@ -7,6 +7,7 @@
 of DAC, V2-feedback and damping units on S. The first nulling resistor (about 1 kohm, near 1/gm of
 the second stage) left the output pole uncompensated at that load.
 
-**Fix.** The nulling resistor was raised so that its zero sits near the output pole with 5 to 7 pF,
-and the Miller capacitor went from 16 to 20 units. See ota-gain-plateau for why the resistor was not
+**Fix.** The nulling resistor was raised to about 2.6 kohm, so that its zero sits near the output
+pole with 5 to 7 pF, and the Miller capacitor went from 16 to 22 units. The loop bench then gives
+ota1 65 degrees at ff_hot, its lowest corner. See ota-gain-plateau for why the resistor was not
 raised further.

@@ -2,7 +2,8 @@
 
 **Symptom.** In the offset_cds bench at tt (schematic, 60 us, density 1/2 so that V2 should sit at
 VCM), the chain with offset sampling and no added offset held V2 at 0.9056 V, 5.6 mV above VCM.
-The specification's 1% DC row allows 4.1 mV at V2 for every error together.
+A second run of 40 us read 9.0 mV, but V2 had not settled by then. The specification's 1% DC row
+allows 4.1 mV at V2 for every error together.
 
 **Cause.** Not yet separated. The 5 mV offset test shows that int1's amplifier offset is cancelled
 (0.09 mV at V2), so the remaining error is charge that the switches leave on the summing nodes
