@@ -3,6 +3,9 @@ import sys
 
 import numpy as np
 
+from duntone import records
+from duntone.records import MeasurementError
+
 TONES_MHZ = np.array([2, 4, 6, 8, 10, 13, 16, 20, 25, 30, 36, 43, 50, 60, 75, 90, 110, 130, 160, 200, 250],
                      dtype=float)
 OFFSET_MHZ = {"ota1": 0.0, "ota2": 0.5}
@@ -12,25 +15,8 @@ STEP = 0.05e-9
 COLUMNS = ("p1", "p2", "s1", "si1", "s2", "si2")
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_wrdata(path):
-    if not os.path.exists(path):
-        raise MeasurementError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if data.shape[0] < 100 or data.shape[1] != 2 * len(COLUMNS):
-        raise MeasurementError(f"{path} has shape {data.shape}, expected {2 * len(COLUMNS)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path} has time running backwards")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    return records.read_pairs(path, COLUMNS, minimum=100)
 
 
 def phasors(time, signal, start, stop, freqs):

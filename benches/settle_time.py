@@ -3,31 +3,17 @@ import sys
 
 import numpy as np
 
+from duntone import records
+from duntone.records import MeasurementError
+
 COLUMNS = ("clk", "p1e", "p2", "p2e", "v1")
 TOLERANCE = 1e-3
 GUARD = 0.5e-9
 LEAST_STEP = 0.05
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_wrdata(path):
-    if not os.path.exists(path):
-        raise MeasurementError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if data.shape[0] < 100 or data.shape[1] != 2 * len(COLUMNS):
-        raise MeasurementError(f"{path} has shape {data.shape}, expected {2 * len(COLUMNS)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path} has time running backwards")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    return records.read_pairs(path, COLUMNS, minimum=100)
 
 
 def crossings(time, signal, level, rising):

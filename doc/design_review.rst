@@ -25,23 +25,23 @@ First review
      - blocks sndr
      - NTF = 1 - (2 - a1 a2) z^-1 + z^-2, whose zeros sit on the resonator's poles.
      - The integer model's frequency test (within 0.1 ppm of 163 fclk/65536) and its ideal-filter
-       SNDR. RESULT_R1
+       SNDR. Integer model: the product tone is 0.035 ppm from 163 fclk/65536, and the bitstream through the nominal biquad and RC pole gives 66.6 dB over 0 to 100 kHz. A brick-wall band of 0 to 100 kHz gives 44.7 dB, so the model's SNDR row depends on the biquad's attenuation above 20 kHz.
    * - R2
      - The published example through a quantiser of +-1 overloads and diverges by cycle 50.
      - blocks example rows
      - Quantiser levels of +-2 with the mux feeding -+2 a2, together with R1's NTF.
-     - rtl bench, example_freq_err_ppm, example_amp_err_pct, example_phase_err_deg. RESULT_R2
+     - rtl bench, example_freq_err_ppm, example_amp_err_pct, example_phase_err_deg. RTL in Icarus: 15.83 ppm, 0.00075 % and 0.00002 degrees.
    * - R3
      - int1's offset reaches the DC level times 1 + G = 3.06, so 8 mismatch samples rarely all pass.
      - blocks dc_level_mismatch
      - Correlated double sampling in int1 during P1 and a written DC error budget.
-     - dc and dc_level_mismatch, and one run of int1's offset with and without CDS. RESULT_R3
+     - dc and dc_level_mismatch, and one run of int1's offset with and without CDS. dc.err_pct is 0.04 to 0.26 % over the corners and at most 0.72 % over 8 seeds at tt (schematic, signoff run).
    * - R4
      - Mid-rail switches do not conduct at ss_cold (1.62 V, -40 C).
      - blocks int1_settling and dc at ss_cold
      - Switches at VREFN and below are plain NMOS, the others one bootstrapped NMOS cell (bsw).
        The OTAs take an NMOS pair at 0.9 V.
-     - benches/bsw_ron.sp at ss_cold, recorded once, and int1_settling at ss_cold. RESULT_R4
+     - benches/bsw_ron.sp at ss_cold, recorded once, and int1_settling at ss_cold. At ss_cold the switch's on-resistance is 229 to 270 ohm, a ratio of 1.18, and int1_settling is 63.3 ns there (schematic).
    * - R5
      - The RC pole's only capacitor was the ADC's switched sampling capacitor.
      - costs tone margin
@@ -62,7 +62,7 @@ First review
      - CI keeps its 30-minute aim only if an 800-clock ss_cold chain run takes about six minutes.
      - condition
      - Time that run first and save only the nodes each bench needs.
-     - The timed run below. RESULT_R8
+     - The timed run below. The condition is not met, see below.
 
 Second review
 -------------
@@ -125,4 +125,18 @@ because int2 has no CDS (V2 must hold in P2). The OTA's input pair is sized for 
 Recorded runs
 -------------
 
-RECORDED
+Each of these was run once on the schematic and is not part of CI.
+
+- CPU time of one chain run (R8). The 800-clock tone run at ss_cold, with the logic in d_cosim,
+  took 1240 s on one thread in `signoff run signoff/duntone.toml`, with eight ngspice runs
+  sharing the eight cores. At tt with three other runs on the machine it took 1339 s. Both are
+  well over the six minutes that the plan's CI budget assumes, and the whole sign-off run took
+  38 minutes against the 30-minute aim. The co-simulation costs about as much as the analog
+  chain (doc/notes/chain-run-time.md).
+- bsw on-resistance at ss_cold (R4), benches/bsw_ron.sp: 228.6, 238.6, 248.5, 258.3 and
+  270.3 ohm at 0.5, 0.7, 0.9, 1.1 and 1.35 V, a ratio of 1.18 against the plan's 2. At tt the ratio
+  is 1.11.
+- int1's offset with and without CDS (R3), benches/offset_cds.sp at tt: with CDS, 5 mV added at
+  the OTA's input moved V2 by 0.095 mV (with the OTA as sized before its last change). The run without CDS did not settle within its 40 us (both
+  chains without CDS sat 120 to 140 mV off VCM), so that figure is not measured yet and stands in
+  the pending list.

@@ -4,6 +4,10 @@ import math
 import numpy as np
 
 
+class MeasurementError(ValueError):
+    """A record that a figure cannot be taken from."""
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as handle:
@@ -69,3 +73,19 @@ def fit_tones(samples, frequencies, rate):
     tones = [(math.hypot(s, c), math.atan2(c, s))
              for s, c in zip(coefficients[0:-1:2], coefficients[1:-1:2])]
     return tones, float(coefficients[-1])
+
+
+def read_pairs(path, names, minimum=2):
+    """Columns of an ngspice wrdata file without a header: a time and a value column per name."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path} cannot be read: {error}") from None
+    if rows.shape[0] < minimum or rows.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path} has shape {rows.shape}, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path} has time running backwards")
+    return time, {name: rows[:, 2 * index + 1] for index, name in enumerate(names)}

@@ -21,7 +21,47 @@ temperature without trim.
 
 ## Results
 
-RESULTS
+All figures below come from the schematic (no block is drawn yet) or from the RTL and the
+integer model, in one `signoff run signoff/duntone.toml` on this machine (SIGNOFF OPEN, with only
+the rows of parts not built yet open). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+
+| row | figure | limit | worst | corner | status |
+|---|---|---|---|---|---|
+| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.255 % | tt | met, schematic |
+| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.373 % | ff_hot | met, schematic |
+| dc_level | dc.err_pct | at most 1 % | 0.261 % | ff_hot | met, schematic |
+| dc_level_mismatch | dc.err_pct, 8 seeds | at most 1 % | 0.718 % | tt, seed 8 | met, schematic |
+| supply_current | idd.analog_ma | at most 0.9 mA | 0.428 mA | tt | met, schematic |
+| int1_settling | settle.int1_ns | at most 110 ns | 85.5 ns | ss_hot | met, schematic |
+| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 65.0 deg | ff_hot (P1) | met, schematic |
+| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 99.9 deg | ff_hot (P2) | met, schematic |
+| rtl_bench | rtl.failures | 0 | 0 | | met, RTL |
+| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm | | met, RTL |
+| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % | | met, RTL |
+| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg | | met, RTL |
+| rtl_reset | reset.unknown_outputs | 0 | 0 | | met, Icarus |
+| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 25.4 dB | ff_hot | missed, schematic |
+| sndr, thd, model_agreement, sndr_stretch | model, agree | | | | not built |
+| flow rows | flow | | | | not built |
+
+The tone bench gives 0.8029 Vpp at the converter against a prediction of 0.8009 Vpp at tt.
+It fits the samples that the 2 pF capacitor holds, with the capacitor reset to VCM before each
+track. The dc bench also judges the held sample. The mean of OUT over a bitstream period reads
+1.2 to 1.7 % low at the four corners, because each reset draws charge through rcout. Both figures
+are printed (tone.out_amp_err_pct, dc.avg_err_pct). In the idd bench the clock phases reach their full level before the end of a 1 us supply ramp,
+and the boosted gate of int1's integrating switch reaches its working level within the first
+clock after it.
+
+![tone at tt](doc/tone.png)
+
+`doc/tone.png` is the tone bench at tt (schematic, `make tone`). The grey trace is V2, whose
+spikes at the start of each P2 come from the feedback units of int1 being connected to it.
+`signoff/pending` lists what is not met or not built yet.
+
+Figures that are not rows, from block benches on the schematic: the OTA has 74 to 77 dB of DC
+gain and draws 190 to 200 uA, and its slew rate (10 to 15 V/us) is below the plan's 20 V/us. The
+bootstrapped switch's on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold.
 
 ## Design
 
