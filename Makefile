@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/duntone.toml
 CORNER ?= tt
 
-.PHONY: build kit test tone signoff clean
+.PHONY: build kit test tone signoff recorded clean
 
 build: kit cosim
 
@@ -25,6 +25,11 @@ signoff: build
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
+
+# RECORDED BLOCK RUNS
+# make recorded BENCH=bsw_ron CORNER=ss_cold
+recorded: build
+	signoff sim benches/recorded.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

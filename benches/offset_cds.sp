@@ -56,13 +56,13 @@ vholdd xd.xint1.y xd.v1 0
 + v(xd.v1)=0.9
 
 .save v(xa.v2) v(xb.v2) v(xc.v2) v(xd.v2)
-.tran 1n 40.01u 0 2n
+.tran 1n 60.01u 0 2n
 
 * V2 AVERAGED OVER THE LAST 4 US
-.meas tran v2a avg v(xa.v2) from=36.01u to=40.01u
-.meas tran v2b avg v(xb.v2) from=36.01u to=40.01u
-.meas tran v2c avg v(xc.v2) from=36.01u to=40.01u
-.meas tran v2d avg v(xd.v2) from=36.01u to=40.01u
+.meas tran v2a avg v(xa.v2) from=56.01u to=60.01u
+.meas tran v2b avg v(xb.v2) from=56.01u to=60.01u
+.meas tran v2c avg v(xc.v2) from=56.01u to=60.01u
+.meas tran v2d avg v(xd.v2) from=56.01u to=60.01u
 .meas tran cds_mv param='(v2a - v2b)*1000'
 .meas tran no_cds_mv param='(v2c - v2d)*1000'
 .meas tran v2_error_mv param='(v2b - 0.9)*1000'

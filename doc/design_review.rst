@@ -131,12 +131,14 @@ Each of these was run once on the schematic and is not part of CI.
   took 1240 s on one thread in `signoff run signoff/duntone.toml`, with eight ngspice runs
   sharing the eight cores. At tt with three other runs on the machine it took 1339 s. Both are
   well over the six minutes that the plan's CI budget assumes, and the whole sign-off run took
-  38 minutes against the 30-minute aim. The co-simulation costs about as much as the analog
+  38 minutes here and 43 minutes in a clean CI run, against the 30-minute aim. The co-simulation costs about as much as the analog
   chain (doc/notes/chain-run-time.md).
 - bsw on-resistance at ss_cold (R4), benches/bsw_ron.sp: 228.6, 238.6, 248.5, 258.3 and
   270.3 ohm at 0.5, 0.7, 0.9, 1.1 and 1.35 V, a ratio of 1.18 against the plan's 2. At tt the ratio
   is 1.11.
 - int1's offset with and without CDS (R3), benches/offset_cds.sp at tt: with CDS, 5 mV added at
-  the OTA's input moved V2 by 0.095 mV (with the OTA as sized before its last change). The run without CDS did not settle within its 40 us (both
-  chains without CDS sat 120 to 140 mV off VCM), so that figure is not measured yet and stands in
-  the pending list.
+  the OTA's input moved V2 by 0.095 mV (40 us, with the OTA as sized before its last change) and
+  by 0.10 mV (60 us, final OTA). Without CDS the figure is not measured: the variant of the bench
+  that holds the CDS switch open and ties C_A's bottom plate to V1 leaves both such chains 170 to
+  210 mV below VCM after 60 us, and its -33 mV for the same 5 mV is not trusted. It stands in the
+  pending list.

@@ -121,3 +121,4 @@ tests, runs `signoff run` on each configuration in `signoff/` and prints `signof
 | make tone | the tone bench at one corner (CORNER=tt by default) and its plot |
 | make signoff | signoff run on every configuration |
 | make rtl-check | the rtl and reset benches and their tests |
+| make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, clkgen, dac, bias), from benches/recorded.toml |
