@@ -7,8 +7,10 @@ CORNER ?= tt
 build: kit cosim
 
 # KIT CELLS WITH JUNCTION AREAS
-kit:
-	$(PYTHON) scripts/kit_cells.py sky130_fd_sc_hd__buf_2
+kit: build/kit/sky130_fd_sc_hd__buf_2.spice
+
+build/kit/%.spice: scripts/kit_cells.py
+	$(PYTHON) scripts/kit_cells.py $*
 
 include mk/*.mk
 
@@ -21,10 +23,12 @@ tone: build
 	PYTHONPATH=python $(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png
 
 signoff: build
+	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # RECORDED BLOCK RUNS
 # make recorded BENCH=bsw_ron CORNER=ss_cold

@@ -6,16 +6,7 @@ duntone loop: loop gain of each OTA inside its switched-capacitor loop, both pha
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* BENCH REFERENCES
-vrefp refp 0 1.3
-rrefp refp vrefp 100
-vrefn refn 0 0.5
-rrefn refn vrefn 100
-vcm cm 0 0.9
-rcm cm vcm 100
-iref 0 iref 10u
-riref iref 0 10meg
-ciref iref 0 1p
+.include benches/references.spice
 
 * CLOCK
 * Eight clocks charge the boost capacitors. The clock then holds high (P2) for 2.5 us and low

@@ -6,16 +6,7 @@ duntone settle: int1 settling after the clock edge that starts P2, largest steps
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* BENCH REFERENCES
-vrefp refp 0 1.3
-rrefp refp vrefp 100
-vrefn refn 0 0.5
-rrefn refn vrefn 100
-vcm cm 0 0.9
-rcm cm vcm 100
-iref 0 iref 10u
-riref iref 0 10meg
-ciref iref 0 1p
+.include benches/references.spice
 
 * CLOCK
 vclk clk_source 0 pulse(0 {vdd} 10n 2n 2n 123n 250n)

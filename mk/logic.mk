@@ -8,7 +8,9 @@ COSIM_PRESET  ?= 0
 
 # vlnggen names its library after the first .v file it is given, so a small .v top that
 # includes the sources is written first. vlnggen exits 0 on failure, hence the final test.
-cosim: $(COSIM_SOURCES)
+cosim: $(COSIM_DIR)/resonator_cosim.so
+
+$(COSIM_DIR)/resonator_cosim.so: $(COSIM_SOURCES)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	printf '`include "resonator.sv"\n`include "resonator_cosim.sv"\n' > $(COSIM_DIR)/resonator_cosim.v
