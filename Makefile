@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: build kit test tone signoff recorded clean
 
-build: kit cosim
+build: kit cosim layout
 
 # KIT CELLS WITH JUNCTION AREAS
 kit: build/kit/sky130_fd_sc_hd__buf_2.spice

@@ -83,7 +83,7 @@ vtone2_20 tone2_19 tone2_20 sin(0 0.5m 200.5meg 1.9u 0 83)
 vtone2_21 tone2_20 xdut.xint2.s2 sin(0 0.5m 250.5meg 1.9u 0 220)
 
 .save v(xdut.p1) v(xdut.p2) v(xdut.xint1.s) v(xdut.xint1.si) v(xdut.xint2.s2) v(xdut.xint2.si)
-.tran 0.05n 7.01u 0 0.1n
+.tran 0.1n 7.01u 0 0.2n
 
 .control
 run

@@ -1,13 +1,14 @@
-"""Rejection of supply ripple at the output, with the tone running."""
+"""Rejection of supply ripple at the output of the bench-fed chain."""
 import math
 import os
 import sys
 
-from duntone import design, records
+from duntone import records
 
 RIPPLE = 100e3
-CYCLES = 10
+CYCLES = 3
 RATE = 40e6
+PATTERN = 1e-6    # the bitstream's period
 
 
 def main(folder):
@@ -16,11 +17,15 @@ def main(folder):
     stop = time[-1]
     start = stop - CYCLES / RIPPLE
 
-    supply = records.resample(time, data["v(vdda)"], start, stop, RATE)
-    out = records.resample(time, data["v(out)"], start, stop, RATE)
-    (supply_ripple,), _ = records.fit_tones(supply, [RIPPLE], RATE)
-    (_, out_ripple), _ = records.fit_tones(out, [design.F0, RIPPLE], RATE)
+    # Means over whole bitstream periods drop the pattern and the converter's kicks. Both sides
+    # see the same boxcar, so its small loss at the ripple frequency cancels in the ratio.
+    length = round(PATTERN * RATE)
+    supply = records.block_means(records.resample(time, data["v(vdda)"], start, stop, RATE), length)
+    out = records.block_means(records.resample(time, data["v(out)"], start, stop, RATE), length)
+    (supply_ripple,), _ = records.fit_tones(supply, [RIPPLE], 1 / PATTERN, trend=True)
+    (out_ripple,), _ = records.fit_tones(out, [RIPPLE], 1 / PATTERN, trend=True)
 
+    # Both amplitudes carry the boxcar's loss, sin(pi f T)/(pi f T), which the ratio cancels.
     print(f"ripple_in_mv = {supply_ripple[0] * 1e3:.4f}")
     print(f"ripple_out_mv = {out_ripple[0] * 1e3:.5f}")
     print(f"rejection_db = {20 * math.log10(supply_ripple[0] / out_ripple[0]):.2f}")

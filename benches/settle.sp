@@ -37,7 +37,7 @@ xdut vdda vddd 0 clk iref vrefp vrefn vcm bitin ckl out chain
 xadc out adc vcm track trackb reset resetb 0 vdda adc_load
 
 .save v(clk) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.v1)
-.tran 0.1n 8.51u 0 0.2n
+.tran 0.25n 8.51u 0 0.5n
 
 .control
 run

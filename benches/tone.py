@@ -2,13 +2,20 @@
 import os
 import sys
 
-from duntone import design, measure, records, resonator
+import numpy as np
+
+from duntone import chain, design, measure, records, resonator
 
 CLOCK = 1 / design.FCLK
 FIT_CLOCKS = 400
 SAMPLE_RATE = design.FCLK / 4
 SAMPLE_DELAY = 200e-9  # into the hold, well clear of the reset that ends it
 OUT_RATE = 40e6
+RESET = 1.1885e-6  # logic reset released in P1 of clock 4
+BITS = 800
+BIT_DELAY = 40e-9  # into P1, so that the last of 800 reads lands before the run ends
+START_LIMIT = 0.01  # of the fitted tone's span
+HOLD_GUARD = 20e-9  # off each end of a hold, where the track switch moves
 
 
 def main(folder):
@@ -16,14 +23,16 @@ def main(folder):
     time = data["time"]
     stop = time[-1]
     start = stop - FIT_CLOCKS * CLOCK
-
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    # AMPLITUDE
     holds = records.falling_edges(time, data["v(track)"], vdd / 2)
-    holds = holds[(holds >= start) & (holds + SAMPLE_DELAY <= stop)]
-    held, _ = records.held_samples(time, data["v(adc)"], holds, SAMPLE_DELAY)
-    if held.size < 90:
-        raise SystemExit(f"only {held.size} held samples in the fit window")
-    held_amplitude, _, held_offset = measure.fit_sine(held, design.F0, SAMPLE_RATE)
+    holds = holds[(holds >= RESET) & (holds + SAMPLE_DELAY <= stop)]
+    held, instants = records.held_samples(time, data["v(adc)"], holds, SAMPLE_DELAY)
+    fitted = holds >= start
+    if np.count_nonzero(fitted) < 90:
+        raise SystemExit(f"only {np.count_nonzero(fitted)} held samples in the fit window")
+    held_amplitude, held_phase, held_offset = measure.fit_sine(held[fitted], design.F0, SAMPLE_RATE)
 
     out = records.resample(time, data["v(out)"], start, stop, OUT_RATE)
     out_amplitude, _, _ = measure.fit_sine(out, design.F0, OUT_RATE)
@@ -31,11 +40,43 @@ def main(folder):
     tone = resonator.setting_amplitude(resonator.product_setting())
     predicted = design.predicted_amplitude(tone)
 
+    # BITSTREAM AGAINST THE MODEL
+    bits, _ = chain.read_bits(time, data["v(xdut.bit)"], data["v(xdut.p1)"], vdd, RESET, BIT_DELAY)
+    errors = chain.bit_errors(bits, chain.model_bits(BITS))
+
+    # START OF THE VALID TONE
+    expected = chain.tone_at(instants, held_amplitude, held_phase, held_offset, design.F0,
+                             instants[fitted][0])
+    residual = np.abs(held - expected)[fitted].max()
+    # A tone whose held samples leave the band inside the fit window has no start time. Its
+    # amplitude and bits still stand, so they are printed and the reason goes to the log.
+    try:
+        valid = chain.settled_from(instants, held, expected, START_LIMIT * 2 * held_amplitude,
+                                   instants[fitted][0])
+        unsettled = None
+    except records.MeasurementError as error:
+        valid = None
+        unsettled = f"tone: no start time: {error}"
+
+    # CLOCK FEEDTHROUGH WHILE THE CONVERTER HOLDS
+    starts, ends = chain.low_windows(time, data["v(track)"], vdd / 2)
+    inside = starts >= start
+    ripple = chain.window_ripple(time, data["v(out)"], starts[inside] + HOLD_GUARD,
+                                 ends[inside] - HOLD_GUARD)
+
     print(f"predicted_vpp = {2 * predicted:.6f}")
     print(f"amp_vpp = {2 * held_amplitude:.6f}")
     print(f"amp_err_pct = {abs(held_amplitude - predicted) / predicted * 100:.4f}")
     print(f"out_amp_err_pct = {abs(out_amplitude - predicted) / predicted * 100:.4f}")
     print(f"offset_mv = {(held_offset - design.VCM) * 1e3:.3f}")
+    print(f"bit_errors = {errors}")
+    print(f"fit_residual_mv = {residual * 1e3:.3f}")
+    if valid is not None:
+        print(f"start_us = {(valid - RESET) * 1e6:.3f}")
+    print(f"clock_feedthrough_mv = {ripple.max() * 1e3:.3f}")
+    print(f"clock_feedthrough_median_mv = {np.median(ripple) * 1e3:.3f}")
+    if unsettled:
+        print(unsettled, file=sys.stderr)
 
 
 if __name__ == "__main__":

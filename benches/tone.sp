@@ -9,7 +9,7 @@ vddd vddd 0 {vddd}
 .include benches/setup.spice
 .include benches/logic_setup.spice
 
-.save v(out) v(adc) v(track) v(xdut.v2)
+.save v(out) v(adc) v(track) v(xdut.v2) v(xdut.bit) v(xdut.p1)
 * KLU is some 20% faster on this chain, and no bench of the chain runs .noise.
 .options klu
 .control
@@ -17,6 +17,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 20n 201.1885u 0 20n
-wrdata tone.txt v(out) v(adc) v(track) v(xdut.v2)
+wrdata tone.txt v(out) v(adc) v(track) v(xdut.v2) v(xdut.bit) v(xdut.p1)
 .endc
 .end

@@ -3,7 +3,7 @@
 * AMPLIFIER
 * The loop bench breaks the loop across xrg. With the input gate it makes a pole above 1 GHz.
 xota VDDA VSS IB1 VCM SI V1 ota
-xrg S SI VSS sky130_fd_pr__res_high_po w=2 l=0.5 $ about 300 ohm
+xrg S SI VSS sky130_fd_pr__res_high_po w=2 l=0.51 $ about 300 ohm, the shortest body the generator draws within poly.1a
 
 * OFFSET SAMPLING
 * The switch returns S to V1 in P1E with its bootstrap fed from V1, so the boost charge never

@@ -35,7 +35,10 @@ First review
      - int1's offset reaches the DC level times 1 + G = 3.06, so 8 mismatch samples rarely all pass.
      - blocks dc_level_mismatch
      - Correlated double sampling in int1 during P1 and a written DC error budget.
-     - dc and dc_level_mismatch, and one run of int1's offset with and without CDS. dc.err_pct is 0.04 to 0.26 % over the corners and at most 0.72 % over 8 seeds at tt (schematic, signoff run).
+     - dc and dc_level_mismatch, and one run of int1's offset with and without CDS. dc.err_pct is
+       0.04 to 0.26 % over the corners and at most 0.72 % over 8 seeds at tt (schematic, signoff
+       run). In benches/offset_cds.sp at tt, 5 mV at the OTA moves V2 by 0.0001 mV with CDS and by
+       -24.4 mV without it (schematic, recorded run, see the third review).
    * - R4
      - Mid-rail switches do not conduct at ss_cold (1.62 V, -40 C).
      - blocks int1_settling and dc at ss_cold
@@ -62,7 +65,7 @@ First review
      - CI keeps its 30-minute aim only if an 800-clock ss_cold chain run takes about six minutes.
      - condition
      - Time that run first and save only the nodes each bench needs.
-     - The timed run below. The condition is not met, see below.
+     - The timed runs below. After R11's fix a tone run takes 8.5 minutes of one core here.
 
 Second review
 -------------
@@ -111,6 +114,106 @@ Second review
      - The loop bench measures both OTAs in both phases and prints the lower margin of each.
      - loop.ota1_pm_deg and loop.ota2_pm_deg.
 
+Third review
+------------
+
+The chain as built was read and probed (C1 to C4), and the second revision of the plan was
+reviewed by hand calculation (R9 to R13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - d_cosim cannot roll back a rejected step ("XSPICE time is behind vtime", 285 times in the
+       800-clock tone run at tt with trtol 1), so a lost or doubled bit could pass inside the 2 %
+       amplitude row.
+     - blocks trust in every chain row
+     - The tone bench reads BIT after the kit buffer 40 ns into each P1 that follows the reset
+       release at 1.1885 us. The k-th read is compared with bit k of the integer model at the
+       product setting, over the first 800 bits. With trtol restored (R11) the warning is gone.
+     - tone_bit_errors (tone.bit_errors, max 0 at every corner), tests/test_chain.py and
+       tests/test_tone_post.py. 0 errors in 800 bits at tt on the schematic with trtol 1, and at
+       every corner with int1 extracted. A shift of one bit gives 465.
+   * - C2
+     - The V2 offset note read 5.6 mV at density 1/2 from the offset_cds bench, more than the
+       4.1 mV of the 1 % DC row, while dc.err_pct read 0.26 % at worst.
+     - cosmetic
+     - The figure came from the bench, which fed one 10 uA reference to four chains, so every OTA
+       ran on a quarter of its bias. The note is corrected from a single-chain run settled for
+       600 clocks.
+     - benches/v2_offset.sp (recorded, 10 repeated). Schematic at tt: V2 0.19 mV below VCM on
+       average and 0.12 mV late in P2, OUT 0.18 mV, held sample 0.71 mV.
+   * - C3
+     - The integrators start railed and nothing said when the tone is valid.
+     - costs test time
+     - The tone bench prints start_us, from reset release until every later held sample lies
+       within 1 % of the fitted span. A run whose held samples leave that band inside the fit
+       window prints no start_us and logs why, and fit_residual_mv gives the largest departure.
+       A reset of the integrators to VCM is not built.
+     - tone.start_us and tone.fit_residual_mv (no rows), tests/test_chain.py and
+       tests/test_tone_post.py. Schematic at tt: 52.7 us.
+   * - C4
+     - V2 jumps 158 mV (median) to 299 mV at each P2, and OUT carries the 4 MHz remainder while
+       the converter holds.
+     - costs a converter with its own clock its SNDR
+     - The tone bench prints clock_feedthrough_mv (worst) and clock_feedthrough_median_mv: the
+       peak to peak of OUT in each hold window, less 20 ns at each end, after a straight line is
+       taken out, over the last 400 clocks. Bringing it under 2 mV is not built yet.
+     - tone.clock_feedthrough_mv and the tests. Schematic at tt: 12.4 mV worst, 4.85 mV median.
+   * - int1 CDS run
+     - In offset_cds the chains with CDS disabled sat 170 to 210 mV below VCM after 60 us.
+     - blocks R3's covered-by
+     - There were two bench faults. The disabled chains left S without a DC path, so int1 stopped
+       integrating, and all chains shared one 10 uA reference. The mended bench has three chains,
+       each with its own reference, all keeping CDS. The no-CDS chain gets its 5 mV only in P2.
+     - benches/offset_cds.sp (recorded). Schematic at tt, 80 us: 5 mV moves V2 by 0.0001 mV with
+       CDS and by -24.4 mV without it. The offset-free chain reads 0.11 mV below VCM.
+   * - R9
+     - A unity-feedback gain sweep drags the OTA's input pair with its output, so the model
+       would see a gain collapse over the lowest 0.2 to 0.4 V of V2's swing that the circuit
+       does not have.
+     - blocks thd and model agreement
+     - The output is swept in an inverting loop of two equal res_high_po resistors with INP at
+       VCM, and the gain is taken as the change of output over the differential input.
+     - benches/ota_gain.sp, which the int2_output_range row runs at every corner. The model bench
+       that will take its parameters the same way is not built yet (pending: model).
+   * - R10
+     - C_A's bottom plate Y floats in P1, so coupling from Y to DL, F or a clock acts as extra
+       C_dac, C_fb or offset.
+     - blocks dc on the extracted int1
+     - DL and F leave the array under grounded dummies, with a grounded line beside DL and a
+       grounded ring around the centre block. No clock runs near Y or S.
+     - scripts/coupling.py on signoff's extracted netlist: Y to DL 0.305 fF, Y to F 0.022 fF, Y to
+       P2E 0.054 fF, S to P1E 0.057 fF, every other pair 0 (all under 1 fF). A first cut with
+       2 um gaps gave Y to DL 5.4 fF (doc/notes/int1-y-coupling.md).
+   * - R11
+     - 25 chain runs of 11 to 22 core-minutes each cannot fit the CI aim.
+     - blocks the CI budget
+     - ngspice lowers trtol to 1 for the whole circuit when any XSPICE instance is present.
+       xtrtol restores it, and every chain bench runs at trtol 15. The ripple bench runs
+       bench-fed for 80 us. The loop and settle benches take a coarser maximum step.
+     - The before and after runs in doc/notes/chain-run-time.md and the measured CI time in the
+       README.
+   * - R12
+     - Stripping the wire loads from ota and bsw for int1's LVS would strip them from int2 and
+       the DAC too.
+     - breaks a rule
+     - scripts/load_free.py writes build/lvs/int1.spice from circuits/int1.spice, ota.spice and
+       bsw.spice without their Cw* capacitors. The files in circuits/ keep them.
+     - LVS of int1 in signoff/int1.toml and tests/test_load_free.py.
+   * - R13
+     - With CORNERS = slow fast the stock flow stops at floorplan, because the platform defines
+       only the typical Liberty.
+     - blocks the flow rows
+     - The flow script exports SLOW_LIB_FILES and FAST_LIB_FILES from the kit's libraries.
+     - Not built yet (pending: flow).
+
 Change after review
 -------------------
 
@@ -127,18 +230,362 @@ Recorded runs
 
 Each of these was run once on the schematic and is not part of CI.
 
-- CPU time of one chain run (R8). The 800-clock tone run at ss_cold, with the logic in d_cosim,
-  took 1240 s on one thread in `signoff run signoff/duntone.toml`, with eight ngspice runs
-  sharing the eight cores. At tt with three other runs on the machine it took 1339 s. Both are
-  well over the six minutes that the plan's CI budget assumes, and the whole sign-off run took
-  38 minutes here and 43 minutes in a clean CI run, against the 30-minute aim. The co-simulation costs about as much as the analog
-  chain (doc/notes/chain-run-time.md).
+- CPU time of one chain run (R8, R11). The 800-clock tone run at ss_cold, with the logic in
+  d_cosim, took 1240 s on one thread in the first sign-off run, and the whole run 38 minutes
+  here. ngspice had lowered trtol to 1 because of the logic's XSPICE instances. With trtol 15
+  for every chain bench (doc/notes/chain-run-time.md), one `signoff run signoff/duntone.toml`
+  on the schematic, with eight runs sharing the eight cores and other work on the machine, took
+  501 to 524 s a tone run, 432 to 453 s a dc run, 298 to 385 s a mismatch sample, 131 to 146 s
+  a ripple run, 75 to 83 s a loop run and 51 to 69 s a settle run, and 18.6 minutes and 103
+  core-minutes in all.
 - bsw on-resistance at ss_cold (R4), benches/bsw_ron.sp: 228.6, 238.6, 248.5, 258.3 and
   270.3 ohm at 0.5, 0.7, 0.9, 1.1 and 1.35 V, a ratio of 1.18 against the plan's 2. At tt the ratio
   is 1.11.
-- int1's offset with and without CDS (R3), benches/offset_cds.sp at tt: with CDS, 5 mV added at
-  the OTA's input moved V2 by 0.095 mV (40 us, with the OTA as sized before its last change) and
-  by 0.10 mV (60 us, final OTA). Without CDS the figure is not measured: the variant of the bench
-  that holds the CDS switch open and ties C_A's bottom plate to V1 leaves both such chains 170 to
-  210 mV below VCM after 60 us, and its -33 mV for the same 5 mV is not trusted. It stands in the
-  pending list.
+- int1's offset with and without CDS (R3), benches/offset_cds.sp at tt, 80 us, three chains
+  with their own references: 5 mV at the OTA moves V2 by 0.0001 mV with CDS and by -24.4 mV
+  without it. An earlier form of the bench, with the CDS switch held open and one reference for
+  four chains, left those chains 170 to 210 mV below VCM (doc/notes/offset-cds-bench.md).
+
+Crossings
+---------
+
+Each block's shortest bench was run once on the schematic at the crossings of the
+specification's ranges, outside CI, with ``signoff sim benches/crossings.toml BENCH --corner
+CORNER``. The corners are ss_cold_typ (ss, 1.62 V, -40 C, typical passives), ff_hot_low (ff,
+1.62 V, 125 C, low passives), ff_cold_high (ff, 1.98 V, -40 C, low passives), ss_hot_rclow (ss,
+1.62 V, 125 C, low passives) and ff_cold_rchigh (ff, 1.98 V, -40 C, high passives). Low passives
+with slow transistors put the OTA's nulling resistor furthest below the second stage's 1/gm,
+which is worst where gm is lowest (1.62 V, 125 C). High passives with fast transistors put the
+nulling zero lowest under the largest loads, which is worst where gm is highest (1.98 V, -40 C).
+The dc bench was run once at ff_hot_low, the corner of the highest dc error, the highest switch
+resistance among the fast points and the lowest OTA gain.
+
+Two blocks miss their budget. Both misses also appear at the locked ss_cold and ss_hot corners,
+so they predate the crossings. Every specification row still holds at every crossing.
+
+- rcout keeps 4.6 to 5.0 time constants in a 500 ns track at high passives against six. The
+  held error is about 0.17 % of the swing, so dc_level and the tone rows still pass. A 5.0 kohm
+  resistor gives six at ss_hot, but raises the 4 MHz feedthrough at OUT, which is itself open
+  (doc/notes/rcout-track-time-constants.md). Kept as the row rcout_track_time_constants of
+  signoff/duntone.toml, and listed as pending.
+- int2's OTA holds 70 dB only up to 1.23 to 1.31 V at 1.62 V, against V2's peak of 1.33 V at 0.54
+  of full scale. A second stage of 336/0.5 with a 48/0.5 mirror reaches 1.36 V and costs ota1 up
+  to 3.4 degrees of margin (doc/notes/ota-output-range-v2.md). Kept as the row int2_output_range,
+  and listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 13 30 22 8
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figures (schematic)
+     - Budget
+     - Result
+   * - bias
+     - bias
+     - ss_cold_typ
+     - IB1/IREF = IB2/IREF = 0.974
+     - 0.95 to 1.05
+     - met
+   * - clkgen
+     - clkgen
+     - ss_cold_typ
+     - non-overlap 5.05 to 5.06 ns, early lead 3.38 ns
+     - 2 to 6 ns, early phases lead
+     - met
+   * - bsw
+     - bsw_ron
+     - ss_cold_typ
+     - 232 to 277 ohm, ratio 1.19
+     - ratio at most 2
+     - met
+   * - bsw_small
+     - bsw_ron
+     - ss_cold_typ
+     - 1079 to 1359 ohm, ratio 1.26
+     - ratio at most 2
+     - met
+   * - dac
+     - dac
+     - ss_cold_typ
+     - 18.2 ns, 0.4 uV at the phase end
+     - 0.01 % within 40 ns
+     - met
+   * - ota
+     - ota_gain
+     - ss_cold_typ
+     - 73.3 dB at 0.9 V
+     - at least 70 dB
+     - met
+   * - ota
+     - loop
+     - ss_cold_typ
+     - ota1 75.0 deg, ota2 115.8 deg
+     - at least 55 deg
+     - met
+   * - int1
+     - settle
+     - ss_cold_typ
+     - 61.1 ns
+     - at most 110 ns
+     - met
+   * - int2
+     - ota_gain
+     - ss_cold_typ
+     - 70 dB up to 1.30 V
+     - 70 dB up to V2's peak of 1.33 V
+     - **missed**
+   * - rcout
+     - rcout
+     - ss_cold_typ
+     - tau 77.3 ns, 6.47 time constants
+     - six time constants in 500 ns
+     - met
+   * - bias
+     - bias
+     - ff_hot_low
+     - IB1/IREF = IB2/IREF = 1.006
+     - 0.95 to 1.05
+     - met
+   * - clkgen
+     - clkgen
+     - ff_hot_low
+     - non-overlap 3.88 ns, early lead 2.58 ns
+     - 2 to 6 ns, early phases lead
+     - met
+   * - bsw
+     - bsw_ron
+     - ff_hot_low
+     - 289 to 331 ohm, ratio 1.14
+     - ratio at most 2
+     - met
+   * - bsw_small
+     - bsw_ron
+     - ff_hot_low
+     - 1328 to 1642 ohm, ratio 1.24
+     - ratio at most 2
+     - met
+   * - dac
+     - dac
+     - ff_hot_low
+     - 16.9 ns, 4.3 uV at the phase end
+     - 0.01 % within 40 ns
+     - met
+   * - ota
+     - ota_gain
+     - ff_hot_low
+     - 72.5 dB at 0.9 V
+     - at least 70 dB
+     - met
+   * - ota
+     - loop
+     - ff_hot_low
+     - ota1 63.3 deg, ota2 99.2 deg
+     - at least 55 deg
+     - met
+   * - int1
+     - settle
+     - ff_hot_low
+     - 75.0 ns
+     - at most 110 ns
+     - met
+   * - int2
+     - ota_gain
+     - ff_hot_low
+     - 70 dB up to 1.23 V
+     - 70 dB up to V2's peak of 1.33 V
+     - **missed**
+   * - rcout
+     - rcout
+     - ff_hot_low
+     - tau 63.7 ns, 7.85 time constants
+     - six time constants in 500 ns
+     - met
+   * - chain
+     - dc
+     - ff_hot_low
+     - 0.396 %
+     - at most 1 % (dc_level)
+     - met
+   * - bias
+     - bias
+     - ff_cold_high
+     - IB1/IREF = IB2/IREF = 1.009
+     - 0.95 to 1.05
+     - met
+   * - clkgen
+     - clkgen
+     - ff_cold_high
+     - non-overlap 2.25 to 2.29 ns, early lead 1.54 ns
+     - 2 to 6 ns, early phases lead
+     - met
+   * - bsw
+     - bsw_ron
+     - ff_cold_high
+     - 139 to 153 ohm, ratio 1.10
+     - ratio at most 2
+     - met
+   * - bsw_small
+     - bsw_ron
+     - ff_cold_high
+     - 626 to 691 ohm, ratio 1.10
+     - ratio at most 2
+     - met
+   * - dac
+     - dac
+     - ff_cold_high
+     - 10.1 ns, 0.2 uV at the phase end
+     - 0.01 % within 40 ns
+     - met
+   * - ota
+     - ota_gain
+     - ff_cold_high
+     - 77.2 dB at 0.9 V
+     - at least 70 dB
+     - met
+   * - ota
+     - loop
+     - ff_cold_high
+     - ota1 71.1 deg, ota2 108.9 deg
+     - at least 55 deg
+     - met
+   * - int1
+     - settle
+     - ff_cold_high
+     - 47.3 ns
+     - at most 110 ns
+     - met
+   * - int2
+     - ota_gain
+     - ff_cold_high
+     - 70 dB up to 1.75 V
+     - 70 dB up to V2's peak of 1.33 V
+     - met
+   * - rcout
+     - rcout
+     - ff_cold_high
+     - tau 58.7 ns, 8.52 time constants
+     - six time constants in 500 ns
+     - met
+   * - bias
+     - bias
+     - ss_hot_rclow
+     - IB1/IREF = IB2/IREF = 1.003
+     - 0.95 to 1.05
+     - met
+   * - clkgen
+     - clkgen
+     - ss_hot_rclow
+     - non-overlap 5.39 to 5.41 ns, early lead 3.80 ns
+     - 2 to 6 ns, early phases lead
+     - met
+   * - bsw
+     - bsw_ron
+     - ss_hot_rclow
+     - 360 to 424 ohm, ratio 1.18
+     - ratio at most 2
+     - met
+   * - bsw_small
+     - bsw_ron
+     - ss_hot_rclow
+     - 1799 to 2239 ohm, ratio 1.24
+     - ratio at most 2
+     - met
+   * - dac
+     - dac
+     - ss_hot_rclow
+     - 19.8 ns, 0.9 uV at the phase end
+     - 0.01 % within 40 ns
+     - met
+   * - ota
+     - ota_gain
+     - ss_hot_rclow
+     - 73.0 dB at 0.9 V
+     - at least 70 dB
+     - met
+   * - ota
+     - loop
+     - ss_hot_rclow
+     - ota1 62.3 deg, ota2 98.7 deg
+     - at least 55 deg
+     - met
+   * - int1
+     - settle
+     - ss_hot_rclow
+     - 82.5 ns
+     - at most 110 ns
+     - met
+   * - int2
+     - ota_gain
+     - ss_hot_rclow
+     - 70 dB up to 1.25 V
+     - 70 dB up to V2's peak of 1.33 V
+     - **missed**
+   * - rcout
+     - rcout
+     - ss_hot_rclow
+     - tau 62.3 ns, 8.02 time constants
+     - six time constants in 500 ns
+     - met
+   * - bias
+     - bias
+     - ff_cold_rchigh
+     - IB1/IREF = IB2/IREF = 1.009
+     - 0.95 to 1.05
+     - met
+   * - clkgen
+     - clkgen
+     - ff_cold_rchigh
+     - non-overlap 2.26 to 2.28 ns, early lead 1.54 ns
+     - 2 to 6 ns, early phases lead
+     - met
+   * - bsw
+     - bsw_ron
+     - ff_cold_rchigh
+     - 138 to 150 ohm, ratio 1.09
+     - ratio at most 2
+     - met
+   * - bsw_small
+     - bsw_ron
+     - ff_cold_rchigh
+     - 608 to 660 ohm, ratio 1.08
+     - ratio at most 2
+     - met
+   * - dac
+     - dac
+     - ff_cold_rchigh
+     - 15.2 ns, 0.3 uV at the phase end
+     - 0.01 % within 40 ns
+     - met
+   * - ota
+     - ota_gain
+     - ff_cold_rchigh
+     - 77.4 dB at 0.9 V
+     - at least 70 dB
+     - met
+   * - ota
+     - loop
+     - ff_cold_rchigh
+     - ota1 83.5 deg, ota2 123.4 deg
+     - at least 55 deg
+     - met
+   * - int1
+     - settle
+     - ff_cold_rchigh
+     - 65.8 ns
+     - at most 110 ns
+     - met
+   * - int2
+     - ota_gain
+     - ff_cold_rchigh
+     - 70 dB up to 1.76 V
+     - 70 dB up to V2's peak of 1.33 V
+     - met
+   * - rcout
+     - rcout
+     - ff_cold_rchigh
+     - tau 102.2 ns, 4.89 time constants
+     - six time constants in 500 ns
+     - **missed**

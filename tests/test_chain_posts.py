@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from duntone import design, resonator
+from duntone import chain, design, resonator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATE = 50e6
@@ -42,9 +42,15 @@ def tone_record(folder, amplitude, droop=0.0):
     for index in range(1, time.size):
         if np.isnan(adc[index]):
             adc[index] = 0.9 if phase[index] > 0.85e-6 else adc[index - 1]
+    # BIT carries model bit k from 20 ns into P2 of clock 5 + k, and P1 is high late in each clock.
+    bits = chain.model_bits(805)
+    index = np.floor((time - 20e-9) / 250e-9).astype(int) - 5
+    bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * 1.8
+    p1 = np.where((time % 250e-9 >= 130e-9) & (time % 250e-9 < 245e-9), 1.8, 0.0)
     write(os.path.join(folder, "tone.txt"), {"time": time, "v(out)": tone - droop,
                                             "v(adc)": adc, "v(track)": track,
-                                            "v(xdut.v2)": tone})
+                                            "v(xdut.v2)": tone, "v(xdut.bit)": bit,
+                                            "v(xdut.p1)": p1})
 
 
 def test_tone_reads_the_held_samples(tmp_path):
@@ -73,12 +79,21 @@ def test_tone_fails_on_a_garbled_record(tmp_path):
 
 
 def test_ripple_rejection_of_a_known_record(tmp_path):
-    time = np.arange(150.1885e-6 - 110e-6, 151.1885e-6, 1 / RATE)
+    time = np.arange(0, 80e-6 + 0.5 / RATE, 1 / RATE)
     supply = 1.8 + 0.010 * np.sin(2 * math.pi * 100e3 * time)
-    out = (0.9 + 0.4 * np.sin(2 * math.pi * design.F0 * time)
-           + 0.0001 * np.sin(2 * math.pi * 100e3 * time + 1.0))
+    settling = 0.002 * (time - 50e-6) / 30e-6
+    bitstream = 0.02 * np.sin(2 * math.pi * 1e6 * time) + 0.01 * np.cos(2 * math.pi * 3e6 * time)
+    out = 1.106 + settling + bitstream + 0.0001 * np.sin(2 * math.pi * 100e3 * time + 1.0)
     write(os.path.join(tmp_path, "ripple.txt"), {"time": time, "v(out)": out, "v(vdda)": supply})
     assert figures("ripple.py", tmp_path)["rejection_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_ripple_rejection_follows_the_output_ripple(tmp_path):
+    time = np.arange(0, 80e-6 + 0.5 / RATE, 1 / RATE)
+    supply = 1.8 + 0.010 * np.sin(2 * math.pi * 100e3 * time)
+    out = 1.106 + 0.0002 * np.sin(2 * math.pi * 100e3 * time)
+    write(os.path.join(tmp_path, "ripple.txt"), {"time": time, "v(out)": out, "v(vdda)": supply})
+    assert figures("ripple.py", tmp_path)["rejection_db"] == pytest.approx(33.98, abs=0.05)
 
 
 def test_ripple_fails_without_its_record(tmp_path):

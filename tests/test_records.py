@@ -56,6 +56,27 @@ def test_fit_tones_separates_a_weak_tone_from_a_strong_one():
     assert offset == pytest.approx(0.9, abs=1e-9)
 
 
+def test_fit_tones_takes_out_a_drift_only_when_asked():
+    rate = 40e6
+    n = np.arange(int(30e-6 * rate))
+    ripple = 1e-4 * np.sin(2 * math.pi * 100e3 * n / rate + 0.5)
+    drift = 2e-3 * n / n.size
+    (with_trend,), offset = records.fit_tones(ripple + drift + 1.1, [100e3], rate, trend=True)
+    (without_trend,), _ = records.fit_tones(ripple + drift + 1.1, [100e3], rate)
+    assert with_trend[0] == pytest.approx(1e-4, rel=1e-6)
+    assert offset == pytest.approx(1.101, abs=1e-9)
+    assert abs(without_trend[0] - 1e-4) > 1e-5
+
+
+def test_block_means_average_each_block_and_refuse_a_ragged_record():
+    assert records.block_means([1, 3, 2, 6, 5, 7], 2) == pytest.approx([2, 4, 6])
+    assert records.block_means([1, 3, 2, 6, 5, 7], 3) == pytest.approx([2, 6])
+    with pytest.raises(ValueError):
+        records.block_means([1, 3, 2, 6, 5], 2)
+    with pytest.raises(ValueError):
+        records.block_means([1, 3], 0)
+
+
 def test_fit_tones_refuses_bad_input():
     with pytest.raises(ValueError):
         records.fit_tones([0.0, 1.0, 2.0], [1.0], 10.0)

@@ -49,15 +49,16 @@ def held_samples(time, values, hold_starts, delay):
     return np.interp(instants, time, values), instants
 
 
-def fit_tones(samples, frequencies, rate):
+def fit_tones(samples, frequencies, rate, trend=False):
     """Joint least-squares fit of sines at the given frequencies plus an offset.
 
     Returns the amplitude and phase (radians, of A sin(2 pi f n / rate + phase)) of each
     frequency and the offset. A joint fit keeps a strong tone from leaking into a weak one
-    when the record holds no whole number of cycles of both.
+    when the record holds no whole number of cycles of both. With trend, a straight line is
+    fitted as well, for a record that still drifts slowly.
     """
     record = np.asarray(samples, dtype=float)
-    if record.ndim != 1 or record.size < 2 * len(frequencies) + 2:
+    if record.ndim != 1 or record.size < 2 * len(frequencies) + 3:
         raise ValueError("record too short for the fit")
     if not np.all(np.isfinite(record)):
         raise ValueError("record holds NaN or infinite samples")
@@ -68,11 +69,22 @@ def fit_tones(samples, frequencies, rate):
             raise ValueError(f"frequency {frequency} outside 0..{rate / 2}")
         omega = 2 * math.pi * frequency / rate
         columns += [np.sin(omega * n), np.cos(omega * n)]
+    sines = len(columns)
     columns.append(np.ones_like(n))
+    if trend:
+        columns.append(n / record.size - 0.5)
     coefficients, _, _, _ = np.linalg.lstsq(np.column_stack(columns), record, rcond=None)
     tones = [(math.hypot(s, c), math.atan2(c, s))
-             for s, c in zip(coefficients[0:-1:2], coefficients[1:-1:2])]
-    return tones, float(coefficients[-1])
+             for s, c in zip(coefficients[0:sines:2], coefficients[1:sines:2])]
+    return tones, float(coefficients[sines])
+
+
+def block_means(samples, length):
+    """Means of consecutive blocks of the given length, which must divide the record."""
+    record = np.asarray(samples, dtype=float)
+    if length < 1 or record.ndim != 1 or record.size < length or record.size % length:
+        raise ValueError(f"a record of {record.size} samples does not split into blocks of {length}")
+    return record.reshape(-1, length).mean(axis=1)
 
 
 def read_pairs(path, names, minimum=2):

@@ -21,47 +21,97 @@ temperature without trim.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet) or from the RTL and the
-integer model, in one `signoff run signoff/duntone.toml` on this machine (SIGNOFF OPEN, with only
-the rows of parts not built yet open). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+The schematic figures come from one `signoff run signoff/duntone.toml` on this machine
+(SIGNOFF OPEN, with only the rows in `signoff/pending` open), the extracted ones from a run of
+the same configuration with int1 taken from its layout (first layout, before the bus shields),
+and the int1 settling row from `signoff run signoff/int1.toml` on the shielded layout. Corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C),
+and the worst corner is given in parentheses.
 
-| row | figure | limit | worst | corner | status |
+| row | figure | limit | schematic | int1 extracted | status |
 |---|---|---|---|---|---|
-| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.255 % | tt | met, schematic |
-| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.373 % | ff_hot | met, schematic |
-| dc_level | dc.err_pct | at most 1 % | 0.261 % | ff_hot | met, schematic |
-| dc_level_mismatch | dc.err_pct, 8 seeds | at most 1 % | 0.718 % | tt, seed 8 | met, schematic |
-| supply_current | idd.analog_ma | at most 0.9 mA | 0.428 mA | tt | met, schematic |
-| int1_settling | settle.int1_ns | at most 110 ns | 85.5 ns | ss_hot | met, schematic |
-| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 65.0 deg | ff_hot (P1) | met, schematic |
-| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 99.9 deg | ff_hot (P2) | met, schematic |
-| rtl_bench | rtl.failures | 0 | 0 | | met, RTL |
-| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm | | met, RTL |
-| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % | | met, RTL |
-| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg | | met, RTL |
-| rtl_reset | reset.unknown_outputs | 0 | 0 | | met, Icarus |
-| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 25.4 dB | ff_hot | missed, schematic |
+| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.260 % | 0.877 % | met |
+| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.295 % (ff_hot) | 1.136 % (ss_hot) | met |
+| dc_level | dc.err_pct | at most 1 % | 0.375 % (ff_hot) | 0.820 % (tt) | met |
+| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.710 % (seed 8) | 2.73 % (seed 1) | met on the schematic, missed extracted |
+| supply_current | idd.analog_ma | at most 0.9 mA | 0.427 mA | | met |
+| int1_settling | settle.int1_ns | at most 110 ns | 84.7 ns (ss_hot) | 92.0 ns (ss_hot) | met |
+| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 64.9 deg (ff_hot) | 62.1 deg (ff_hot) | met |
+| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 99.9 deg (ff_hot) | 98.6 deg (ff_hot) | met |
+| tone_bit_errors | tone.bit_errors | 0 | 0 | 0 | met |
+| rcout_track_time_constants | rcout.track_taus | at least 6 | 4.60 (ss_hot) | | missed, pending |
+| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.256 V (ss_hot) | | missed, pending |
+| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 27.3 dB (ff_hot) | 27.3 dB (ff_hot) | missed |
+| rtl_bench | rtl.failures | 0 | 0 (RTL) | | met |
+| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm (RTL) | | met |
+| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % (RTL) | | met |
+| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg (RTL) | | met |
+| rtl_reset | reset.unknown_outputs | 0 | 0 (Icarus) | | met |
 | sndr, thd, model_agreement, sndr_stretch | model, agree | | | | not built |
 | flow rows | flow | | | | not built |
 
-The tone bench gives 0.8029 Vpp at the converter against a prediction of 0.8009 Vpp at tt.
-It fits the samples that the 2 pF capacitor holds, with the capacitor reset to VCM before each
-track. The dc bench also judges the held sample. The mean of OUT over a bitstream period reads
-1.2 to 1.7 % low at the four corners, because each reset draws charge through rcout. Both figures
-are printed (tone.out_amp_err_pct, dc.avg_err_pct). In the idd bench the clock phases reach their full level before the end of a 1 us supply ramp,
-and the boosted gate of int1's integrating switch reaches its working level within the first
-clock after it.
+The chain benches simulate the schematic int1. With the extracted int1 the dc level at tt moves
+from 0.19 % to 0.82 % (0.61 % after grounded shields were put between the clock and reference
+lines of the port bus) and three of the eight mismatch samples exceed 1 %, so the chain is not
+signed off on the extracted netlist yet (`doc/notes/int1-extracted-dc.md`). int1's own
+configuration holds its settling row open for another reason: the settle bench places int1
+among its neighbours, and signoff wants them drawn too.
+
+The tone bench gives 0.8030 Vpp at the converter against a prediction of 0.8009 Vpp at tt, with
+0 bit errors against the integer model over 800 bits. It fits the samples that the 2 pF
+capacitor holds, with the capacitor reset to VCM before each track. The mean of OUT over a
+bitstream period reads 1.0 to 1.8 % low at the four corners, because each reset draws charge
+through rcout (tone.out_amp_err_pct, dc.avg_err_pct). Further tone figures, schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| start_us, reset to a tone within 1 % | 52.7 | none | 51.7 | 53.7 |
+| fit_residual_mv, largest held sample off the fit | 1.05 | 16.4 | 1.07 | 0.99 |
+| clock_feedthrough_mv, worst hold window | 11.9 | 9.7 | 9.4 | 13.0 |
+| clock_feedthrough_median_mv | 4.6 | 3.7 | 4.0 | 5.8 |
+
+At ss_cold the held samples leave the fitted sine by up to 16 mV at the tone's peaks, where V2
+and its 160 to 300 mV jump at each P2 run into the OTA's range at 1.62 V, so no start time is
+given there. In the idd bench the clock phases and the boosted gate of int1's integrating switch
+reach their working levels within the first clock after a 1 us supply ramp.
 
 ![tone at tt](doc/tone.png)
 
 `doc/tone.png` is the tone bench at tt (schematic, `make tone`). The grey trace is V2, whose
 spikes at the start of each P2 come from the feedback units of int1 being connected to it.
-`signoff/pending` lists what is not met or not built yet.
 
-Figures that are not rows, from block benches on the schematic: the OTA has 74 to 77 dB of DC
-gain and draws 190 to 200 uA, and its slew rate (10 to 15 V/us) is below the plan's 20 V/us. The
-bootstrapped switch's on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold.
+Figures that are not rows, from block benches on the schematic: the OTA has 73.2 to 76.0 dB of
+DC gain at VCM and draws 190 to 200 uA, and its slew rate (10 to 15 V/us) is below the plan's
+20 V/us. The bootstrapped switch's on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold.
+The crossings of the corners (`doc/design_review.rst`) found rcout and int2's output range short,
+and nothing else.
+
+### int1 layout
+
+![int1](doc/int1.png)
+
+int1 is drawn by `layout/int1.tcl` from the kit's generators in Magic, 388.6 x 340.1 um
+(132,178 um2). The capacitor array is 25 x 25 units with C_dac and C_fb interleaved at its
+centre, C_d in two point-symmetric columns, C_A around them and a ring of dummies. The OTA's
+input pair and mirror are common-centroid, and the six switches are one cell placed six times.
+DRC (KLayout and Magic), LVS (631 devices, 15 ports) and extraction pass, and the planted fault
+(one C_fb unit wired to D) is caught by LVS. Extracted capacitance to C_A's floating plate Y and
+to the summing node S, from `scripts/coupling.py` on signoff's extracted netlist:
+
+| pair | capacitance |
+|---|---|
+| Y to DL | 0.305 fF |
+| Y to F | 0.022 fF |
+| Y to P2E | 0.054 fF |
+| S to P1E | 0.057 fF |
+| S or Y to any other clock phase | 0 |
+
+Magic also reports 5.7 to 6.2 fF between the plates of every MIM unit on top of the kit's
+device, which moves C_dac and C_fb alike.
+
+### Sign-off cost
+
+CI_COST_PLACEHOLDER
 
 ## Design
 
@@ -90,7 +140,7 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | bsw, bsw_small | circuits/bsw.spice, circuits/bsw_small.spice | VDDA VSS CK A B |
 | dac | circuits/dac.spice | VDDA VSS BIT P1 P1B P2 P2B VREFP VREFN VCM DL |
 | ota | circuits/ota.spice | VDDA VSS IB INP INN OUT |
-| int1 | circuits/int1.spice | VDDA VSS IB1 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DL V2 V1 |
+| int1 | circuits/int1.spice, layout/int1.tcl | VDDA VSS IB1 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DL V2 V1 |
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
 | rcout | circuits/rcout.spice | V2 OUT VSS |
 | chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
@@ -101,7 +151,8 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 Sign-off uses `signoff`, the machine's tested sign-off command, which the project needs and
 does not contain. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all
 that failed stands in `signoff/pending`. The tools of the machine image are also needed:
-ngspice 45 with vlnggen, Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
+ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK
+under `$PDK_ROOT`.
 
 On a fresh machine, the main job (the tone at typical, and its plot in `doc/tone.png`):
 
@@ -111,14 +162,16 @@ and the tests:
 
     python3 -m pip install numpy scipy pytest matplotlib && make test
 
-`bash .ci/run` installs what it uses, builds the logic and the kit's buffer netlist, runs the
-tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`bash .ci/run` installs what it uses, builds the logic, the kit's buffer netlist and int1's
+layout, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 | target | what it does |
 |---|---|
-| make build | the Verilator model for d_cosim (build/cosim) and the kit buffer with junction areas (build/kit) |
+| make build | the Verilator model for d_cosim (build/cosim), the kit buffer with junction areas (build/kit) and int1's layout |
+| make layout | int1's GDS (build/layout) and its netlist without wire loads for LVS (build/lvs) |
 | make test | pytest: the integer model, the measurements and the design's nominal figures |
 | make tone | the tone bench at one corner (CORNER=tt by default) and its plot |
 | make signoff | signoff run on every configuration |
 | make rtl-check | the rtl and reset benches and their tests |
-| make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, clkgen, dac, bias), from benches/recorded.toml |
+| make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, v2_offset, clkgen, dac, bias), from benches/recorded.toml |
+| signoff sim benches/crossings.toml BENCH --corner C | a block bench at a crossing of the corners (ss_cold_typ, ff_hot_low, ff_cold_high, ss_hot_rclow, ff_cold_rchigh) |

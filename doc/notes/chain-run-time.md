@@ -1,21 +1,47 @@
-# Chain runs are slower than the plan's CPU budget
+# Chain runs were too slow for CI
 
 ## Symptom
-The plan's CI budget holds only if one 800-clock chain run takes about six minutes on one
-thread. The first tone run at tt (schematic, `signoff sim ... tone --corner tt`, three other
-ngspice runs on the machine) took 1339 s, and a 600-clock dc run took 683 s with nine runs
-sharing eight cores. ngspice also printed "XSPICE time is behind vtime" 182 times from the d_cosim
-instance in the tone run.
+On a slower machine of our kind, `make tone` stopped at its 40-minute limit and the whole CI took
+557 core-minutes, with the four tone and the four ripple runs stopped at their limits. The tone
+run printed "XSPICE time is behind vtime" 182 times. On this machine a 100-clock tone run at tt
+took 189 s of one core against 75 s for the same deck with a bench-fed bitstream.
 
 ## Cause
-A 100-clock chain run without the logic (dc bench cut short) took 97 s with a 2 ns maximum step,
-77 s with 20 ns and 62 s with 20 ns and KLU. The same 100 clocks with the logic in d_cosim took
-180 s, so the co-simulation costs about as much as the analog chain. Moving the bridge delays from
-10 ps to 1 ns changed nothing (173 s). The warnings come from the analog solver stepping back
-behind a time that the Verilator model has already reached. The tone amplitude at tt was met, so
-no bit was lost, but that has not been compared bit by bit in the chain.
+Any XSPICE instance in a circuit makes ngspice lower trtol from 7 to 1 for the whole circuit
+("Reducing trtol to 1 for xspice 'A' devices"), and an explicit `.options trtol` does not undo
+it. The logic's three instances (two bridges and d_cosim) therefore tripled the time points of
+every bench that carries them (59,375 against 18,257 accepted points and 17,330 against 4,278
+rejected ones over 100 clocks). A lone adc_bridge watching a constant node did the same, so the
+bridges, their delays and d_cosim's lockstep played no part. The warnings came from the same
+small steps, rejected after d_cosim had already advanced.
+
+We measured the other levers on the dc deck at tt (schematic, one thread). The first two lines
+ran alone, the rest beside seven to eleven other runs, so their seconds read high.
+
+| change | accepted points, 100 clocks | time, 100 clocks | held level after 600 clocks |
+|---|---|---|---|
+| none (trtol 7) | 18,420 | 66.6 s | 1.313294 V |
+| Gear integration | 36,744 | 146 s | |
+| trtol 3 | | | 1.313630 V |
+| trtol 15 | 10,320 | 53 s | 1.313269 V |
+| reltol 2e-3 | 10,514 | 45 s | 1.313256 V |
+| trtol 15 and reltol 2e-3 | | | 1.313997 V |
+| trtol 15 and device bypass | 10,341 | 26 s | 1.313935 V |
+| trtol 15, converter switches idle | 9,376 | 52 s | |
+
+The kit's combined MIM model is one capacitor per instance with no series resistance or inner
+node, so the 781 units cost little. The converter's edges add about 9% of the points and almost
+no time. The dc figure itself carries some 0.1 point of numerical spread: over 600 clocks the
+held level read 1.313630 V at trtol 3, 1.313294 V at 7 and 1.313269 V at 15.
 
 ## Fix
-The chain decks use KLU (no chain bench runs `.noise`) and a 20 ns maximum step, and the ripple
-bench runs 600 clocks instead of 800. The co-simulation cost is open, and CI takes longer than its
-30-minute aim because of it.
+- `set xtrtol=15` restores the analog trtol in every deck with the logic, and `trtol=15` is set
+  for every chain bench in `[spice]`. Over 800 clocks at tt the tone read 0.802916 Vpp before
+  (trtol 1) and 0.802969 Vpp after, with 0 bit errors and no "behind vtime" warning. Over 600
+  clocks the dc bench read 0.1925 % before and 0.1865 % after.
+- The ripple bench runs bench-fed (1110 repeated, as the dc bench) for 80 us and fits the last
+  three ripple periods, on means over whole bitstream periods.
+- The loop bench's maximum step went from 0.1 ns to 0.2 ns (ota1's margin moved from 73.01 to
+  72.97 degrees at tt), and the settle bench's from 0.2 ns to 0.5 ns (62.51 to 62.09 ns at tt).
+- Device bypass and a looser reltol were rejected, because they moved the dc level by more
+  than 0.05 % of its span.
