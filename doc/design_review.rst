@@ -218,10 +218,10 @@ Change after review
 -------------------
 
 Damping was moved from int2 to int1 when the capacitors were sized. With the damping in int2,
-V1 swings 0.4 V x |z - 1 + k4| / k3 at the tone, and keeping it inside +-0.35 V with feedback
+V1 swings 0.4 V x \|z - 1 + k4\| / k3 at the tone, and keeping it inside +-0.35 V with feedback
 units of 16 x 100 fF needs about 90 pF of integrating capacitance in int1. With the damping
 capacitor across int1 (20 units, returned to VCM in P1 and connected to V1 in P2), V1 swings
-0.4 V x |z - 1| / k3, and 440 units give +-0.27 V in a recurrence of the capacitor equations
+0.4 V x \|z - 1\| / k3, and 440 units give +-0.27 V in a recurrence of the capacitor equations
 with an ideal bitstream. The cost is that int2's offset now reaches V2 times C_d / C_fb = 1.25,
 because int2 has no CDS (V2 must hold in P2). The OTA's input pair is sized for it.
 

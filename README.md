@@ -53,7 +53,10 @@ and the worst corner is given in parentheses.
 The chain benches simulate the schematic int1. With the extracted int1 the dc level at tt moves
 from 0.19 % to 0.82 % (0.61 % after grounded shields were put between the clock and reference
 lines of the port bus) and three of the eight mismatch samples exceed 1 %, so the chain is not
-signed off on the extracted netlist yet (`doc/notes/int1-extracted-dc.md`). int1's own
+signed off on the extracted netlist yet. The drawn bootstrapped switches carry 27 to 39 fF on
+their gate, boost and bottom-plate nodes against the 2 to 3 fF in `circuits/bsw.spice`, which
+changes the charge that the offset-sampling switch and C_A's bottom-plate switch leave behind
+(`doc/notes/int1-extracted-dc.md`). int1's own
 configuration holds its settling row open for another reason: the settle bench places int1
 among its neighbours, and signoff wants them drawn too.
 
