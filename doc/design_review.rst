@@ -198,8 +198,8 @@ reviewed by hand calculation (R9 to R13).
      - ngspice lowers trtol to 1 for the whole circuit when any XSPICE instance is present.
        xtrtol restores it, and every chain bench runs at trtol 15. The ripple bench runs
        bench-fed for 80 us. The loop and settle benches take a coarser maximum step.
-     - The before and after runs in doc/notes/chain-run-time.md and the measured CI time in the
-       README.
+     - The before and after runs in doc/notes/chain-run-time.md. A clean-clone .ci/run took
+       12.1 minutes and 79.8 core-minutes on eight cores (README, sign-off cost).
    * - R12
      - Stripping the wire loads from ota and bsw for int1's LVS would strip them from int2 and
        the DAC too.
