@@ -25,7 +25,6 @@ def main(folder):
     (supply_ripple,), _ = records.fit_tones(supply, [RIPPLE], 1 / PATTERN, trend=True)
     (out_ripple,), _ = records.fit_tones(out, [RIPPLE], 1 / PATTERN, trend=True)
 
-    # Both amplitudes carry the boxcar's loss, sin(pi f T)/(pi f T), which the ratio cancels.
     print(f"ripple_in_mv = {supply_ripple[0] * 1e3:.4f}")
     print(f"ripple_out_mv = {out_ripple[0] * 1e3:.5f}")
     print(f"rejection_db = {20 * math.log10(supply_ripple[0] / out_ripple[0]):.2f}")

@@ -16,16 +16,6 @@ def read_wrdata(path):
     return records.read_pairs(path, COLUMNS, minimum=100)
 
 
-def crossings(time, signal, level, rising):
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    share = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
@@ -36,10 +26,10 @@ def transfers(time, columns):
     if top < 1.0:
         raise MeasurementError(f"clock and phases peak at {top:.3g} V")
     half = top / 2
-    clock_edges = crossings(time, columns["clk"], half, True)
-    p2e_rise = crossings(time, columns["p2e"], half, True)
-    p2e_fall = crossings(time, columns["p2e"], half, False)
-    p1e_fall = crossings(time, columns["p1e"], half, False)
+    clock_edges = records.rising_edges(time, columns["clk"], half)
+    p2e_rise = records.rising_edges(time, columns["p2e"], half)
+    p2e_fall = records.falling_edges(time, columns["p2e"], half)
+    p1e_fall = records.falling_edges(time, columns["p1e"], half)
     result = []
     for edge in clock_edges:
         rise = p2e_rise[(p2e_rise > edge) & (p2e_rise < edge + 20e-9)]

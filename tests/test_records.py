@@ -43,6 +43,13 @@ def test_held_samples_read_after_the_edge():
         records.held_samples(time, time, [9.8], 0.5)
 
 
+def test_rising_edges_find_only_rising_crossings():
+    time = np.arange(10.0)
+    values = np.array([1, 1, 1, 0, 0, 0, 0, 0, 1, 1], dtype=float)
+    assert records.rising_edges(time, values, 0.25) == pytest.approx([7.25])
+    assert records.falling_edges(time, values, 0.25) == pytest.approx([2.75])
+
+
 def test_fit_tones_separates_a_weak_tone_from_a_strong_one():
     rate = 40e6
     n = np.arange(int(100e-6 * rate))

@@ -1,7 +1,7 @@
 import numpy as np
 
 from duntone import resonator
-from duntone.records import MeasurementError, falling_edges
+from duntone.records import MeasurementError, falling_edges, rising_edges
 
 
 def _column(values, size, name):
@@ -20,14 +20,6 @@ def _time(time):
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards")
     return time
-
-
-def rising_edges(time, values, threshold):
-    """Times at which values cross the threshold going up, interpolated."""
-    above = values > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def low_windows(time, values, threshold):

@@ -33,12 +33,24 @@ def resample(time, values, start, stop, rate):
     return np.interp(grid, time, values)
 
 
+def _crossings(time, values, threshold, rising):
+    above = values > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def falling_edges(time, values, threshold):
     """Times at which values cross the threshold going down, interpolated."""
-    above = values > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (values[index] - threshold) / (values[index] - values[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return _crossings(time, values, threshold, rising=False)
+
+
+def rising_edges(time, values, threshold):
+    """Times at which values cross the threshold going up, interpolated."""
+    return _crossings(time, values, threshold, rising=True)
 
 
 def held_samples(time, values, hold_starts, delay):
@@ -58,7 +70,7 @@ def fit_tones(samples, frequencies, rate, trend=False):
     fitted as well, for a record that still drifts slowly.
     """
     record = np.asarray(samples, dtype=float)
-    if record.ndim != 1 or record.size < 2 * len(frequencies) + 3:
+    if record.ndim != 1 or record.size < 2 * len(frequencies) + 2 + trend:
         raise ValueError("record too short for the fit")
     if not np.all(np.isfinite(record)):
         raise ValueError("record holds NaN or infinite samples")
