@@ -199,7 +199,7 @@ reviewed by hand calculation (R9 to R13).
        xtrtol restores it, and every chain bench runs at trtol 15. The ripple bench runs
        bench-fed for 80 us. The loop and settle benches take a coarser maximum step.
      - The before and after runs in doc/notes/chain-run-time.md. A clean-clone .ci/run took
-       12.1 minutes and 79.8 core-minutes on eight cores (README, sign-off cost).
+       12.3 minutes and 80.2 core-minutes on eight cores (README, sign-off cost).
    * - R12
      - Stripping the wire loads from ota and bsw for int1's LVS would strip them from int2 and
        the DAC too.

@@ -114,21 +114,21 @@ device, which moves C_dac and C_fb alike.
 
 ### Sign-off cost
 
-A clean-clone `bash .ci/run` of commit a8eaf43 on this machine (eight cores, nothing else
-running, empty HOME) took 12.1 minutes and 79.8 core-minutes (user and system time of all its
+A clean-clone `bash .ci/run` of commit c4aa1e4 on this machine (eight cores, nothing else
+running, empty HOME) took 12.3 minutes and 80.2 core-minutes (user and system time of all its
 processes) and exited 0 with both configurations OPEN. Machines of our kind differ by up to
 about 2.8 times in speed, so a slower one would need some 225 core-minutes, under 2 hours on two
 cores. The longest run of each bench, with eight runs sharing the eight cores:
 
 | bench | runs | longest run | limit |
 |---|---|---|---|
-| tone (800 clocks, logic in d_cosim) | 4 | 269 s | 50 min |
-| dc (600 clocks), with 8 mismatch samples | 12 | 203 s | 45 min |
+| tone (800 clocks, logic in d_cosim) | 4 | 271 s | 50 min |
+| dc (600 clocks), with 8 mismatch samples | 12 | 210 s | 45 min |
 | ripple (80 us) | 4 | 100 s | 15 min |
-| loop | 4, and 4 more for the planted Miller fault | 60 s | 10 min |
-| settle, chain and int1.toml | 8 | 57 s | 10 min |
-| idd | 1 | 25 s | 10 min |
-| rcout, ota_gain | 8 | 2 s | 5 min |
+| loop | 4, and 4 more for the planted Miller fault | 64 s | 10 min |
+| settle, chain and int1.toml | 8 | 60 s | 10 min |
+| idd | 1 | 26 s | 10 min |
+| rcout, ota_gain | 8 | 1 s | 5 min |
 
 Any XSPICE instance makes ngspice drop trtol to 1 for the whole circuit, which had tripled the
 time points of the benches with the logic. `set xtrtol=15` and `trtol=15` put every chain bench
