@@ -6,14 +6,14 @@ xota VDDA VSS IB1 VCM SI V1 ota
 xrg S SI VSS sky130_fd_pr__res_high_po w=2 l=0.51 $ about 300 ohm, the shortest body the generator draws within poly.1a
 
 * OFFSET SAMPLING
-* The switch returns S to V1 in P1E with its bootstrap fed from V1, so the boost charge never
-* comes out of the summing node.
-xscds VDDA VSS P1E V1 S bsw
+* The switch returns S to V1 in P1E with its bootstrap fed from VCM, so the boost charge never
+* comes out of the summing node or the amplifier's output.
+xscds VDDA VSS P1E VCM V1 S bswr
 
 * INTEGRATING ARRAY
 * C_A stays on S and its bottom plate Y is switched to V1 instead of a switch at S. Y floats
 * in P1 and holds the state while the amplifier is in unity feedback.
-xsy VDDA VSS P2E V1 Y bsw
+xsy VDDA VSS P2E VCM V1 Y bswr $ bootstrap from VCM, as xscds
 xca1 S Y sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_A, 440 units
 xca2 S Y sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xca3 S Y sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -491,8 +491,8 @@ xcdac32 S DL sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcdac33 S DL sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * V2 FEEDBACK
-xsf1 VDDA VSS P1 VCM F bsw
-xsf2 VDDA VSS P2 V2 F bsw
+xsf1 VDDA VSS P1 VCM VCM F bswr
+xsf2 VDDA VSS P2 V2 V2 F bswr
 xcfb1 S F sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_fb, 16 units
 xcfb2 S F sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcfb3 S F sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -511,8 +511,8 @@ xcfb15 S F sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcfb16 S F sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * DAMPING
-xsd1 VDDA VSS P1 VCM D bsw
-xsd2 VDDA VSS P2 V1 D bsw
+xsd1 VDDA VSS P1 VCM VCM D bswr
+xsd2 VDDA VSS P2 V1 V1 D bswr
 xcd1 S D sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_d, 20 units for Q = 0.707
 xcd2 S D sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcd3 S D sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -2,7 +2,7 @@
 
 * AMPLIFIER
 * The loop bench breaks the loop across xrg. With the input gate it makes a pole above 1 GHz.
-xota VDDA VSS IB2 VCM SI V2 ota
+xota VDDA VSS IB2 VCM SI V2 ota2 $ sized for offset, which reaches V2 through int1's C_d
 xrg S2 SI VSS sky130_fd_pr__res_high_po w=2 l=0.5 $ about 300 ohm
 
 * INTEGRATING CAPACITOR

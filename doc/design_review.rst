@@ -181,8 +181,9 @@ reviewed by hand calculation (R9 to R13).
      - blocks thd and model agreement
      - The output is swept in an inverting loop of two equal res_high_po resistors with INP at
        VCM, and the gain is taken as the change of output over the differential input.
-     - benches/ota_gain.sp, which the int2_output_range row runs at every corner. The model bench
-       that will take its parameters the same way is not built yet (pending: model).
+     - benches/ota_gain.sp, which the int2_output_range row runs at every corner, int1's ota over
+       V1's range and int2's ota2 over V2's. The model bench that will take its parameters the
+       same way is not built yet (pending: model).
    * - R10
      - C_A's bottom plate Y floats in P1, so coupling from Y to DL, F or a clock acts as extra
        C_dac, C_fb or offset.
@@ -190,8 +191,9 @@ reviewed by hand calculation (R9 to R13).
      - DL and F leave the array under grounded dummies, with a grounded line beside DL and a
        grounded ring around the centre block. No clock runs near Y or S.
      - scripts/coupling.py on signoff's extracted netlist: Y to DL 0.305 fF, Y to F 0.022 fF, Y to
-       P2E 0.054 fF, S to P1E 0.057 fF, every other pair 0 (all under 1 fF). A first cut with
-       2 um gaps gave Y to DL 5.4 fF (doc/notes/int1-y-coupling.md).
+       P2E 0.048 fF, S to P1E 0.051 fF, every other pair 0 (all under 1 fF). A first cut with
+       2 um gaps gave Y to DL 5.4 fF (doc/notes/int1-y-coupling.md). Every chain bench runs the
+       extracted int1.
    * - R11
      - 25 chain runs of 11 to 22 core-minutes each cannot fit the CI aim.
      - blocks the CI budget
@@ -205,7 +207,7 @@ reviewed by hand calculation (R9 to R13).
        the DAC too.
      - breaks a rule
      - scripts/load_free.py writes build/lvs/int1.spice from circuits/int1.spice, ota.spice and
-       bsw.spice without their Cw* capacitors. The files in circuits/ keep them.
+       bswr.spice without their Cw* capacitors. The files in circuits/ keep them.
      - LVS of int1 in signoff/int1.toml and tests/test_load_free.py.
    * - R13
      - With CORNERS = slow fast the stock flow stops at floorplan, because the platform defines
@@ -223,7 +225,8 @@ units of 16 x 100 fF needs about 90 pF of integrating capacitance in int1. With 
 capacitor across int1 (20 units, returned to VCM in P1 and connected to V1 in P2), V1 swings
 0.4 V x \|z - 1\| / k3, and 440 units give +-0.27 V in a recurrence of the capacitor equations
 with an ideal bitstream. The cost is that int2's offset now reaches V2 times C_d / C_fb = 1.25,
-because int2 has no CDS (V2 must hold in P2). The OTA's input pair is sized for it.
+because int2 has no CDS (V2 must hold in P2). int2 therefore has its own amplifier, ota2, with
+four times the input and mirror area of int1's (doc/notes/int2-offset-dc-level.md).
 
 Recorded runs
 -------------
@@ -260,7 +263,7 @@ nulling zero lowest under the largest loads, which is worst where gm is highest 
 The dc bench was run once at ff_hot_low, the corner of the highest dc error, the highest switch
 resistance among the fast points and the lowest OTA gain.
 
-Two blocks miss their budget. Both misses also appear at the locked ss_cold and ss_hot corners,
+Two blocks missed their budget. Both misses also appear at the locked ss_cold and ss_hot corners,
 so they predate the crossings. Every specification row still holds at every crossing.
 
 - rcout keeps 4.6 to 5.0 time constants in a 500 ns track at high passives against six. The
@@ -270,8 +273,10 @@ so they predate the crossings. Every specification row still holds at every cros
   signoff/duntone.toml, and listed as pending.
 - int2's OTA holds 70 dB only up to 1.23 to 1.31 V at 1.62 V, against V2's peak of 1.33 V at 0.54
   of full scale. A second stage of 336/0.5 with a 48/0.5 mirror reaches 1.36 V and costs ota1 up
-  to 3.4 degrees of margin (doc/notes/ota-output-range-v2.md). Kept as the row int2_output_range,
-  and listed as pending.
+  to 3.4 degrees of margin (doc/notes/ota-output-range-v2.md). Kept as the row int2_output_range.
+  int2 now has its own amplifier, ota2, whose longer pair and mirror hold 70 dB up to 1.377 V
+  at ss_hot_rclow and 1.378 V at ss_hot (1.377 to 1.810 V over the corners and crossings), so the
+  row is met without touching int1's drawn OTA.
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +339,9 @@ so they predate the crossings. Every specification row still holds at every cros
    * - int2
      - ota_gain
      - ss_cold_typ
-     - 70 dB up to 1.30 V
+     - ota2: 70 dB up to 1.397 V (ota: 1.30 V)
      - 70 dB up to V2's peak of 1.33 V
-     - **missed**
+     - met
    * - rcout
      - rcout
      - ss_cold_typ
@@ -394,9 +399,9 @@ so they predate the crossings. Every specification row still holds at every cros
    * - int2
      - ota_gain
      - ff_hot_low
-     - 70 dB up to 1.23 V
+     - ota2: 70 dB up to 1.384 V (ota: 1.23 V)
      - 70 dB up to V2's peak of 1.33 V
-     - **missed**
+     - met
    * - rcout
      - rcout
      - ff_hot_low
@@ -460,7 +465,7 @@ so they predate the crossings. Every specification row still holds at every cros
    * - int2
      - ota_gain
      - ff_cold_high
-     - 70 dB up to 1.75 V
+     - ota2: 70 dB up to 1.809 V (ota: 1.75 V)
      - 70 dB up to V2's peak of 1.33 V
      - met
    * - rcout
@@ -520,9 +525,9 @@ so they predate the crossings. Every specification row still holds at every cros
    * - int2
      - ota_gain
      - ss_hot_rclow
-     - 70 dB up to 1.25 V
+     - ota2: 70 dB up to 1.377 V (ota: 1.25 V)
      - 70 dB up to V2's peak of 1.33 V
-     - **missed**
+     - met
    * - rcout
      - rcout
      - ss_hot_rclow
@@ -580,7 +585,7 @@ so they predate the crossings. Every specification row still holds at every cros
    * - int2
      - ota_gain
      - ff_cold_rchigh
-     - 70 dB up to 1.76 V
+     - ota2: 70 dB up to 1.810 V (ota: 1.76 V)
      - 70 dB up to V2's peak of 1.33 V
      - met
    * - rcout

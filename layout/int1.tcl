@@ -102,6 +102,45 @@ set cap_strip_x 3.4
 
 proc pin {net x y kind} { return [list $net $x $y $kind] }
 
+# nx by ny MIM units centred from (x0, y0): bottom plates joined on met3, top plates on met4
+# through straps in the row gaps. Returns the two pins, the top and the right edge.
+proc cap_block {name nx ny x0 y0 nets} {
+    global cap_strip_x
+    set c [device_cell cap]
+    set px 10.78
+    set py 9.32
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            set ux [expr {$x0 + $i * $px}]
+            set uy [expr {$y0 + $j * $py}]
+            place $c $ux $uy "${name}_${j}_${i}"
+            if {$i > 0} { rect m3 [expr {$ux - $px + 4.0}] [expr {$uy - 1.0}] [expr {$ux - 4.0}] [expr {$uy + 1.0}] }
+            if {$j > 0} { rect m3 [expr {$ux - 3.0}] [expr {$uy - $py + 3.3}] [expr {$ux + 1.0}] [expr {$uy - 3.3}] }
+            if {$j > 0} { rect m4 [expr {$ux - 3.0}] [expr {$uy - $py + 3.0}] [expr {$ux + 1.0}] [expr {$uy - 3.0}] }
+        }
+        if {$j > 0} {
+            set sy [expr {$y0 + ($j - 0.5) * $py}]
+            hwire m4 $sy [expr {$x0 - 3.0}] [expr {$x0 + ($nx - 1) * $px + 1.0}] 1.4
+        }
+    }
+    lassign $nets ntop nbottom
+    set ux [expr {$x0 + ($nx - 1) * $px}]
+    set uy [expr {$y0 + ($ny - 1) * $py}]
+    # top plate: met4 up to a landing clear of the capm spacing to met3
+    set lx [expr {$ux - 1.0}]
+    set ly [expr {$uy + 3.46 + 1.34 + 0.3}]
+    vwire m4 $lx [expr {$uy + 3.0}] [expr {$ly + 0.22}] 1.0
+    if {$ny == 1 && $nx > 1} {
+        # a single row has no gap strap: its top plates join on a met4 line above it
+        for {set i 0} {$i < $nx - 1} {incr i} {
+            vwire m4 [expr {$x0 + $i * $px - 1.0}] [expr {$uy + 3.0}] [expr {$ly + 0.22}] 1.0
+        }
+        hwire m4 $ly [expr {$x0 - 1.5}] [expr {$lx + 0.5}] 1.0
+    }
+    set pins [list [pin $ntop $lx $ly v3] [pin $nbottom [expr {$ux + $cap_strip_x}] [expr {$uy + 3.2}] v2]]
+    return [list $pins [expr {$uy + 3.66}] [expr {$ux + 4.39}]]
+}
+
 proc build_row {cell devices track_order ports} {
     global cap_strip_x
     cellname create $cell
@@ -110,7 +149,7 @@ proc build_row {cell devices track_order ports} {
     set x 0.0
     set pins {}
     set top 0.0
-    set cap_tops {}
+    set over {}
     foreach device $devices {
         lassign $device name kind params nets
         switch $kind {
@@ -167,53 +206,56 @@ proc build_row {cell devices track_order ports} {
                 set top [expr {max($top, $cy + $hh)}]
             }
             capblock {
-                # nx by ny MIM units: bottom plates joined on met3, top plates on met4
-                # through straps in the row gaps
                 lassign $params nx ny
-                set c [device_cell cap]
-                set px 10.78
-                set py 9.32
-                set x0 [expr {$x + 4.39}]
-                set y0 3.66
-                for {set j 0} {$j < $ny} {incr j} {
-                    for {set i 0} {$i < $nx} {incr i} {
-                        set ux [expr {$x0 + $i * $px}]
-                        set uy [expr {$y0 + $j * $py}]
-                        place $c $ux $uy "${name}_${j}_${i}"
-                        if {$i > 0} { rect m3 [expr {$ux - $px + 4.0}] [expr {$uy - 1.0}] [expr {$ux - 4.0}] [expr {$uy + 1.0}] }
-                        if {$j > 0} { rect m3 [expr {$ux - 3.0}] [expr {$uy - $py + 3.3}] [expr {$ux + 1.0}] [expr {$uy - 3.3}] }
-                        if {$j > 0} { rect m4 [expr {$ux - 3.0}] [expr {$uy - $py + 3.0}] [expr {$ux + 1.0}] [expr {$uy - 3.0}] }
-                    }
-                    if {$j > 0} {
-                        set sy [expr {$y0 + ($j - 0.5) * $py}]
-                        hwire m4 $sy [expr {$x0 - 3.0}] [expr {$x0 + ($nx - 1) * $px + 1.0}] 1.4
-                    }
-                }
-                lassign $nets ntop nbottom
-                set ux [expr {$x0 + ($nx - 1) * $px}]
-                set uy [expr {$y0 + ($ny - 1) * $py}]
-                # top plate: met4 up to a landing clear of the capm spacing to met3
-                set lx [expr {$ux - 1.0}]
-                set ly [expr {$uy + 3.46 + 1.34 + 0.3}]
-                vwire m4 $lx [expr {$uy + 3.0}] [expr {$ly + 0.22}] 1.0
-                lappend pins [pin $ntop $lx $ly v3]
-                lappend pins [pin $nbottom [expr {$ux + $cap_strip_x}] [expr {$uy + 3.2}] v2]
-                lappend cap_tops [expr {$uy + 3.66}]
-                set x [expr {$ux + 4.39 + $gap}]
-                set top [expr {max($top, $uy + 3.66)}]
+                lassign [cap_block $name $nx $ny [expr {$x + 4.39}] 3.66 $nets] cpins ctop cright
+                lappend pins {*}$cpins
+                set x [expr {$cright + $gap}]
+                set top [expr {max($top, $ctop)}]
+            }
+            capover {
+                lappend over $device
             }
         }
     }
     set width $x
 
     # TRACKS
-    set base [expr {$top + 2.5}]
+    # Over a row of transistors alone they start close above it, so the risers stay short.
+    set base [expr {$top + ($top > 10.0 ? 2.5 : 1.5)}]
     set pitch 0.9
     set k 0
     array set track_y {}
     foreach net $track_order {
         set track_y($net) [expr {$base + $k * $pitch}]
         incr k
+    }
+    set height [expr {$base + ($k - 1) * $pitch + 0.2}]
+
+    # CAPACITORS OVER THE TRACKS, at the right end, 1.5 um clear of the top track
+    set over_left $width
+    foreach device $over {
+        lassign $device name kind params nets
+        lassign $params nx ny
+        # moved right until neither of its pins lands on a riser of the row
+        set x0 [expr {$width - $gap - 4.39 - ($nx - 1) * 10.78}]
+        set taken {}
+        foreach p $pins { lappend taken [lindex $p 1] }
+        while 1 {
+            set last [expr {$x0 + ($nx - 1) * 10.78}]
+            set clear 1
+            foreach t $taken {
+                foreach q [list [expr {$last - 1.0}] [expr {$last + $cap_strip_x}]] {
+                    if {abs($t - $q) < 0.7} { set clear 0 }
+                }
+            }
+            if {$clear} break
+            set x0 [expr {$x0 + 0.05}]
+        }
+        set width [expr {max($width, $last + 4.39 + 1.0)}]
+        set over_left [expr {$x0 - 4.39}]
+        lassign [cap_block $name $nx $ny $x0 [expr {$height + 1.5 + 3.66}] $nets] cpins ctop cright
+        lappend pins {*}$cpins
+        set height [expr {$ctop + 1.7}]
     }
     array set span {}
     foreach p $pins {
@@ -246,12 +288,15 @@ proc build_row {cell devices track_order ports} {
         hwire m3 $track_y($net) $a $b 0.4
     }
     save $cell
-    return [list $width [expr {$base + ($k - 1) * $pitch + 0.2}] [array get track_y]]
+    return [list $width $height [array get track_y] $over_left]
 }
 
 # BOOTSTRAPPED SWITCH
-# The switch and its input device sit at the right, next to the boost capacitor, and the B
-# track is the top one, farthest from the clock.
+# The tracks start just above the transistors, with the switch's own nodes lowest, so that
+# the risers of gate, boost and bottom plate stay short, and none of them runs beside A or B.
+# The boost capacitor stands over the tracks with a grounded track between it and B. A
+# drawing with the capacitor in the row and 21 um risers put 27 to 39 fF on those nodes and
+# moved the chain's dc level (doc/notes/int1-extracted-dc.md).
 
 set bsw_devices {
     {xmpi pfet {0.84 0.15 1} {ckb CK VDDA VDDA}}
@@ -265,12 +310,12 @@ set bsw_devices {
     {xmzg nfet {0.42 0.15 1} {ctrl gate bottom VSS}}
     {xmct pfet {1 0.15 1} {VDDA gate boost boost}}
     {xmtg pfet {2 0.15 1} {gate ctrl boost boost}}
-    {xmin nfet {1 0.15 1} {bottom gate A VSS}}
+    {xmin nfet {1 0.15 1} {bottom gate R VSS}}
     {xmsw nfet {4 0.15 1} {A gate B VSS}}
-    {xcb capblock {1 2} {boost bottom}}
+    {xcb capover {2 1} {boost bottom}}
 }
-set bsw_tracks {CK ckb VDDA VSS mid ctrl bottom boost gate A B}
-set bsw_info [build_row bsw $bsw_devices $bsw_tracks {CK VDDA VSS A B}]
+set bsw_tracks {gate boost bottom ctrl mid ckb CK VDDA R A B VSS}
+set bsw_info [build_row bswr $bsw_devices $bsw_tracks {CK VDDA VSS R A B}]
 
 # AMPLIFIER AND ITS RESISTORS
 # Input pair as A B B A between dummies, mirror pair as A B B A, the Miller array and its
@@ -440,25 +485,26 @@ cellname create int1
 load int1
 place cap_array 0 0 xarray
 
-lassign $bsw_info bsw_width bsw_height bsw_tracks
+lassign $bsw_info bsw_width bsw_height bsw_tracks bsw_cap_left
 array set bt $bsw_tracks
 lassign $ota_info ota_width ota_height ota_tracks
 array set ot $ota_tracks
 
-# switches below the array, B tracks on one line
-set y_b -9.0
+# switches below the array, B tracks on one line, their boost capacitors above it
+set y_b [expr {-9.0 - ($bsw_height - $bt(B) - 0.2)}]
 set y_sw [expr {$y_b - $bt(B)}]
 set sw_gap 4.0
 set x_sf1 [expr {$f_exit - 3.0 - $bsw_width}]
 set x_sf2 [expr {$dl_exit + 4.0}]
 set x_sy [expr {$x_sf1 - $sw_gap - $bsw_width}]
 set x_sd1 [expr {$x_sy - $sw_gap - $bsw_width}]
-set x_sd2 [expr {$d_right - $bsw_width + 4.0}]
-if {$y_exit < $x_sy || $y_exit > $x_sy + $bsw_width - 2.0} { error "xsy misses the Y line" }
-if {$d_left < $x_sd1 || $d_left > $x_sd1 + $bsw_width - 2.0} { error "xsd1 misses the C_d line" }
+set x_sd2 [expr {$d_right - 4.0}]
+# each exit meets its switch's B track left of the boost capacitor
+if {$y_exit < $x_sy || $y_exit > $x_sy + $bsw_cap_left - 1.0} { error "xsy misses the Y line" }
+if {$d_left < $x_sd1 || $d_left > $x_sd1 + $bsw_cap_left - 1.0} { error "xsd1 misses the C_d line" }
 if {$x_sd2 < $x_sf2 + $bsw_width + $sw_gap} { error "xsd2 overlaps xsf2" }
 set switches [list xsd1 $x_sd1 xsy $x_sy xsf1 $x_sf1 xsf2 $x_sf2 xsd2 $x_sd2]
-foreach {name x} $switches { place bsw $x $y_sw $name }
+foreach {name x} $switches { place bswr $x $y_sw $name }
 
 # switch B nodes
 via2 $d_left $y_b
@@ -481,7 +527,8 @@ hwire m3 $y_b [expr {$x_sf1 + $bsw_width - 1.5}] [expr {$x_sf2 - 0.5}] 0.4
 set bus_order {VSS VDDA P1 P2 P1E P2E shield VCM shield V1 V2 shield IB1 shield P1B P1EB P2B P2EB}
 set bus_top [expr {$y_sw - 2.5}]
 set bus_left -80.0
-set bus_right [expr {$d_right + 20.0}]
+set x_amp_bus [expr {$x_sd2 + $bsw_width + 3.0}]
+set bus_right [expr {$x_amp_bus + 10.0}]
 set shield_x [expr {$bus_left + 3.0}]
 array set bus {}
 set shields {}
@@ -518,15 +565,17 @@ proc riser {x net y_track} {
     via3 $x $y_track
 }
 
+# clock, boost reference and input of each switch
 set switch_nets {
-    xsd1 {P1 VCM} xsy {P2E V1} xsf1 {P1 VCM} xsf2 {P2 V2} xsd2 {P2 V1}
+    xsd1 {P1 VCM VCM} xsy {P2E VCM V1} xsf1 {P1 VCM VCM} xsf2 {P2 V2 V2} xsd2 {P2 V1 V1}
 }
 foreach {name x} $switches {
-    lassign [dict get $switch_nets $name] clock input
+    lassign [dict get $switch_nets $name] clock reference input
     riser [expr {$x + 1.0}] $clock [expr {$y_sw + $bt(CK)}]
     riser [expr {$x + 2.0}] VDDA [expr {$y_sw + $bt(VDDA)}]
     riser [expr {$x + 3.0}] VSS [expr {$y_sw + $bt(VSS)}]
-    riser [expr {$x + 4.0}] $input [expr {$y_sw + $bt(A)}]
+    riser [expr {$x + 4.0}] $reference [expr {$y_sw + $bt(R)}]
+    riser [expr {$x + 5.0}] $input [expr {$y_sw + $bt(A)}]
 }
 
 # array ring to VSS: up between two switches, then onto a met3 bridge of the lower ring
@@ -549,10 +598,10 @@ units internal
 box values 0 0 0 0
 getcell ota v child 0 0 parent [expr {round($x_ota * 200)}] [expr {round($y_ota * 200)}]
 identify xamp
-set x_cds [expr {$x_ota - 4.0 - $bsw_width}]
+set x_cds [expr {$x_ota - 6.0 - $bsw_width}]
 set y_cds [expr {$y_s + $bt(B)}]
 box values 0 0 0 0
-getcell bsw v child 0 0 parent [expr {round($x_cds * 200)}] [expr {round($y_cds * 200)}]
+getcell bswr v child 0 0 parent [expr {round($x_cds * 200)}] [expr {round($y_cds * 200)}]
 identify xscds
 units microns
 if {abs(($y_ota - $ot(V1)) - ($y_cds - $bt(A))) > 0.001} { error "V1 tracks do not line up" }
@@ -567,7 +616,7 @@ via3 $x_s $y_s
 # amplifier supplies and bias down the right side
 set k 0
 foreach net {VDDA VSS IB1 VCM V1} {
-    set x [expr {$d_right + 8.0 + $k * 1.5}]
+    set x [expr {$x_amp_bus + $k * 1.5}]
     set y [expr {$y_ota - $ot($net)}]
     hwire m3 $y [expr {$x_ota + $ota_width - 1.5}] [expr {$x + 0.25}] 0.4
     riser $x $net $y
@@ -576,7 +625,7 @@ foreach net {VDDA VSS IB1 VCM V1} {
 
 # offset switch clock and supplies down the left side
 set k 0
-foreach {net track} {P1E CK VDDA VDDA VSS VSS} {
+foreach {net track} {P1E CK VDDA VDDA VSS VSS VCM R} {
     set x [expr {$x_cds - 4.0 - $k * 1.5}]
     set y [expr {$y_cds - $bt($track)}]
     hwire m3 $y [expr {$x - 0.25}] [expr {$x_cds - 0.5}] 0.4

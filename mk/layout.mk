@@ -3,7 +3,7 @@
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR    := build/layout
 LVS_DIR       := build/lvs
-INT1_SOURCES  := circuits/int1.spice circuits/ota.spice circuits/bsw.spice
+INT1_SOURCES  := circuits/int1.spice circuits/ota.spice circuits/bswr.spice
 
 .PHONY: layout
 

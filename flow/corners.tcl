@@ -1,0 +1,17 @@
+# CORNER REPORTS
+# The stock final report gives one worst slack over both corners, so each corner is
+# reported apart here, once the final parasitics are read.
+set corner_report $::env(REPORTS_DIR)/6_corners.rpt
+close [open $corner_report w]
+
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set file [open $corner_report a]
+    puts $file "\n=========================================================================="
+    puts $file "corner $corner $check"
+    puts $file "--------------------------------------------------------------------------"
+    close $file
+    report_checks -corner $corner -path_delay $delay -format full_clock_expanded \
+      -fields {slew cap input net fanout} -digits 3 >> $corner_report
+  }
+}

@@ -121,11 +121,52 @@ xsy, the same capacitors as at tt. Extracted and schematic samples must be compa
 distributions and not pair by pair, and eight samples say little about either.
 
 ## Fix
-- Redraw the bsw so that its internal nodes carry less capacitance, and rerun the dc bench with
-  the extraction. The schematic bsw's lumped loads do not reproduce the shift, so the check
-  must be made on the extracted cell (or a transient of the extracted bsw alone, with S and Y
-  loaded as in int1 and a step below 0.05 ns).
-- Keep xscds and xsy identical in layout and load. Their shares cancel to within 2 mV at tt,
-  and the margin of the dc row depends on that cancellation holding across mismatch.
-- Run the check of a redrawn switch at trtol 15 and at trtol 7. The first extraction moved by
-  0.2% between the two, because the switch turn-off is under-resolved at trtol 15.
+Three changes, each tried in copies of the dc deck (tt, trtol 15, extracted int1) before it went
+into the design.
+
+### 1. The switch cell redrawn
+Scaling the Cw on the internal nodes of xscds and xsy by 0.3 in the first extraction gave 0.144 %
+at tt and 0.912 % on sample 1 (2.732 % unscaled), so the cell was redrawn for low internal
+capacitance (`layout/int1.tcl`, BOOTSTRAPPED SWITCH):
+- The tracks start 1.5 um above the transistors instead of above the boost capacitor, which now
+  stands over the tracks as two units side by side. The risers shrink from about 21 um to 2 to
+  13 um.
+- The switch's own nodes take the lowest tracks (gate, boost, bottom plate, ctrl, mid), and a
+  VSS track lies between B and the capacitor.
+
+| node of xscds, extracted | first layout | redrawn |
+|---|---|---|
+| gate, total | 27.5 fF | 12.1 fF |
+| boost, total (12.4 fF of it the capacitor's fringe to its bottom plate) | 29.3 fF | 24.5 fF |
+| bottom plate, total | 38.5 fF | 28.9 fF |
+| gate to V1 | 3.9 fF | 0.37 fF |
+| bottom plate to V1 | 2.9 fF | 1.2 fF |
+| bottom plate to S | 0.09 fF | 0.11 fF |
+
+The dc level at tt came to +1.13 mV (0.27 %), but the mismatch samples still spread from +0.2 to
++5.0 mV, and sample 5 read 1.20 %.
+
+### 2. int2's amplifier sized for offset
+Most of that spread was int2's offset, which reaches V2 through C_d. int2 now has its own
+amplifier with four times the input and mirror area (`int2-offset-dc-level.md`).
+
+### 3. The boost lifted from VCM
+With ota2 in int2, sample 2 still stood 3.6 mV below the nominal. xscds and xsy lifted their
+boost capacitor from V1, the node that each switch connects, so at turn-off the capacitor's
+charge moved through V1 while the switch still conducted, and how much of it reached S or Y
+depended on the race of the cell's internal edges and on the mismatch of its small devices. In
+int1 the six switches are now `bswr` (`circuits/bswr.spice`), the bsw cell with a separate
+reference pin R for the boost: xscds and xsy take VCM, the four others their own input as
+before. int2's summing-node switches already boost from VCM for the same reason.
+
+| extracted int1, dc deck at tt, mV | nominal | samples 1 to 8 | largest |
+|---|---|---|---|
+| redrawn cell, ota2, boost from V1 | +1.79 | +2.56 -1.79 +1.51 +0.99 +2.64 +2.10 +1.49 +2.19 | 0.64 % |
+| redrawn cell, ota2, boost of xscds and xsy from VCM | +1.78 | +2.18 +0.92 +1.44 +0.73 +0.70 +1.74 +1.44 +0.69 | 0.53 % |
+
+These were hand edits of the extracted netlist; the results of the design as drawn, from signoff,
+are in the README.
+
+### Step size
+Adding four saved vectors and measurements to the deck moved sample 5 (boost from V1) from
++3.35 to +4.48 mV, so at trtol 15 a turn-off race of this kind is resolved to about 1 mV.

@@ -41,3 +41,12 @@ corners, where ss_hot is within 30 mV of the worst crossing.
   run at ss_hot_rclow again once int1 is extracted.
 - ota_gain costs about 1 s a corner, so out_high_70db_v (at least 1.33 V) can become a row of a
   project configuration at the four locked corners.
+
+## Fix as built
+int2 now has its own amplifier, `circuits/ota2.spice`, with the input pair and the mirror at four
+times the area and the same W/L as ota (pair 80/3, mirror 64/2), to cut int2's offset
+(`int2-offset-dc-level.md`). The longer mirror and pair raise the first stage's output
+resistance, and with the second stage unchanged the 70 dB range reaches 1.377 V at ss_hot_rclow,
+1.378 V at ss_hot, 1.384 V at ff_hot_low and 1.397 V at ss_cold_typ (ota_gain bench, schematic,
+with `benches/crossings.toml` for the crossings). The bench now sweeps ota on IB1 for V1's range
+and ota2 on IB2 for V2's. int1's drawn OTA is unchanged, so ota1's margin is not touched.
