@@ -182,8 +182,8 @@ reviewed by hand calculation (R9 to R13).
      - The output is swept in an inverting loop of two equal res_high_po resistors with INP at
        VCM, and the gain is taken as the change of output over the differential input.
      - benches/ota_gain.sp, which the int2_output_range row runs at every corner, int1's ota over
-       V1's range and int2's ota2 over V2's. The model bench that will take its parameters the
-       same way is not built yet (pending: model).
+       V1's range and int2's ota2 over V2's. The model bench takes its gain table the same way
+       (benches/model_gain.sp).
    * - R10
      - C_A's bottom plate Y floats in P1, so coupling from Y to DL, F or a clock acts as extra
        C_dac, C_fb or offset.
@@ -201,7 +201,9 @@ reviewed by hand calculation (R9 to R13).
        xtrtol restores it, and every chain bench runs at trtol 15. The ripple bench runs
        bench-fed for 80 us. The loop and settle benches take a coarser maximum step.
      - The before and after runs in doc/notes/chain-run-time.md. A clean-clone .ci/run took
-       12.3 minutes and 80.2 core-minutes on eight cores (README, sign-off cost).
+       23.2 minutes and 121 core-minutes on eight cores with the extracted int1, the model and the
+       flow (README, sign-off cost), about 340 core-minutes on a machine 2.8 times slower
+       (pending: ci_budget).
    * - R12
      - Stripping the wire loads from ota and bsw for int1's LVS would strip them from int2 and
        the DAC too.
@@ -213,8 +215,11 @@ reviewed by hand calculation (R9 to R13).
      - With CORNERS = slow fast the stock flow stops at floorplan, because the platform defines
        only the typical Liberty.
      - blocks the flow rows
-     - The flow script exports SLOW_LIB_FILES and FAST_LIB_FILES from the kit's libraries.
-     - Not built yet (pending: flow).
+     - scripts/flow.sh sets CORNERS = slow fast with SLOW_LIB_FILES and FAST_LIB_FILES from the
+       kit's ss_100C_1v60 and ff_n40C_1v95 libraries, and a 5% derate in the SDC.
+     - The flow bench (benches/flow.py), which reads each corner's worst setup and hold paths
+       from a report that flow/corners.tcl writes in the flow's final stage, and the rows
+       flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast.
 
 Change after review
 -------------------

@@ -21,57 +21,74 @@ temperature without trim.
 
 ## Results
 
-The schematic figures come from one `signoff run signoff/duntone.toml` on this machine
-(SIGNOFF OPEN, with only the rows in `signoff/pending` open), the extracted ones from a run of
-the same configuration with int1 taken from its layout (first layout, before the bus shields),
-and the int1 settling row from `signoff run signoff/int1.toml` on the shielded layout. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C),
-and the worst corner is given in parentheses.
+Every chain bench simulates int1 from its extracted layout (capacitance-only extraction) and the
+other blocks from their schematics. The extracted figures come from the clean-clone `.ci/run` of
+commit 1df82ce (SIGNOFF OPEN for both configurations, with only the rows in `signoff/pending`
+open). The schematic column is the CI run of commit c4aa1e4, before int1's switches took their
+boost from VCM and int2 got its own amplifier, and is kept for comparison. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and
+the worst corner is given in parentheses.
 
-| row | figure | limit | schematic | int1 extracted | status |
+| row | figure | limit | schematic (c4aa1e4) | int1 extracted (1df82ce) | status |
 |---|---|---|---|---|---|
-| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.260 % | 0.877 % | met |
-| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.295 % (ff_hot) | 1.136 % (ss_hot) | met |
-| dc_level | dc.err_pct | at most 1 % | 0.375 % (ff_hot) | 0.820 % (tt) | met |
-| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.710 % (seed 8) | 2.73 % (seed 1) | met on the schematic, missed extracted |
-| supply_current | idd.analog_ma | at most 0.9 mA | 0.427 mA | | met |
-| int1_settling | settle.int1_ns | at most 110 ns | 84.7 ns (ss_hot) | 92.0 ns (ss_hot) | met |
-| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 64.9 deg (ff_hot) | 62.1 deg (ff_hot) | met |
-| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 99.9 deg (ff_hot) | 98.6 deg (ff_hot) | met |
+| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.260 % | 0.469 % | met |
+| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.295 % (ff_hot) | 0.893 % (ss_hot) | met |
+| dc_level | dc.err_pct | at most 1 % | 0.375 % (ff_hot) | 0.546 % (ff_hot) | met |
+| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.710 % (seed 8) | 0.705 % (seed 6) | met |
+| supply_current | idd.analog_ma | at most 0.9 mA | 0.427 mA | 0.434 mA | met |
+| int1_settling | settle.int1_ns | at most 110 ns | 84.7 ns (ss_hot) | 90.8 ns (ss_hot) | met, held open by int1.toml |
+| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 64.9 deg (ff_hot) | 62.6 deg (ff_hot) | met |
+| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 99.9 deg (ff_hot) | 80.8 deg (ff_hot) | met |
 | tone_bit_errors | tone.bit_errors | 0 | 0 | 0 | met |
-| rcout_track_time_constants | rcout.track_taus | at least 6 | 4.60 (ss_hot) | | missed, pending |
-| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.256 V (ss_hot) | | missed, pending |
-| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 27.3 dB (ff_hot) | 27.3 dB (ff_hot) | missed |
-| rtl_bench | rtl.failures | 0 | 0 (RTL) | | met |
-| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm (RTL) | | met |
-| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % (RTL) | | met |
-| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg (RTL) | | met |
-| rtl_reset | reset.unknown_outputs | 0 | 0 (Icarus) | | met |
-| sndr, thd, model_agreement, sndr_stretch | model, agree | | | | not built |
-| flow rows | flow | | | | not built |
+| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.256 V (ss_hot, ota) | 1.352 V (ss_hot, ota2) | met |
+| rcout_track_time_constants | rcout.track_taus | at least 6 | 4.60 (ss_hot) | 4.60 (ss_hot) | missed, pending |
+| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 27.3 dB (ff_hot) | 28.0 dB (ff_hot) | missed |
+| sndr | model.sndr_db | at least 52 dB | | 65.7 dB (ff_hot, model) | met |
+| sndr_stretch | model.sndr_db | at least 58 dB (stretch) | | 65.7 dB (ff_hot, model) | met |
+| thd | model.thd_dbc | at most -60 dBc | | -83.7 dBc (ff_hot, model) | met |
+| model_agreement | agree.amp_diff_pct | at most 1 % | | | not built, pending |
+| flow_violations | flow.route_violations | 0 | | 0 (flow) | met |
+| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | | 194.79 ns, 0.843 ns | met |
+| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | | 198.08 ns, 0.221 ns | met |
+| rtl_bench | rtl.failures | 0 | 0 (RTL) | 0 (RTL) | met |
+| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm (RTL) | 15.83 ppm (RTL) | met |
+| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % (RTL) | 0.00075 % (RTL) | met |
+| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg (RTL) | 0.00002 deg (RTL) | met |
+| rtl_reset | reset.unknown_outputs | 0 | 0 (Icarus) | 0 (Icarus) | met |
 
-The chain benches simulate the schematic int1. With the extracted int1 the dc level at tt moves
-from 0.19 % to 0.82 % (0.61 % after grounded shields were put between the clock and reference
-lines of the port bus) and three of the eight mismatch samples exceed 1 %, so the chain is not
-signed off on the extracted netlist yet. The drawn bootstrapped switches carry 27 to 39 fF on
-their gate, boost and bottom-plate nodes against the 2 to 3 fF in `circuits/bsw.spice`, which
-changes the charge that the offset-sampling switch and C_A's bottom-plate switch leave behind
-(`doc/notes/int1-extracted-dc.md`). int1's own
-configuration holds its settling row open for another reason: the settle bench places int1
-among its neighbours, and signoff wants them drawn too.
+The first drawing of int1 moved the dc level at tt from 0.19 % to 0.82 %, and three of the eight
+mismatch samples went over 1 %. Three changes brought the extracted chain inside every row
+(`doc/notes/int1-extracted-dc.md`, `doc/notes/int2-offset-dc-level.md`):
+- The switch cell was redrawn with short risers, which cut the capacitance on its gate, boost
+  and bottom-plate nodes and the gate's coupling to V1 from 3.9 to 0.37 fF.
+- int1's switches became `bswr`, whose boost capacitor is lifted from a reference pin. The two
+  that close S and Y take VCM, so at turn-off the capacitor's charge no longer passes through V1
+  while the switch still conducts.
+- int2 got its own amplifier, ota2, with a mirror of sixteen times the area, because int2's
+  offset reaches V2 through C_d. It also holds 70 dB up to 1.35 V and closes int2_output_range.
 
-The tone bench gives 0.8030 Vpp at the converter against a prediction of 0.8009 Vpp at tt, with
+The filter model (`model/`, a real-number SystemVerilog model run with the RTL in Icarus) takes
+its amplifier, switch and capacitor figures from block simulations at each corner and reads 65.7
+to 66.2 dB SNDR over 0 to 100 kHz and -84.0 to -83.7 dBc THD (model bench, CI run of 1df82ce).
+Its kT/C noise is an estimate from a seeded generator sized by each switched capacitor, and
+amplifier noise is left out. At 0.54 of full scale its THD is -82.5 dBc, and the RTL raises its
+range flag there, which stands open in `signoff/pending`. The logic goes through the kit's stock
+OpenROAD flow on sky130hd at 4 MHz (`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or
+antenna violation.
+
+The tone bench gives 0.7971 Vpp at the converter against a prediction of 0.8009 Vpp at tt, with
 0 bit errors against the integer model over 800 bits. It fits the samples that the 2 pF
 capacitor holds, with the capacitor reset to VCM before each track. The mean of OUT over a
-bitstream period reads 1.0 to 1.8 % low at the four corners, because each reset draws charge
-through rcout (tone.out_amp_err_pct, dc.avg_err_pct). Further tone figures, schematic:
+bitstream period reads 1.7 to 2.7 % low at the four corners, because each reset draws charge
+through rcout (tone.out_amp_err_pct, dc.avg_err_pct). Further tone figures, int1 extracted
+(CI run of 1df82ce):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| start_us, reset to a tone within 1 % | 52.7 | none | 51.7 | 53.7 |
-| fit_residual_mv, largest held sample off the fit | 1.05 | 16.4 | 1.07 | 0.99 |
-| clock_feedthrough_mv, worst hold window | 11.9 | 9.7 | 9.4 | 13.0 |
-| clock_feedthrough_median_mv | 4.6 | 3.7 | 4.0 | 5.8 |
+| start_us, reset to a tone within 1 % | 53.7 | none | 51.7 | 54.7 |
+| fit_residual_mv, largest held sample off the fit | 1.09 | 15.8 | 1.29 | 1.16 |
+| clock_feedthrough_mv, worst hold window | 11.7 | 9.9 | 9.5 | 12.7 |
+| clock_feedthrough_median_mv | 5.0 | 4.2 | 4.4 | 6.5 |
 
 At ss_cold the held samples leave the fitted sine by up to 16 mV at the tone's peaks, where V2
 and its 160 to 300 mV jump at each P2 run into the OTA's range at 1.62 V, so no start time is
@@ -87,16 +104,19 @@ Figures that are not rows, from block benches on the schematic: the OTA has 73.2
 DC gain at VCM and draws 190 to 200 uA, and its slew rate (10 to 15 V/us) is below the plan's
 20 V/us. The bootstrapped switch's on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold.
 The crossings of the corners (`doc/design_review.rst`) found rcout and int2's output range short,
-and nothing else.
+and nothing else. int2's range is now closed by ota2, and rcout stays open.
 
 ### int1 layout
 
 ![int1](doc/int1.png)
 
-int1 is drawn by `layout/int1.tcl` from the kit's generators in Magic, 388.6 x 340.1 um
-(132,178 um2). The capacitor array is 25 x 25 units with C_dac and C_fb interleaved at its
+int1 is drawn by `layout/int1.tcl` from the kit's generators in Magic, 432.7 x 344.3 um
+(148,970 um2). The capacitor array is 25 x 25 units with C_dac and C_fb interleaved at its
 centre, C_d in two point-symmetric columns, C_A around them and a ring of dummies. The OTA's
 input pair and mirror are common-centroid, and the six switches are one cell placed six times.
+The switch cell carries its tracks just above its transistors, with the boost capacitor over the
+tracks, which keeps 12 fF on its gate node against 27.5 fF in the first drawing, where the dc
+level moved with it (`doc/notes/int1-extracted-dc.md`).
 DRC (KLayout and Magic), LVS (631 devices, 15 ports) and extraction pass, and the planted fault
 (one C_fb unit wired to D) is caught by LVS. Extracted capacitance to C_A's floating plate Y and
 to the summing node S, from `scripts/coupling.py` on signoff's extracted netlist:
@@ -105,8 +125,8 @@ to the summing node S, from `scripts/coupling.py` on signoff's extracted netlist
 |---|---|
 | Y to DL | 0.305 fF |
 | Y to F | 0.022 fF |
-| Y to P2E | 0.054 fF |
-| S to P1E | 0.057 fF |
+| Y to P2E | 0.048 fF |
+| S to P1E | 0.051 fF |
 | S or Y to any other clock phase | 0 |
 
 Magic also reports 5.7 to 6.2 fF between the plates of every MIM unit on top of the kit's
@@ -114,21 +134,26 @@ device, which moves C_dac and C_fb alike.
 
 ### Sign-off cost
 
-A clean-clone `bash .ci/run` of commit c4aa1e4 on this machine (eight cores, nothing else
-running, empty HOME) took 12.3 minutes and 80.2 core-minutes (user and system time of all its
-processes) and exited 0 with both configurations OPEN. Machines of our kind differ by up to
-about 2.8 times in speed, so a slower one would need some 225 core-minutes, under 2 hours on two
-cores. The longest run of each bench, with eight runs sharing the eight cores:
+A clean-clone `bash .ci/run` of commit 1df82ce on this machine (eight cores, empty HOME, with a
+copy of the shared lock beside it and little else running) took 23.2 minutes and 121 core-minutes
+(user and system time of all its processes) and exited 0 with both configurations OPEN. That is
+within the 240 core-minutes on this machine, but machines of our kind differ by up to about 2.8
+times in speed, and a slower one would need some 340 core-minutes, more than two cores give in
+2 hours. The extracted int1 made every chain run about a third dearer, and the flow and the model
+added some 16 core-minutes. The longest run of each bench, with eight runs sharing the eight
+cores:
 
 | bench | runs | longest run | limit |
 |---|---|---|---|
-| tone (800 clocks, logic in d_cosim) | 4 | 271 s | 50 min |
-| dc (600 clocks), with 8 mismatch samples | 12 | 210 s | 45 min |
-| ripple (80 us) | 4 | 100 s | 15 min |
-| loop | 4, and 4 more for the planted Miller fault | 64 s | 10 min |
-| settle, chain and int1.toml | 8 | 60 s | 10 min |
-| idd | 1 | 26 s | 10 min |
-| rcout, ota_gain | 8 | 1 s | 5 min |
+| tone (800 clocks, logic in d_cosim) | 4 | 370 s | 50 min |
+| dc (600 clocks), with 8 mismatch samples | 12 | 304 s | 45 min |
+| flow (stock OpenROAD flow, two threads) | 1 | 471 s | 52 min |
+| ripple (80 us) | 4 | 138 s | 15 min |
+| loop | 4, and 4 more for the planted Miller fault | 68 s | 10 min |
+| settle, chain and int1.toml | 8 | 56 s | 10 min |
+| model (block figures and the Icarus record) | 4, and 4 more for the planted fault | 36 s | 4 min |
+| idd | 1 | 35 s | 10 min |
+| rcout, ota_gain | 8 | 2 s | 5 min |
 
 Any XSPICE instance makes ngspice drop trtol to 1 for the whole circuit, which had tripled the
 time points of the benches with the logic. `set xtrtol=15` and `trtol=15` put every chain bench
@@ -146,8 +171,11 @@ their span (`doc/notes/chain-run-time.md`).
   feedback units are returned to VCM in P1 and connected between the held V2 and the summing
   node in P2. The damping capacitor sits across int1. int2 samples V1 at the end of P2 and
   integrates in P1.
-- Switches above VREFN are bootstrapped NMOS cells (`bsw`, `bsw_small`). The OTAs have an NMOS
-  input pair at 0.9 V.
+- Switches above VREFN are bootstrapped NMOS cells (`bsw`, `bsw_small`). int1's six switches are
+  `bswr`, whose boost capacitor is lifted from a separate reference pin, so the switches that
+  close S and Y take their boost from VCM and not from V1. The OTAs have an NMOS input pair at
+  0.9 V. int2's amplifier (`ota2`) has a mirror of sixteen times the area of int1's, because
+  int2's offset reaches V2 through C_d while int1's is removed by CDS.
 - rcout is 6.6 kohm of res_high_po with its own 10 pF, so a 500 ns track of the ADC lasts six
   time constants even when the ADC returns its capacitor to VCM before each track.
 
@@ -160,8 +188,9 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | bias | circuits/bias.spice | VDDA VSS IREF IB1 IB2 |
 | clkgen | circuits/clkgen.spice | VDDA VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKL |
 | bsw, bsw_small | circuits/bsw.spice, circuits/bsw_small.spice | VDDA VSS CK A B |
+| bswr | circuits/bswr.spice | VDDA VSS CK R A B |
 | dac | circuits/dac.spice | VDDA VSS BIT P1 P1B P2 P2B VREFP VREFN VCM DL |
-| ota | circuits/ota.spice | VDDA VSS IB INP INN OUT |
+| ota, ota2 | circuits/ota.spice, circuits/ota2.spice | VDDA VSS IB INP INN OUT |
 | int1 | circuits/int1.spice, layout/int1.tcl | VDDA VSS IB1 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DL V2 V1 |
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
 | rcout | circuits/rcout.spice | V2 OUT VSS |
@@ -194,6 +223,7 @@ layout, runs the tests, runs `signoff run` on each configuration in `signoff/` a
 | make test | pytest: the integer model, the measurements and the design's nominal figures |
 | make tone | the tone bench at one corner (CORNER=tt by default) and its plot |
 | make signoff | signoff run on every configuration |
+| make flow | the logic through the stock OpenROAD flow (build/flow), its figures and doc/flow.png |
 | make rtl-check | the rtl and reset benches and their tests |
 | make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, v2_offset, clkgen, dac, bias), from benches/recorded.toml |
 | signoff sim benches/crossings.toml BENCH --corner C | a block bench at a crossing of the corners (ss_cold_typ, ff_hot_low, ff_cold_high, ss_hot_rclow, ff_cold_rchigh) |

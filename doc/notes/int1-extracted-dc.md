@@ -148,7 +148,8 @@ The dc level at tt came to +1.13 mV (0.27 %), but the mismatch samples still spr
 
 ### 2. int2's amplifier sized for offset
 Most of that spread was int2's offset, which reaches V2 through C_d. int2 now has its own
-amplifier with four times the input and mirror area (`int2-offset-dc-level.md`).
+amplifier with a larger mirror (`int2-offset-dc-level.md`). The hand runs below used a version
+that also had a larger input pair (ota2 80/3 pair, 64/2 mirror).
 
 ### 3. The boost lifted from VCM
 With ota2 in int2, sample 2 still stood 3.6 mV below the nominal. xscds and xsy lifted their
@@ -164,8 +165,9 @@ before. int2's summing-node switches already boost from VCM for the same reason.
 | redrawn cell, ota2, boost from V1 | +1.79 | +2.56 -1.79 +1.51 +0.99 +2.64 +2.10 +1.49 +2.19 | 0.64 % |
 | redrawn cell, ota2, boost of xscds and xsy from VCM | +1.78 | +2.18 +0.92 +1.44 +0.73 +0.70 +1.74 +1.44 +0.69 | 0.53 % |
 
-These were hand edits of the extracted netlist; the results of the design as drawn, from signoff,
-are in the README.
+These were hand edits of the extracted netlist. With the cell as drawn and ota2 as built, the CI
+run of 1df82ce reads 0.351 % at tt and at most 0.705 % over the eight samples, and dc_level
+0.546 % at ff_hot.
 
 ### Step size
 Adding four saved vectors and measurements to the deck moved sample 5 (boost from V1) from

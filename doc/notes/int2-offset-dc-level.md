@@ -24,12 +24,17 @@ P2 in the last clock:
 | difference | +1.10 mV | -1.42 mV | +1.91 mV |
 
 ## Fix
-int2 gets its own amplifier, `circuits/ota2.spice`: the OTA of int1 with the input pair and the
-mirror at four times the area and the same W/L (pair 80/3, mirror 64/2), which halves their
-offset. int1's drawn OTA keeps its sizes. The longer mirror also raises the OTA's output
-resistance, and the 70 dB range now reaches 1.377 V at ss_hot_rclow and 1.378 V at ss_hot, above
-V2's 1.33 V peak (ota_gain bench at every corner and crossing, schematic), so the
+int2 gets its own amplifier, `circuits/ota2.spice`: the OTA of int1 with its mirror at sixteen
+times the area and the same W/L (64/2 against 16/0.5). int1's drawn OTA keeps its sizes. The
+longer mirror also raises the first stage's output resistance, and the 70 dB range reaches
+1.352 V at ss_hot and 1.350 V at ss_hot_rclow, above V2's 1.33 V peak (ota_gain bench), so the
 int2_output_range row is met as well.
+
+We first also took the input pair to four times the area (80/3). Its larger gate then made the
+loop bench read a loop gain that fell to 0.05 at 90 MHz and rose again to 1.13 at the 250 MHz
+tone at ss_hot, so the bench could not judge the margin. A voltage injection is only valid where
+the impedance into the gate is well above that of the summing node, and the larger gate lowers
+it. The pair stays as in ota.
 
 Samples of the dc deck at tt with the extracted int1 (redrawn switch, its boost still lifted from
 the switched node), error of the held sample in mV:
@@ -42,3 +47,7 @@ the switched node), error of the held sample in mV:
 
 Sample 2 stays 3.6 mV from the nominal with ota2: that share comes from int1's switches, and
 `int1-extracted-dc.md` follows it.
+
+With the design as built (mirror 64/2, pair 40/1.5, and int1's switches boosted from VCM), the
+CI run of 1df82ce reads 0.351 % at tt and 0.030 to 0.705 % over the eight samples (extracted
+int1). The larger pair would have narrowed the spread further (0.53 % at most in the hand runs).
