@@ -17,7 +17,7 @@ def main(source, target):
     axis.plot(time, data["v(out)"], linewidth=0.8, label="OUT")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("duntone tone, schematic at tt (tone bench, 800 clocks)")
+    axis.set_title("duntone tone, int1 extracted, at tt (tone bench, 800 clocks)")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()

@@ -97,7 +97,7 @@ reach their working levels within the first clock after a 1 us supply ramp.
 
 ![tone at tt](doc/tone.png)
 
-`doc/tone.png` is the tone bench at tt (schematic, `make tone`). The grey trace is V2, whose
+`doc/tone.png` is the tone bench at tt with int1 extracted (`make tone`, drawn from the CI run of 1df82ce). The grey trace is V2, whose
 spikes at the start of each P2 come from the feedback units of int1 being connected to it.
 
 Figures that are not rows, from block benches on the schematic: the OTA has 73.2 to 76.0 dB of
