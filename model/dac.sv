@@ -16,7 +16,7 @@ module dac_model (
     wait (file.loaded);
     vrefp = file.get("vrefp");
     vrefn = file.get("vrefn");
-    boltzmann_t = 1.380649e-23 * file.get("temperature_k");
+    boltzmann_t = file.thermal_energy();
     // The kT/C noise of C_dac in both phases is an estimate, taken as a white voltage
     sigma = file.get("noise_scale") * $sqrt(2.0 * boltzmann_t / (file.get("c_dac_units") * file.get("unit_cap_f")));
     seed  = $rtoi(file.get("seed")) + 1;

@@ -38,7 +38,7 @@ module int1_model (
     // The kT/C noise is an estimate. Every capacitor that a switch leaves on S gets kT C of
     // charge. P1 opens the offset switch on the whole node and takes F and D to VCM, and P2 opens
     // Y on C_A and returns F and D to V2 and V1. C_dac's own noise is in the DAC's level.
-    boltzmann_t = 1.380649e-23 * file.get("temperature_k");
+    boltzmann_t = file.thermal_energy();
     sigma_p1 = file.get("noise_scale") * $sqrt(boltzmann_t * (c_total + c_fb + c_d));
     sigma_p2 = file.get("noise_scale") * $sqrt(boltzmann_t * (c_a + c_fb + c_d));
     seed     = $rtoi(file.get("seed")) + 2;

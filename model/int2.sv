@@ -28,7 +28,7 @@ module int2_model (
     phase_s = file.get("phase_s");
 
     // The kT/C noise is an estimate, from C_in2 sampled on V1 in P2 and on VCM in P1.
-    boltzmann_t = 1.380649e-23 * file.get("temperature_k");
+    boltzmann_t = file.thermal_energy();
     sigma = file.get("noise_scale") * $sqrt(2.0 * boltzmann_t * c_in);
     seed  = $rtoi(file.get("seed")) + 3;
 

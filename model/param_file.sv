@@ -80,6 +80,11 @@ module param_file;
     return first[found];
   endfunction
 
+  // kT at the corner's temperature, for the kT/C estimates
+  function automatic real thermal_energy();
+    return 1.380649e-23 * get("temperature_k");
+  endfunction
+
   function automatic int rows(input string name);
     int total = 0;
     for (int index = 0; index < count; index++)

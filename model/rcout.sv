@@ -33,7 +33,7 @@ module rcout_model (
     end
 
     // The kT/C noise is an estimate, from R's noise on OUT and the converter's own sampling
-    boltzmann_t = 1.380649e-23 * file.get("temperature_k");
+    boltzmann_t = file.thermal_energy();
     sigma_out = file.get("noise_scale") * $sqrt(boltzmann_t / c_out);
     sigma_adc = file.get("noise_scale") * $sqrt(boltzmann_t / c_adc);
     seed = $rtoi(file.get("seed")) + 4;
