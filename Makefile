@@ -20,7 +20,7 @@ test: build
 # MAIN JOB
 tone: build
 	signoff sim $(SIGNOFF_CONFIG) tone --corner $(CORNER)
-	PYTHONPATH=python $(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png
+	PYTHONPATH=python $(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png "tone bench at $(CORNER)"
 
 signoff: build
 	status=0; \

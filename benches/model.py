@@ -39,7 +39,7 @@ def environment():
 
 # BLOCK SIMULATIONS
 
-def simulate(deck, folder, header, netlist):
+def simulate(deck, folder, header, netlist, minutes=SPICE_MINUTES):
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().splitlines()
     text = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
@@ -49,9 +49,9 @@ def simulate(deck, folder, header, netlist):
     with open(folder / "run.log", "w") as log:
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=SPICE_MINUTES * 60)
+                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
         except subprocess.TimeoutExpired:
-            raise CharacterisationError(f"ngspice ran past {SPICE_MINUTES} minutes in {folder}") from None
+            raise CharacterisationError(f"ngspice ran past {minutes} minutes in {folder}") from None
 
     # A failed operating point falls back to a transient one without an error, so its warnings
     # count as a failure too.
@@ -77,14 +77,16 @@ def parameters(folder, environment_values):
     frequency = loop["frequency"]
     unit = block_figures.unit_capacitance(frequency, loop["real(v(unit))"] + 1j * loop["imag(v(unit))"],
                                           loop["real(v(usrc))"] + 1j * loop["imag(v(usrc))"])
-    r_out = float(passive["r_out"][0])
-    if not 1e3 < r_out < 2e4:
-        raise CharacterisationError(f"rcout's resistor reads {r_out} ohm")
+    ladder = {name: float(passive[name][0]) for name in ("r1", "r2")}
+    for name, value in ladder.items():
+        if not 300 < value < 2e4:
+            raise CharacterisationError(f"rcout's {name} reads {value} ohm")
     bswr = block_figures.switch_resistance(transient, "xr")
     bsw = block_figures.switch_resistance(transient, "xb")
 
     scalars = filter_model.nominal(float(environment_values["SIGNOFF_TEMP"]), unit)
-    scalars["r_out_ohm"] = r_out
+    scalars["r1_ohm"] = ladder["r1"]
+    scalars["r2_ohm"] = ladder["r2"]
     tables = {}
     amplifiers = (
         ("ota1", "ota", "1", INT1_FEEDBACK, INT1_SUMMING, max(bswr.values()), INT1_FEEDBACK),
@@ -125,7 +127,8 @@ def parameters(folder, environment_values):
     figures.update({
         "bswr_ron_ohm": max(bswr.values()),
         "bsw_ron_ohm": max(bsw.values()),
-        "r_out_kohm": r_out / 1e3,
+        "r1_kohm": ladder["r1"] / 1e3,
+        "r2_kohm": ladder["r2"] / 1e3,
         "unit_cap_ff": unit * 1e15,
     })
     return scalars, tables, figures

@@ -87,7 +87,7 @@ xb0p9 vdda ck ronb level=0.9
 xb1p2 vdda ck ronb level=1.2
 
 * PASSIVES
-* rcout's resistor between two 100 ohm sources 0.1 V apart, and one capacitor unit at 1 MHz.
+* rcout's two resistors between two 100 ohm sources 0.1 V apart, and one capacitor unit at 1 MHz.
 vpa pasrc 0 1.0
 rpa pasrc pa 100
 vpb pbsrc 0 0.9
@@ -104,9 +104,10 @@ set wr_vecnames
 option numdgt=9
 
 op
-let r_out = 100 * (v(pa) - v(pb)) / (v(pasrc) - v(pa))
-print r_out
-wrdata passive_op.txt r_out
+let r1 = 100 * (v(pa) - v(xrc.mid)) / (v(pasrc) - v(pa))
+let r2 = 100 * (v(xrc.mid) - v(pb)) / (v(pasrc) - v(pa))
+print r1 r2
+wrdata passive_op.txt r1 r2
 
 ac dec 40 1e3 1e9
 wrdata loop_ac.txt real(v(outa1)) imag(v(outa1)) real(v(ina1)) imag(v(ina1)) real(v(outa2)) imag(v(outa2)) real(v(ina2)) imag(v(ina2)) real(v(unit)) imag(v(unit)) real(v(usrc)) imag(v(usrc))

@@ -23,7 +23,7 @@ xdut v2 out 0 rcout
 xadc out adc vcm track trackb reset resetb 0 vdda adc_load
 .include benches/adc_load.spice
 
-.ic v(out)=1.3 v(adc)=0.9
+.ic v(xdut.mid)=1.3 v(out)=1.3 v(adc)=0.9
 .save v(out) v(adc) v(v2)
 .tran 0.1n 1.75u 0 0.5n
 

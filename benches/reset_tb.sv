@@ -1,4 +1,4 @@
-// Counts unknown outputs of the resonator and its d_cosim wrapper at every CKL edge after reset.
+// Counts unknown outputs of the resonator and its d_cosim wrapper from reset on.
 
 `timescale 1ns / 1ps
 
@@ -36,10 +36,14 @@ module reset_tb;
     end
   end
 
+  // The reset is asynchronous, so the outputs are also sampled 1 ns after it rises, before the
+  // next clock edge.
   initial begin
     #300 rst = 1'b1;
-    #500 rst = 1'b0;
+    #1;
+    if (^{bit_out, overload, out_of_range, bitstream} === 1'bx) unknown++;
     checking = 1'b1;
+    #499 rst = 1'b0;
 
     // Run, then shift a frame of unknown-free bits and load it.
     repeat (2000) @(negedge clk);

@@ -2,6 +2,7 @@
 import math
 import os
 import pathlib
+import random
 import subprocess
 import sys
 
@@ -26,8 +27,16 @@ def workdir():
 # STIMULUS
 # Every cycle carries a label, so that the checks below can find the cycles they look at.
 
-def idle(cycles, enable, label=""):
-    return [(0, 0, enable, label)] * cycles
+NOISE = random.Random(163)
+
+
+def idle(cycles, enable, label="", noisy=False):
+    """Cycles with cfg_data at 0, or random where noisy, since it must not matter there."""
+    return [(0, NOISE.getrandbits(1) if noisy else 0, enable, label) for _ in range(cycles)]
+
+
+def reset(cycles, enable, label):
+    return [(1, NOISE.getrandbits(1), enable, label) for _ in range(cycles)]
 
 
 def shift_in(setting, label="shift"):
@@ -35,14 +44,23 @@ def shift_in(setting, label="shift"):
     return rows + [(0, 0, 1, label + "_load")]
 
 
+def frame_word(setting):
+    return int("".join(str(bit) for bit in setting.frame()), 2)
+
+
 def stimulus():
     product = resonator.product_setting()
     example = resonator.example_setting()
     overdriven = resonator.raw_setting(resonator.FCLK, resonator.F0, 0.95)
     moved = resonator.configure(resonator.FCLK, 20e3, 0.3, 0.7)
-    wide = resonator.raw_setting(resonator.FCLK, resonator.F0, 0.56)
+    accepted = resonator.configure(resonator.FCLK, resonator.F0, resonator.RANGE_FRACTION)
+    wide = resonator.raw_setting(resonator.FCLK, resonator.F0, 0.58)
+    limit = resonator.RANGE_LIMIT
+    bounds = {name: resonator.Setting(product.shift, product.a2, x1, 0) for name, x1 in (
+        ("at_limit", limit), ("above_limit", limit + 1),
+        ("at_negative_limit", -limit), ("below_negative_limit", -limit - 1))}
 
-    rows = [(1, 0, 0, "reset")] * 4
+    rows = reset(4, 0, "reset")
     rows += idle(4000, 1, "product")
     rows += idle(1, 0)
     rows += shift_in(example, "example_shift")
@@ -55,13 +73,29 @@ def stimulus():
     rows += idle(16384, 1, "recover")
     rows += idle(1, 0)
     rows += shift_in(moved, "moved_shift")
-    rows += idle(2000, 1, "moved")
+    rows += idle(2000, 1, "moved", noisy=True)
+
+    # One low clock of cfg_enable, so the load takes the frame moved on by one bit.
+    rows += [(0, 1, 0, "glitch")]
+    rows += idle(200, 1, "glitched")
+
+    for name, setting in bounds.items():
+        rows += idle(1, 0)
+        rows += shift_in(setting, name + "_shift")
+        rows += idle(2, 1, name)
+    rows += idle(1, 0)
+    rows += shift_in(accepted, "accepted_shift")
+    rows += idle(8192, 1, "accepted")
     rows += idle(1, 0)
     rows += shift_in(wide, "wide_shift")
     rows += idle(4096, 1, "wide")
-    rows += [(1, 0, 1, "reset_again")] * 2
-    rows += idle(1000, 1, "after_reset")
-    return rows, {"product": product, "example": example, "moved": moved}
+    rows += idle(1, 0)
+    rows += shift_in(overdriven, "overload_again_shift")
+    rows += idle(400, 1, "overload_again")
+    rows += reset(2, 1, "reset_again")
+    rows += idle(1000, 1, "after_reset", noisy=True)
+    settings = {"product": product, "example": example, "moved": moved}
+    return rows, settings, bounds
 
 
 # SIMULATION
@@ -83,9 +117,12 @@ def simulate(rows, folder):
     if run.returncode != 0 or f"cycles = {len(rows)}" not in run.stdout:
         raise RuntimeError("vvp failed:\n" + run.stdout + run.stderr)
 
-    trace = [tuple(int(word) for word in line.split())
-             for line in trace_file.read_text().splitlines()]
-    if len(trace) != len(rows) or any(len(row) != 9 for row in trace):
+    trace = []
+    for number, line in enumerate(trace_file.read_text().splitlines()):
+        if not all(word.lstrip("-").isdigit() for word in line.split()):
+            raise RuntimeError(f"unknown value in the trace at cycle {number}: {line}")
+        trace.append(tuple(int(word) for word in line.split()))
+    if len(trace) != len(rows) or any(len(row) != 10 for row in trace):
         raise RuntimeError(f"trace holds {len(trace)} rows for {len(rows)} cycles")
     return trace
 
@@ -95,7 +132,7 @@ def expected(rows):
     states = []
     for rst, data, enable, _ in rows:
         model.clock(rst, data, enable)
-        states.append(model.state() + (model.shift, model.a2))
+        states.append(model.state() + (model.shift, model.a2, model.frame))
     return states
 
 
@@ -103,7 +140,7 @@ def expected(rows):
 
 def main():
     folder = workdir()
-    rows, settings = stimulus()
+    rows, settings, bounds = stimulus()
     try:
         trace = simulate(rows, folder)
     except (OSError, RuntimeError) as error:
@@ -133,9 +170,15 @@ def main():
 
     # Product tone from reset
     product = settings["product"]
+    preset = frame_word(product)
     first = cycles("product")[0]
     check(trace[first - 1][1:3] == (product.x1, product.x2), "reset loads x1(0) and x2(0)")
     check(trace[first - 1][7:9] == (product.shift, product.a2), "reset loads a1 and a2")
+    check(all(trace[index][9] == preset for index in cycles("reset") + cycles("reset_again")),
+          "reset presets the shift register whatever cfg_data does")
+    check(trace[first][1:5] == (product.x1, product.x2, 0, 0)
+          and trace[first][7:9] == (product.shift, product.a2),
+          "enable's first rise after reset loads the preset frame")
 
     # Shifting with enable low leaves the working registers alone
     shifting = cycles("example_shift")
@@ -172,9 +215,15 @@ def main():
           "the example raises no flag")
 
     # Overload and its recovery
+    def held(label, field):
+        values = [trace[index][field] for index in cycles(label)]
+        return 1 in values and all(values[values.index(1):])
+
     overload = cycles("overload")
     check(trace[overload[-1]][5] == 1, "0.95 of full scale flags an overload")
     check(trace[overload[-1]][6] == 1, "0.95 of full scale flags the range")
+    check(held("overload", 5), "the overload flag holds once raised")
+    check(held("overload", 6) and held("wide", 6), "the range flag holds once raised")
     recover = cycles("recover")
     check(trace[recover[0]][5] == 0 and trace[recover[-1]][5] == 0, "a reload clears the overload")
     check(trace[recover[-1]][6] == 0, "a reload clears the range flag")
@@ -189,14 +238,42 @@ def main():
     load = cycles("moved_shift_load")[0]
     check(trace[load][1:3] == (moved.x1, moved.x2), "the new x1(0), x2(0) load")
     check(trace[load][7:9] == (moved.shift, moved.a2), "the new a2 loads")
+    check(all(trace[index][9] == frame_word(moved) for index in cycles("moved"))
+          and all(trace[index][9] == preset for index in cycles("after_reset")),
+          "cfg_data is ignored while cfg_enable is high")
 
-    # Range flag alone at 0.56 of full scale
+    # One low clock of cfg_enable
+    word = ((frame_word(moved) << 1) | 1) & ((1 << resonator.FRAME_BITS) - 1)
+    glitched = resonator.Setting.from_frame(word)
+    load = cycles("glitched")[0]
+    check(trace[load][1:3] == (glitched.x1, glitched.x2)
+          and trace[load][7:9] == (glitched.shift, glitched.a2),
+          "one low clock of cfg_enable shifts one bit and loads the frame as it stands")
+
+    # Range flag at its threshold, one step after each load
+    for name, raised in (("at_limit", 0), ("above_limit", 1),
+                         ("at_negative_limit", 0), ("below_negative_limit", 1)):
+        index = cycles(name)[0]
+        check(trace[index - 1][1] == bounds[name].x1 and trace[index][5:7] == (0, raised),
+              f"x1 of {bounds[name].x1} gives out_of_range = {raised} alone")
+
+    # Range flag at and beyond the accepted amplitude
+    check(not any(trace[index][5] or trace[index][6] for index in cycles("accepted")),
+          "0.54 of full scale raises no flag")
     wide = cycles("wide")
-    check(trace[wide[-1]][6] == 1 and trace[wide[-1]][5] == 0,
-          "0.56 of full scale flags the range alone")
+    check(trace[wide[-1]][6] == 1 and not any(trace[index][5] for index in wide),
+          "0.58 of full scale flags the range alone")
 
-    # Reset in the middle of a run
+    # Reset with cfg_enable held high
+    check(trace[cycles("overload_again")[-1]][5:7] == (1, 1), "both flags are raised before reset")
+    check(all(trace[index][0] == 0 and trace[index][5:7] == (0, 0)
+              for index in cycles("reset_again")), "reset clears bit_out and both flags")
     check(trace[cycles("reset_again")[-1]][1:3] == (product.x1, product.x2), "reset reloads")
+    after = cycles("after_reset")
+    check(trace[after[0]][1:5] == (product.x1, product.x2, 0, 0),
+          "with cfg_enable high through reset, the first clock after it reloads the preset")
+    check(not any(trace[index][5] or trace[index][6] for index in after),
+          "the product tone after reset raises no flag")
 
     print(f"cycles = {len(trace)}")
     print(f"failures = {failures}")

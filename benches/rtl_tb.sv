@@ -50,8 +50,8 @@ module rtl_tb;
       cfg_enable = enable_in[0];
       @(posedge clk);
       #1;
-      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d\n", bit_out, dut.x1, dut.x2, dut.e1,
-              dut.e2, overload, out_of_range, dut.shift, dut.a2);
+      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", bit_out, dut.x1, dut.x2, dut.e1,
+              dut.e2, overload, out_of_range, dut.shift, dut.a2, dut.frame);
       cycles++;
     end
     $fclose(trace);

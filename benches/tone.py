@@ -22,6 +22,8 @@ def main(folder):
     data = records.read_wrdata(os.path.join(folder, "tone.txt"))
     time = data["time"]
     stop = time[-1]
+    if abs(stop - (RESET + BITS * CLOCK)) > 20e-9:
+        raise SystemExit(f"the tone record ends at {stop:.6e} s, short of the deck's stop")
     start = stop - FIT_CLOCKS * CLOCK
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 

@@ -98,9 +98,10 @@ Second review
      - Amplitudes up to 0.8 of full scale were accepted, which drive V2 to 0.26 to 1.54 V.
      - costs a distorted stimulus without a flag
      - The configuration refuses amplitudes above 0.54 of full scale, and the logic raises a
-       range flag when x1 goes beyond it.
-     - The integer model's configuration test and the rtl bench. The model's THD at 0.54 of full
-       scale waits for the filter model and stands in the pending list.
+       range flag when x1 goes beyond 0.56, where int2's amplifier still holds 70 dB at its worst
+       corner. At 0.54 the modulator's noise takes x1 to 0.541, so the flag stays low there.
+     - The integer model's configuration test and the rtl bench (0.54 raises no flag, 0.58 the
+       range flag alone). The model bench prints the THD at 0.54 (thd_range_dbc, -82.5 dBc).
    * - 4
      - New starting values had no defined moment at which they are loaded.
      - costs a wrong amplitude after reconfiguration
@@ -164,8 +165,10 @@ reviewed by hand calculation (R9 to R13).
      - costs a converter with its own clock its SNDR
      - The tone bench prints clock_feedthrough_mv (worst) and clock_feedthrough_median_mv: the
        peak to peak of OUT in each hold window, less 20 ns at each end, after a straight line is
-       taken out, over the last 400 clocks. Bringing it under 2 mV is not built yet.
-     - tone.clock_feedthrough_mv and the tests. Schematic at tt: 12.4 mV worst, 4.85 mV median.
+       taken out, over the last 400 clocks. V2's own steps at the tone's steepest leave 3.2 mV
+       through the old pole even without the jump, so rcout became a two-stage ladder (3.2 kohm
+       and 30 pF, 1.8 kohm and 20 pF, doc/notes/clock-feedthrough-out.md).
+     - The clock_feedthrough row (at most 2 mV at every corner) and the tests. FEEDTHROUGH_FIGURES
    * - int1 CDS run
      - In offset_cds the chains with CDS disabled sat 170 to 210 mV below VCM after 60 us.
      - blocks R3's covered-by

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plot
 from duntone import records
 
 
-def main(source, target):
+def main(source, target, run):
     data = records.read_wrdata(source)
     time = data["time"] * 1e6
     figure, axis = plot.subplots(figsize=(7, 3.2), dpi=100)
@@ -17,7 +17,7 @@ def main(source, target):
     axis.plot(time, data["v(out)"], linewidth=0.8, label="OUT")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("duntone tone, int1 extracted, at tt (tone bench, 800 clocks)")
+    axis.set_title(f"duntone tone, int1 extracted, 800 clocks ({run})", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
@@ -25,4 +25,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_tone.py TONE_TXT PNG RUN_NAME")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -166,8 +166,33 @@ def test_overload_is_flagged_and_cleared_by_a_reload():
     assert not model.overload and not model.range
 
 
-def test_range_flag_alone_beyond_0p54():
-    model = resonator.Resonator(resonator.raw_setting(resonator.FCLK, resonator.F0, 0.56))
+def test_range_limit_word():
+    assert resonator.RANGE_LIMIT == 4810363371
+    assert resonator.RANGE_LIMIT / (resonator.FULL_SCALE * ONE) == pytest.approx(0.56, abs=1e-9)
+    assert resonator.RANGE_FRACTION < resonator.RANGE_FLAG_FRACTION < 0.567
+
+
+@pytest.mark.parametrize("x1, raised", [
+    (resonator.RANGE_LIMIT, 0), (resonator.RANGE_LIMIT + 1, 1),
+    (-resonator.RANGE_LIMIT, 0), (-resonator.RANGE_LIMIT - 1, 1)])
+def test_range_flag_at_its_threshold(x1, raised):
+    product = resonator.product_setting()
+    model = resonator.Resonator(resonator.Setting(product.shift, product.a2, x1, 0))
+    model.step()
+    assert (model.range, model.overload) == (raised, 0)
+
+
+@pytest.mark.parametrize("f0, phase", [
+    (resonator.F0, 0.0), (resonator.F0, 2.0), (resonator.FCLK / 100, 0.7)])
+def test_no_flag_at_the_largest_accepted_amplitude(f0, phase):
+    setting = resonator.configure(resonator.FCLK, f0, resonator.RANGE_FRACTION, phase)
+    x1, _, model = record(setting, 16384)
+    assert np.max(np.abs(x1)) > resonator.RANGE_FRACTION * resonator.FULL_SCALE
+    assert not model.range and not model.overload
+
+
+def test_range_flag_alone_at_0p58():
+    model = resonator.Resonator(resonator.raw_setting(resonator.FCLK, resonator.F0, 0.58))
     for _ in range(4096):
         model.clock(enable=1)
     assert model.range and not model.overload

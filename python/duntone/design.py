@@ -22,9 +22,11 @@ C_DAMP = 20
 C_IN2 = 3
 C_INT2 = 108
 
-# RC POLE AND ADC LOAD
-R_OUT = 6.6e3
-C_OUT = 100 * UNIT
+# RC LADDER AND ADC LOAD
+R_POLE1 = 3.2e3
+C_POLE1 = 300 * UNIT
+R_POLE2 = 1.8e3
+C_POLE2 = 200 * UNIT
 C_ADC = 2e-12
 
 GAIN = C_DAC / C_FB
@@ -50,7 +52,11 @@ def biquad(f, fclk=FCLK):
 
 
 def rc_pole(f, c_load=C_ADC):
-    return 1 / complex(1, 2 * math.pi * f * R_OUT * (C_OUT + c_load))
+    """V2 to OUT through the two RC stages, with c_load on OUT."""
+    s = complex(0, 2 * math.pi * f)
+    c_end = C_POLE2 + c_load
+    return 1 / (1 + s * (R_POLE1 * (C_POLE1 + c_end) + R_POLE2 * c_end)
+                + s * s * R_POLE1 * C_POLE1 * R_POLE2 * c_end)
 
 
 def predicted_amplitude(tone_amplitude, f=F0, vr=VR):

@@ -19,7 +19,8 @@ TRACK_EDGE = 63.5e-9          # converter track edges into P1, as in the tone be
 
 # WIRE AND ADC LOADS
 C_ADC_AREA = 31.47 ** 2       # um2 of the converter's MIM, against 6.92 um squared a unit
-C_OUT_WIRE = 20e-15
+MID_WIRE = 30e-15
+OUT_WIRE = 20e-15
 S1_WIRE = 60e-15
 S2_WIRE = 35e-15
 
@@ -27,7 +28,7 @@ SCALARS = (
     "vcm", "vrefp", "vrefn", "temperature_k", "unit_cap_f", "noise_scale", "seed",
     "phase_s", "clock_s", "track_edge_s",
     "c_a_units", "c_dac_units", "c_fb_units", "c_d_units", "c_in2_units", "c_b_units",
-    "int1.c_s_par_f", "int2.c_s_par_f", "r_out_ohm", "c_out_f", "c_adc_f",
+    "int1.c_s_par_f", "int2.c_s_par_f", "r1_ohm", "c1_f", "r2_ohm", "c2_f", "c_adc_f",
     "ota1.offset_v", "ota1.tau_s", "ota1.slew_up_vps", "ota1.slew_down_vps",
     "ota2.offset_v", "ota2.tau_s", "ota2.slew_up_vps", "ota2.slew_down_vps",
 )
@@ -50,7 +51,8 @@ def nominal(temperature_c=27.0, unit_cap=design.UNIT, noise=True, seed=1):
         "c_a_units": design.C_INT1, "c_dac_units": design.C_DAC, "c_fb_units": design.C_FB,
         "c_d_units": design.C_DAMP, "c_in2_units": design.C_IN2, "c_b_units": design.C_INT2,
         "int1.c_s_par_f": S1_WIRE, "int2.c_s_par_f": S2_WIRE,
-        "r_out_ohm": design.R_OUT, "c_out_f": 100 * unit_cap + C_OUT_WIRE,
+        "r1_ohm": design.R_POLE1, "c1_f": design.C_POLE1 / design.UNIT * unit_cap + MID_WIRE,
+        "r2_ohm": design.R_POLE2, "c2_f": design.C_POLE2 / design.UNIT * unit_cap + OUT_WIRE,
         "c_adc_f": unit_cap * C_ADC_AREA / 6.92 ** 2,
     }
 

@@ -17,8 +17,13 @@ LEVEL = 2 * ONE               # quantiser levels are +-2
 FULL_SCALE = 2.0
 
 # FLAG THRESHOLDS
+# The range flag sits above the largest amplitude that configure() accepts, because x1 carries
+# the modulator's noise on top of the tone (a tone of 0.54 at the product frequency takes x1 to
+# 0.541). It stays below 0.567, where int2's amplifier falls under 70 dB of gain at its worst
+# corner.
 RANGE_FRACTION = 0.54                             # of full scale, the biquad's output range
-RANGE_LIMIT = int(RANGE_FRACTION * FULL_SCALE * ONE)
+RANGE_FLAG_FRACTION = 0.56                        # of full scale, |x1| that raises out_of_range
+RANGE_LIMIT = int(RANGE_FLAG_FRACTION * FULL_SCALE * ONE)
 OVERLOAD_LIMIT = 10 * ONE                         # |u| at the quantiser input, where e saturates
 
 # PRODUCT SETTING

@@ -1,0 +1,197 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from duntone import agree, design, records
+from duntone.records import MeasurementError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import agree as bench  # noqa: E402
+import tone  # noqa: E402
+import test_tone_post  # noqa: E402
+
+AMPLITUDE = 0.4
+OFFSET = 0.9012
+RATE = design.FCLK / 4
+VDD = 1.8
+
+
+def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=()):
+    """A chain record with a tone on the converter and its track line as tone.sp drives it."""
+    time = np.append(np.arange(0, stop - 1e-12, 10e-9), stop)
+    phase = (time - tone.RESET) % 1e-6
+    track = np.where((time >= tone.RESET) & (phase < 0.5e-6), VDD, 0.0)
+    adc = OFFSET + amplitude * np.sin(2 * math.pi * design.F0 * time + 1.1)
+    columns = {"time": time, "v(adc)": adc, "v(track)": track}
+    names = [name for name in columns if name not in drop]
+    path = folder / "tone.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12e")
+    return path
+
+
+def chain_fit(path, stop=bench.STOP):
+    data = agree.read_chain(path, stop)
+    held = agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.FIT_CLOCKS, tone.CLOCK)
+    return held, agree.fit_held(held, design.F0, tone.SAMPLE_RATE)
+
+
+def model_record(amplitude=AMPLITUDE, clocks=tone.BITS, first_hold=0):
+    """A model record as filter_model.run returns it, holding every fourth clock."""
+    rows = np.arange(clocks)
+    hold = ((rows - first_hold) % 4 == 0).astype(float)
+    held = OFFSET + amplitude * np.sin(2 * math.pi * design.F0 * rows / design.FCLK - 0.7)
+    return {"hold": hold, "held": held, "sample": held}
+
+
+# CHAIN
+
+def test_chain_fit_gives_the_known_tone(tmp_path):
+    held, (amplitude, _, offset) = chain_fit(chain_record(tmp_path))
+    assert held.size == 100
+    assert amplitude == pytest.approx(AMPLITUDE, rel=1e-6)
+    assert offset == pytest.approx(OFFSET, abs=1e-9)
+
+
+def test_chain_amplitude_is_the_tone_bench_amplitude(tmp_path):
+    test_tone_post.tone_record(tmp_path)
+    expected = test_tone_post.figures(tmp_path)["amp_vpp"]
+    end = records.read_wrdata(tmp_path / "tone.txt")["time"][-1]
+    _, (amplitude, _, _) = chain_fit(tmp_path / "tone.txt", end)
+    assert 2 * amplitude == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("column", ["v(adc)", "v(track)"])
+def test_chain_record_without_a_column_fails(tmp_path, column):
+    with pytest.raises(MeasurementError, match=column.replace("(", r"\(").replace(")", r"\)")):
+        agree.read_chain(chain_record(tmp_path, drop=(column,)), bench.STOP)
+
+
+def test_chain_record_cut_short_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="ends at"):
+        agree.read_chain(chain_record(tmp_path, stop=150e-6), bench.STOP)
+
+
+def test_missing_or_garbled_chain_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        agree.read_chain(tmp_path / "tone.txt", bench.STOP)
+    path = tmp_path / "tone.txt"
+    path.write_text("time v(adc) v(track)\n0 0.9 0\n1e-9 0.9 zero\n")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        agree.read_chain(path, bench.STOP)
+
+
+def test_chain_that_never_holds_fails(tmp_path):
+    data = agree.read_chain(chain_record(tmp_path), bench.STOP)
+    data["v(track)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasurementError, match="never holds"):
+        agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.FIT_CLOCKS, tone.CLOCK)
+
+
+# MODEL
+
+@pytest.mark.parametrize("first_hold", [0, 2])
+def test_model_fit_gives_the_known_tone(first_hold):
+    held = agree.model_held(model_record(first_hold=first_hold), tone.BITS, tone.FIT_CLOCKS)
+    amplitude, _, offset = agree.fit_held(held, design.F0, RATE)
+    assert held.size == 100
+    assert amplitude == pytest.approx(AMPLITUDE, rel=1e-6)
+    assert offset == pytest.approx(OFFSET, abs=1e-9)
+
+
+def test_model_fit_takes_only_the_last_clocks():
+    record = model_record()
+    record["held"][:400] += 0.3 * np.sin(np.arange(400))
+    held = agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+    assert agree.fit_held(held, design.F0, RATE)[0] == pytest.approx(AMPLITUDE, rel=1e-6)
+
+
+def test_model_record_of_another_length_fails():
+    with pytest.raises(MeasurementError, match="not 800"):
+        agree.model_held(model_record(clocks=799), tone.BITS, tone.FIT_CLOCKS)
+
+
+def test_model_record_with_a_bad_value_fails():
+    record = model_record()
+    record["held"][500] = math.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+    record = model_record()
+    record["hold"][500] = 2
+    with pytest.raises(MeasurementError, match="not finite"):
+        agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+    del record["held"]
+    with pytest.raises(MeasurementError, match="lacks held"):
+        agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+
+
+def test_too_few_held_samples_fail():
+    record = model_record()
+    record["hold"][700:] = 0
+    held = agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+    with pytest.raises(MeasurementError, match="only 75 held samples"):
+        agree.fit_held(held, design.F0, RATE)
+
+
+# DIFFERENCE
+
+@pytest.mark.parametrize("model, chain, expected", [
+    (0.404, 0.400, 1.0),
+    (0.396, 0.400, 1.0),
+    (0.400, 0.404, 0.4 / 0.404),
+    (0.400, 0.396, 0.4 / 0.396),
+])
+def test_difference_is_taken_against_the_chain(model, chain, expected):
+    assert agree.difference_pct(model, chain) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.4, math.nan, math.inf, None])
+def test_difference_of_a_missing_amplitude_fails(value):
+    with pytest.raises(MeasurementError):
+        agree.difference_pct(value, 0.4)
+    with pytest.raises(MeasurementError):
+        agree.difference_pct(0.4, value)
+
+
+def test_unequal_fitted_amplitudes_in_both_orders(tmp_path):
+    _, (chain_amplitude, _, _) = chain_fit(chain_record(tmp_path))
+    for model_amplitude, expected in ((0.402, 0.5), (0.398, 0.5)):
+        held = agree.model_held(model_record(model_amplitude), tone.BITS, tone.FIT_CLOCKS)
+        fitted = agree.fit_held(held, design.F0, RATE)[0]
+        assert agree.difference_pct(fitted, chain_amplitude) == pytest.approx(expected, rel=1e-5)
+
+
+# DECK AND BENCH
+
+def test_flat_deck_reads_in_every_include():
+    lines = bench.flat_deck(bench.TONE_DECK)
+    text = "\n".join(lines)
+    assert not any(line.lower().lstrip().startswith(".include") for line in lines)
+    assert "$ROOT" not in text
+    assert f'simulation="{ROOT}/build/cosim/resonator_cosim.so"' in text
+    assert {"chain", "adc_load", "resonator_logic"} <= bench.subcircuits(lines)
+    assert "vrefp refp 0 {vrefp}" in text
+    assert "tran 20n 201.1885u 0 20n" in text
+
+
+def test_deck_that_holds_a_netlist_cell_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt chain A B\n.ends\n")
+    with pytest.raises(bench.CharacterisationError, match="chain"):
+        bench.chain_deck(tmp_path, netlist)
+
+
+def test_bench_outside_signoff_prints_no_figure():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "agree.py")],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0
+    assert "amp_diff_pct" not in result.stdout
+    assert "not set" in result.stderr

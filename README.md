@@ -19,6 +19,10 @@ temperature without trim.
  IREF ──► bias ──► IB1, IB2        VCM = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V (bench)
 ```
 
+The datasheet, with the pins, the programming sequence and the electrical characteristics of a
+sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). The logic's ports, configuration frame
+and flags are in [`doc/logic.md`](doc/logic.md).
+
 ## Results
 
 Every chain bench simulates int1 from its extracted layout (capacitance-only extraction) and the
@@ -176,8 +180,11 @@ their span (`doc/notes/chain-run-time.md`).
   close S and Y take their boost from VCM and not from V1. The OTAs have an NMOS input pair at
   0.9 V. int2's amplifier (`ota2`) has a mirror of sixteen times the area of int1's, because
   int2's offset reaches V2 through C_d while int1's is removed by CDS.
-- rcout is 6.6 kohm of res_high_po with its own 10 pF, so a 500 ns track of the ADC lasts six
-  time constants even when the ADC returns its capacitor to VCM before each track.
+- rcout is a two-stage ladder of res_high_po and MIM units: 3.2 kohm into 30 pF, then 1.8 kohm
+  into 20 pF at OUT. Its first pole filters V2's steps and the jump at each P2, which keeps the
+  4 MHz at OUT under 2 mV peak to peak. OUT's 20 pF supplies the converter's kick, and the
+  ladder refills it within the track, though more slowly than the six time constants of the
+  plan (`doc/notes/clock-feedthrough-out.md`).
 
 The capacitor sizes, the nominal gains and the predicted amplitude are in
 `python/duntone/design.py`. `doc/design_review.rst` keeps the faults found in the plan and what
@@ -193,9 +200,9 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | ota, ota2 | circuits/ota.spice, circuits/ota2.spice | VDDA VSS IB INP INN OUT |
 | int1 | circuits/int1.spice, layout/int1.tcl | VDDA VSS IB1 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DL V2 V1 |
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
-| rcout | circuits/rcout.spice | V2 OUT VSS |
+| rcout | circuits/rcout.spice | V2 OUT VSS (MID inside) |
 | chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
-| resonator | rtl/resonator.sv, rtl/resonator_cosim.sv, rtl/resonator_logic.spice | d_cosim: VDDD VSS CKL RST BIT |
+| resonator | rtl/resonator.sv, rtl/resonator_cosim.sv, rtl/resonator_logic.spice | d_cosim: VDDD VSS CKL RST BIT; ports and frame in doc/logic.md |
 
 ## Running it
 
@@ -225,5 +232,6 @@ layout, runs the tests, runs `signoff run` on each configuration in `signoff/` a
 | make signoff | signoff run on every configuration |
 | make flow | the logic through the stock OpenROAD flow (build/flow), its figures and doc/flow.png |
 | make rtl-check | the rtl and reset benches and their tests |
+| make datasheet RUN="signoff run of <commit>" | the datasheet's characteristics, doc/tone.png, doc/model_spectrum.png and doc/corners.png from build/signoff |
 | make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, v2_offset, clkgen, dac, bias), from benches/recorded.toml |
 | signoff sim benches/crossings.toml BENCH --corner C | a block bench at a crossing of the corners (ss_cold_typ, ff_hot_low, ff_cold_high, ss_hot_rclow, ff_cold_rchigh) |

@@ -1,0 +1,271 @@
+# duntone sine stimulus datasheet
+
+duntone is a sine source for the built-in self-test of an on-chip ADC in SKY130. A digital
+resonator with a one-bit sigma-delta modulator in its loop makes a bitstream at the 4 MHz clock.
+A one-bit switched-capacitor DAC, a Fleischer-Laker SC biquad of two Miller OTAs and a passive RC
+pole turn the bitstream into a 9948.73 Hz tone (163 cycles in 65536 clocks) of 0.8 Vpp about
+0.9 V, which drives the 2 pF sampling capacitor of the converter under test. The amplitude is
+set by a capacitor ratio and the references, so it holds over supply and temperature without
+trim. The block is specified for 52 dB SNDR over 0 to 100 kHz, a supply of 1.62 to 1.98 V and
+-40 to 125 C.
+
+```
+                          VDDD                                 VDDA, VSS
+                           │                                       │
+                 ┌─────────┴───────┐       ┌───────────────────────┴─────────────────────────┐
+  RST ──────────►│ resonator       ├─BIT──►│ BITIN ─► buf_2 ─► dac ─► int1 ─► int2 ─► rcout  ├─► OUT ─► 2 pF ADC
+  cfg_data ─────►│ logic, with its │       │                    ▲      ▲          │          │         sampling C
+  cfg_enable ───►│ sigma-delta     │       │         VREFP, VREFN      └────V2────┘          │
+  overload ◄─────┤ loop            │◄─CKL──┤ CKL ◄─ clkgen ◄─ CLK      VCM                   │
+  out_of_range ◄─┤                 │       │ bias ◄─ IREF                                    │
+                 └─────────────────┘       └─────────────────────────────────────────────────┘
+```
+
+The analog chain contains the clock generator (clkgen), which makes the non-overlapping phases
+P1 and P2, their early copies and the logic clock CKL from CLK, and the bias block, which
+mirrors IREF to both amplifiers. A kit buffer (sky130_fd_sc_hd__buf_2) on VDDD takes the
+bitstream into the DAC. int1 integrates in P2 and samples its own offset in P1, and int2
+samples V1 at the end of P2 and integrates in P1. rcout is a two-stage RC ladder of res_high_po
+and MIM between V2 and OUT: 3.2 kohm into 30 pF, then 1.8 kohm into 20 pF at OUT.
+
+## Pins
+
+The analog top is the chain with the resonator logic beside it. BIT of the logic is wired to
+BITIN of the chain, and CKL of the chain clocks the logic.
+
+| Pin | Direction | Block | Function | Level in the testbenches |
+|---|---|---|---|---|
+| VDDA | supply | chain | analog supply: bias, clocks, DAC, amplifiers, switches | 1.62 to 1.98 V, 1.8 V typical |
+| VDDD | supply | logic, kit buffer | digital supply, moves with VDDA | same as VDDA |
+| VSS | ground | both | ground of both supplies | 0 V |
+| CLK | input | chain | master clock, square wave at VDDA levels | 4 MHz, 50 % duty, 2 ns edges, through 50 ohm |
+| IREF | input | chain | bias current into a diode-connected NMOS | 10 uA into the pin |
+| VREFP | input | chain | upper DAC reference | 1.3 V through 100 ohm |
+| VREFN | input | chain | lower DAC reference | 0.5 V through 100 ohm |
+| VCM | input | chain | common mode of both integrators and the converter's reset level | 0.9 V through 100 ohm |
+| OUT | output | chain | the tone, into the converter's track switch and 2 pF | 0.8 Vpp about VCM |
+| BITIN | input | chain | bitstream from the logic | BIT |
+| CKL | output | chain | logic clock from clkgen | to the logic's clock input |
+| RST | input | logic | reset, active high, asynchronous | released in P1 of clock 4 |
+| cfg_data | input | logic | serial configuration data, sampled on the rising edge of CKL | tied low |
+| cfg_enable | input | logic | low to shift a frame, rising to load it | tied low |
+| BIT | output | logic | bitstream, high for the +2 level | to BITIN |
+| overload | output | logic | sticky flag, the loop has overloaded | open |
+| out_of_range | output | logic | sticky flag, x1 has left its range | open |
+
+The references and IREF are fixed in the testbenches and do not follow the supply corner. In
+every chain testbench the logic runs in d_cosim from its reset presets, which are the product
+tone. Its wrapper ties cfg_data and cfg_enable low and leaves both flags open, so the
+configuration pins are verified in the RTL benches alone.
+
+## Operation
+
+The converter is assumed to sample OUT at fclk/4 (1 MHz), with 500 ns of track and 500 ns of
+hold, and to return its capacitor to VCM in the 150 ns before each track, as a converter that
+reuses its array would. Each track shares the charge of rcout's 20 pF at OUT with a capacitor at
+VCM, and the ladder refills OUT from its 30 pF and from V2 within the track. Its slow mode of
+about 170 ns leaves the held samples some 0.3 % of the swing low at tt and 0.6 % at ss_hot, which
+the tone and DC rows include. The tone amplitude is defined by the samples that the converter
+holds.
+
+After RST is released, both integrators start from their rails, and the chain recovers through
+the whole biquad loop. A test program must wait for the start time given in the
+characteristics before it takes samples, because earlier samples read a wrong amplitude. The
+start time is measured from the release of RST to the first held sample after which no sample
+leaves 1 % of the fitted tone's span.
+
+### Configuration
+
+Reset loads the product tone (a1 = 2^-6, a2 = 0.0156295, half of full scale), so the block
+needs no programming for its own test tone. Another tone is loaded through a 108-bit serial
+frame of four words, shift (a1 = 2^-shift), a2, x1(0) and x2(0), sent most significant bit
+first:
+
+1. Assert RST and release it clear of a rising edge of CKL.
+2. Hold cfg_enable low and present the 108 frame bits on cfg_data, one per rising edge of CKL.
+   The loop keeps running on its old words meanwhile.
+3. Raise cfg_enable and hold it high. The first rising edge with cfg_enable high loads the
+   frame, clears the modulator and both flags, and takes the place of one loop step.
+
+The port table, the bit positions of the frame, the amplitudes that the configuration accepts
+and the thresholds of both flags are given in [Resonator logic](logic.md), sections Ports,
+Configuration frame and Flags.
+
+## Electrical characteristics
+
+The table below is written by `scripts/datasheet.py` from a finished sign-off run and must not
+be edited by hand. It is regenerated, together with the model spectrum and the corner plot,
+with one command:
+
+    make datasheet RUN="signoff run of <commit>"
+
+Each figure names its testbench and its netlist. Every chain testbench simulates int1 from its
+extracted layout (capacitance only) and the other blocks from their schematics. The rcout and
+ota_gain testbenches run single blocks on their schematics. The filter model is a real-number
+SystemVerilog model run with the resonator RTL in Icarus, with its amplifier, switch and
+capacitor figures taken from block simulations at the same corner. The logic rows come from the
+RTL in Icarus and from the kit's stock OpenROAD flow, which times its own slow and fast library
+corners.
+
+<!-- characteristics: generated by scripts/datasheet.py from a sign-off run; do not edit -->
+
+Figures from the signoff run of c633f14: duntone verdict OPEN, int1 verdict OPEN. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Min and max name their corner and typ is tt. A dash for min and max marks a row that is held at one corner only.
+
+#### Output tone
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Tone amplitude at the converter | 2 pF held samples, fitted over clocks 400 to 800 | 0.7937 (ss_hot) | 0.7971 | 0.7982 (ff_hot) | Vpp | – | no limit | tone bench, int1 extracted, rest schematic |
+| Tone amplitude error against the prediction | – | 0.3389 (ff_hot) | 0.4687 | 0.893 (ss_hot) | % | at most 2 % | met | tone bench, int1 extracted, rest schematic |
+| Offset of the held tone from VCM | – | 0.005 (tt) | 0.005 | 0.372 (ss_cold) | mV | – | no limit | tone bench, int1 extracted, rest schematic |
+| Start time, reset to a tone within 1 % of its span | – | 51.7 (ss_hot) | 53.7 | none at ss_cold | us | – | no limit | tone bench, int1 extracted, rest schematic |
+| Clock feedthrough at OUT, median hold window | 4 MHz ripple while the converter holds | 4.156 (ss_cold) | 5.034 | 6.494 (ff_hot) | mVpp | aim: at most 2 mVpp | aim not met | tone bench, int1 extracted, rest schematic |
+| Clock feedthrough at OUT, worst hold window | 4 MHz ripple while the converter holds | 9.476 (ss_hot) | 11.73 | 12.74 (ff_hot) | mVpp | aim: at most 2 mVpp | aim not met | tone bench, int1 extracted, rest schematic |
+| Bit errors against the integer model | first 800 bits after reset | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
+| DC level error | bitstream density 3/4 | 0.2449 (ss_cold) | 0.3514 | 0.5456 (ff_hot) | % | at most 1 % | met | dc bench, int1 extracted, rest schematic |
+| DC level error with mismatch | 8 fixed-seed samples at tt, typ is their median | 0.0299 (sample 8) | 0.2486 | 0.7052 (sample 6) | % | at most 1 % | met | dc bench, int1 extracted, rest schematic |
+| Model against transistors, tone amplitude | – | not measured | not measured | not measured | % | at most 1 % | not measured | agree bench, not run |
+
+#### Filter model
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| SNDR, 0 to 100 kHz | 65536-sample coherent record at OUT | 65.72 (ff_hot) | 66.01 | 66.2 (ss_cold) | dB | at least 52 dB, stretch at least 58 dB | met, stretch met | model bench, model |
+| THD, harmonics 2 to 5 | – | -84 (ss_cold) | -83.79 | -83.68 (ff_hot) | dBc | at most -60 dBc | met | model bench, model |
+| SNDR of the held samples | the samples that the 2 pF capacitor holds, 1 MHz | 63.52 (ff_hot) | 63.89 | 64.17 (ss_cold) | dB | – | no limit | model bench, model |
+| Noise and distortion at OUT, 0 to 100 kHz (estimate) | kT/C of the switched capacitors, no amplifier noise | 138.2 (ss_cold) | 141.5 | 146.4 (ff_hot) | uV rms | – | no limit | model bench, model |
+
+#### Supply
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Supply current from VDDA | tone running | – | 0.4336 | – | mA | at most 0.9 mA | met | idd bench, int1 extracted, rest schematic |
+| Supply ripple rejection | 100 kHz on VDDA, 20 log10(in / out) | 28.04 (ff_hot) | 30.3 | 34.32 (ss_hot) | dB | stretch at least 40 dB | stretch missed | ripple bench, int1 extracted, rest schematic |
+
+#### Filter blocks
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| First integrator settling to 0.1 % | – | 66.25 (tt) | 66.25 | 90.78 (ss_hot) | ns | at most 110 ns | met | settle bench, int1 extracted, rest schematic |
+| Phase margin, int1 amplifier | – | 62.58 (ff_hot) | 70.19 | 77.86 (ss_cold) | deg | at least 55 deg | met | loop bench, int1 extracted, rest schematic |
+| Phase margin, int2 amplifier | loaded by rcout and 2 pF | 80.84 (ff_hot) | 90.73 | 101 (ss_cold) | deg | at least 55 deg | met | loop bench, int1 extracted, rest schematic |
+| Time constants of rcout in one 500 ns track | – | 4.596 (ss_hot) | 6.235 | 7.86 (ff_hot) | – | at least 6 | missed | rcout bench, schematic |
+| int2 output range at 70 dB gain, upper end | – | 1.351 (ss_hot) | 1.587 | 1.744 (ff_hot) | V | at least 1.33 V | met | ota_gain bench, schematic |
+
+#### Logic
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| RTL against the integer model, failing cycles | product and example settings | – | 0 | – | – | at most 0 | met | rtl bench, RTL in Icarus |
+| Unknown outputs after reset | – | – | 0 | – | – | at most 0 | met | reset bench, RTL in Icarus |
+| Detailed-route and antenna violations | – | – | 0 | – | – | at most 0 | met | flow bench, gate level, stock OpenROAD flow |
+| Setup slack, slow library corner | 4 MHz, 5 % derate | – | 194.8 | – | ns | at least 0 ns | met | flow bench, gate level, stock OpenROAD flow |
+| Hold slack, slow library corner | 4 MHz, 5 % derate | – | 0.843 | – | ns | at least 0 ns | met | flow bench, gate level, stock OpenROAD flow |
+| Setup slack, fast library corner | 4 MHz, 5 % derate | – | 198.1 | – | ns | at least 0 ns | met | flow bench, gate level, stock OpenROAD flow |
+| Hold slack, fast library corner | 4 MHz, 5 % derate | – | 0.221 | – | ns | at least 0 ns | met | flow bench, gate level, stock OpenROAD flow |
+
+#### int1 layout
+
+| Figure | Value | Status | Source |
+|---|---|---|---|
+| Area of int1 | 148,970 um2 | – | drawn layout |
+| Extracted wiring capacitance | 6,784 fF | – | extracted layout |
+| DRC | no violation | pass | extracted layout |
+| LVS | 631 devices and 15 ports match | pass | extracted layout |
+| int1 settling to 0.1 %, worst corner | 90.78 ns (ss_hot) | open: bias, clkgen, dac, int2, rcout has no layout yet; met on the schematic | settle bench, int1, sky130_fd_sc_hd__buf_2 extracted, rest schematic |
+
+#### Not met in this run
+
+- Start time, reset to a tone within 1 % of its span at ss_cold: none, a held sample at 166.890 us in the fit window lies outside the limit, so the tone is not valid within the run (tone bench, int1 extracted, rest schematic).
+- Clock feedthrough at OUT, median hold window: 4.156 (ss_cold) to 6.494 mVpp (ff_hot) against an aim of 2 mVpp, not yet a spec row (tone bench, int1 extracted, rest schematic).
+- Clock feedthrough at OUT, worst hold window: 9.476 (ss_hot) to 12.74 mVpp (ff_hot) against an aim of 2 mVpp, not yet a spec row (tone bench, int1 extracted, rest schematic).
+- Model against transistors, tone amplitude: not measured (report: there is no [[bench]] named agree yet).
+- Supply ripple rejection: 28.04 (ff_hot) to 34.32 dB (ss_hot) against stretch at least 40 dB (ripple bench, int1 extracted, rest schematic).
+- Time constants of rcout in one 500 ns track: 4.596 (ss_hot) to 7.86 (ff_hot) against at least 6 (rcout bench, schematic).
+- int1 settling in int1's own sign-off: 90.78 ns (ss_hot), held open (report: bias, clkgen, dac, int2, rcout has no layout yet; met on the schematic) (settle bench, int1, sky130_fd_sc_hd__buf_2 extracted, rest schematic).
+
+<!-- end characteristics -->
+
+The measurements behind the rows are these:
+
+- Tone amplitude. The chain runs 800 clocks from reset, and a sine at the known tone frequency
+  is fitted to the held samples of the last 400. The prediction is the amplitude equation of the
+  resonator times (VREFP - VREFN)/2, the nominal DC gain of 33/16 and the biquad's and RC pole's
+  responses at the tone, which make 0.4 V of amplitude at the product setting.
+- Clock feedthrough. Each hold window of the last 400 clocks, less 20 ns at each end, is
+  resampled at 1 ns, a straight line is taken out, and the peak to peak of the rest is the
+  window's figure. The median and the worst window are given.
+- Supply ripple rejection. 100 kHz of ripple on VDDA is compared with the same frequency at
+  OUT, both averaged over whole bitstream periods, as 20 log10(ripple in / ripple out).
+- Supply current. The mean current from VDDA over 40 clocks, taken after 40 clocks of running
+  with the tone on. The current from VDDD was not measured.
+- Settling and phase margins. int1's settling is timed from the clock edge that starts the
+  transfer phase to the point where its output stays within 0.1 % of the step. The phase
+  margins are read with each amplifier's loop broken inside its switched-capacitor loop in the
+  charge-transfer phase, with real loads.
+- SNDR and THD. The model's record at OUT is 65536 samples long and holds 163 tone cycles, so
+  no window is applied. SNDR is taken over 0 to 100 kHz and THD over harmonics 2 to 5.
+
+### Noise
+
+The noise figure is an estimate. The model adds the kT/C noise of each switched capacitor from
+a seeded Gaussian generator whose spread is set by that capacitor: C_dac in both phases, the
+capacitors that int1's switches leave on its summing node, C_in2 of int2, the ladder's noise on
+rcout's output capacitor and the converter's own sampling. Amplifier noise, thermal and flicker, is not
+modelled, and no noise analysis of the clocked transistor chain was run. The row gives the
+noise and distortion of the model's record over 0 to 100 kHz, computed from its amplitude and
+SNDR, so it also holds the modulator's shaped quantisation noise and the harmonics.
+
+### Curves
+
+![model spectrum](model_spectrum.png)
+
+The model's spectrum at OUT at the corner of the lowest SNDR, drawn with the bins and the
+rectangular window of the SNDR figure (`scripts/datasheet.py`). The shaded band is the 0 to
+100 kHz of the SNDR. The line near 1 MHz comes from the converter's tracks at fclk/4, each of
+which shares OUT's charge with a capacitor at VCM.
+
+![tone at tt](tone.png)
+
+The transistor tone at tt with int1 extracted, over the whole 800-clock run of the tone
+testbench, drawn by `scripts/plot_tone.py` from the same sign-off run as the table (`make
+datasheet`). The grey trace is V2, whose spikes at the start of each P2 come from int1's feedback
+units being connected to it. rcout's ladder keeps them off OUT.
+
+![corners](corners.png)
+
+The tone amplitude error and the DC level error at the four corners, with the eight mismatch
+samples of the DC level at tt as crosses and the limits dashed (`scripts/datasheet.py`).
+
+![int1 layout](int1.png)
+
+int1 as drawn in Magic from the kit's generators (`scripts/layout_png.py`). The capacitor array
+is 25 x 25 units with C_dac and C_fb interleaved at its centre, and the OTA's input pair and
+mirror are common-centroid.
+
+## Unmet figures
+
+The figures that the run does not meet are listed at the end of the characteristics. The open
+work behind them is this:
+
+- rcout's slow mode completes fewer than six time constants in one track (rcout bench). The
+  ladder that keeps the clock feedthrough at OUT under 2 mV peak to peak must be that slow, and
+  any RC network fast enough for six time constants leaves 9 to 18 mV of feedthrough (Clock
+  feedthrough at OUT, sections Attempts and Fix). The held error that the budget guards stays
+  inside the DC level and tone rows.
+- Supply ripple rejection misses its stretch row of 40 dB at every corner. The stretch row
+  gates nothing.
+- At ss_cold the tone has no start time within the 200 us run. The held samples leave the
+  fitted sine at the tone's peaks, where V2 and its jump at each P2 run into the amplifier's
+  range at 1.62 V. The amplitude and the bits at ss_cold still stand.
+- configure() accepts some settings that saturate x2 and raise overload (shift 8 at 20 kHz,
+  shift 7 above about 32.5 kHz), and above about fclk/80 a tone of 0.54 of full scale can raise
+  the range flag (doc/logic.md).
+- The start time at the other corners is set by the integrators' rail start. A reset of V1 and
+  V2 to VCM with the logic's reset would leave only the loop's own settling (Start time of the
+  tone, section Fix).
+- int1's own sign-off holds its settling row open, because its neighbours in that testbench
+  (bias, clkgen, dac, int2 and rcout) are not drawn.
+
+The memory-encoded DC level generator and the comparator that digitises the converter's
+response are later work of the specification and are not built.
