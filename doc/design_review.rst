@@ -48,7 +48,8 @@ First review
    * - R5
      - The RC pole's only capacitor was the ADC's switched sampling capacitor.
      - costs tone margin
-     - rcout has its own 10 pF. The second review's case 2 then lowered R to 6.6 kohm.
+     - rcout has its own 10 pF. The second review's case 2 then lowered R to 6.6 kohm, and C4
+       made rcout a two-stage ladder (3.2 kohm into 30 pF, 1.8 kohm into 20 pF).
      - tone_amplitude, judged on the samples that the ADC holds.
    * - R6
      - An overloaded modulator never recovers.
@@ -92,7 +93,9 @@ Second review
      - A sampling capacitor that is never reset hides an 11% amplitude loss through R = 66 kohm.
      - blocks tone and dc in use
      - R = 6.6 kohm with the 10 pF, so a 500 ns track lasts six time constants. The benches reset
-       the 2 pF to VCM before each track and judge the samples that it holds.
+       the 2 pF to VCM before each track and judge the samples that it holds. The ladder of C4
+       later gave up the six time constants (1.96 at ss_hot, pending) to bring the 4 MHz at OUT
+       under 2 mV.
      - tone.amp_err_pct and dc.err_pct on held samples.
    * - 3
      - Amplitudes up to 0.8 of full scale were accepted, which drive V2 to 0.26 to 1.54 V.
@@ -168,7 +171,8 @@ reviewed by hand calculation (R9 to R13).
        taken out, over the last 400 clocks. V2's own steps at the tone's steepest leave 3.2 mV
        through the old pole even without the jump, so rcout became a two-stage ladder (3.2 kohm
        and 30 pF, 1.8 kohm and 20 pF, doc/notes/clock-feedthrough-out.md).
-     - The clock_feedthrough row (at most 2 mV at every corner) and the tests. FEEDTHROUGH_FIGURES
+     - The clock_feedthrough row (at most 2 mV at every corner) and the tests. int1 extracted,
+       CI run of 3b8b101: 1.09 to 1.87 mV worst (ff_hot), 0.86 to 1.50 mV median.
    * - int1 CDS run
      - In offset_cds the chains with CDS disabled sat 170 to 210 mV below VCM after 60 us.
      - blocks R3's covered-by
@@ -203,10 +207,10 @@ reviewed by hand calculation (R9 to R13).
      - ngspice lowers trtol to 1 for the whole circuit when any XSPICE instance is present.
        xtrtol restores it, and every chain bench runs at trtol 15. The ripple bench runs
        bench-fed for 80 us. The loop and settle benches take a coarser maximum step.
-     - The before and after runs in doc/notes/chain-run-time.md. A clean-clone .ci/run took
-       23.2 minutes and 121 core-minutes on eight cores with the extracted int1, the model and the
-       flow (README, sign-off cost), about 340 core-minutes on a machine 2.8 times slower
-       (pending: ci_budget).
+     - The before and after runs in doc/notes/chain-run-time.md. A clean-clone .ci/run of
+       3b8b101 took 24.8 minutes and 141 core-minutes on eight cores with the extracted int1, the
+       agree bench, the model and the flow (README, sign-off cost), about 395 core-minutes on a
+       machine 2.8 times slower (pending: ci_budget).
    * - R12
      - Stripping the wire loads from ota and bsw for int1's LVS would strip them from int2 and
        the DAC too.

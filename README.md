@@ -26,39 +26,47 @@ and flags are in [`doc/logic.md`](doc/logic.md).
 ## Results
 
 Every chain bench simulates int1 from its extracted layout (capacitance-only extraction) and the
-other blocks from their schematics. The extracted figures come from the clean-clone `.ci/run` of
-commit 1df82ce (SIGNOFF OPEN for both configurations, with only the rows in `signoff/pending`
-open). The schematic column is the CI run of commit c4aa1e4, before int1's switches took their
-boost from VCM and int2 got its own amplifier, and is kept for comparison. Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and
-the worst corner is given in parentheses.
+other blocks from their schematics. The figures come from the clean-clone `.ci/run` of commit
+3b8b101 (SIGNOFF OPEN for both configurations, with only the rows in `signoff/pending` open). The
+column before it is the clean-clone run of c633f14, with the old single RC pole, and is kept for
+comparison. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
+ff_hot (1.98 V, 125 C), and the worst corner is given in parentheses.
 
-| row | figure | limit | schematic (c4aa1e4) | int1 extracted (1df82ce) | status |
+| row | figure | limit | one pole (c633f14) | ladder (3b8b101) | status |
 |---|---|---|---|---|---|
-| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.260 % | 0.469 % | met |
-| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.295 % (ff_hot) | 0.893 % (ss_hot) | met |
-| dc_level | dc.err_pct | at most 1 % | 0.375 % (ff_hot) | 0.546 % (ff_hot) | met |
-| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.710 % (seed 8) | 0.705 % (seed 6) | met |
-| supply_current | idd.analog_ma | at most 0.9 mA | 0.427 mA | 0.434 mA | met |
-| int1_settling | settle.int1_ns | at most 110 ns | 84.7 ns (ss_hot) | 90.8 ns (ss_hot) | met, held open by int1.toml |
-| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 64.9 deg (ff_hot) | 62.6 deg (ff_hot) | met |
-| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 99.9 deg (ff_hot) | 80.8 deg (ff_hot) | met |
+| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.469 % | 0.855 % | met |
+| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.893 % (ss_hot) | 1.513 % (ss_hot) | met |
+| dc_level | dc.err_pct | at most 1 % | 0.546 % (ff_hot) | 0.340 % (ff_hot) | met |
+| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.705 % (seed 6) | 0.392 % (seed 8) | met |
+| supply_current | idd.analog_ma | at most 0.9 mA | 0.434 mA | 0.434 mA | met |
+| int1_settling | settle.int1_ns | at most 110 ns | 90.8 ns (ss_hot) | 91.0 ns (ss_hot) | met, held open by int1.toml |
+| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 62.6 deg (ff_hot) | 62.6 deg (ff_hot) | met |
+| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 80.8 deg (ff_hot) | 81.7 deg (ff_hot) | met |
 | tone_bit_errors | tone.bit_errors | 0 | 0 | 0 | met |
-| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.256 V (ss_hot, ota) | 1.352 V (ss_hot, ota2) | met |
-| rcout_track_time_constants | rcout.track_taus | at least 6 | 4.60 (ss_hot) | 4.60 (ss_hot) | missed, pending |
-| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 27.3 dB (ff_hot) | 28.0 dB (ff_hot) | missed |
-| sndr | model.sndr_db | at least 52 dB | | 65.7 dB (ff_hot, model) | met |
-| sndr_stretch | model.sndr_db | at least 58 dB (stretch) | | 65.7 dB (ff_hot, model) | met |
-| thd | model.thd_dbc | at most -60 dBc | | -83.7 dBc (ff_hot, model) | met |
-| model_agreement | agree.amp_diff_pct | at most 1 % | | | not built, pending |
-| flow_violations | flow.route_violations | 0 | | 0 (flow) | met |
-| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | | 194.79 ns, 0.843 ns | met |
-| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | | 198.08 ns, 0.221 ns | met |
+| clock_feedthrough | tone.clock_feedthrough_mv | at most 2 mV | 12.7 mV (ff_hot) | 1.87 mV (ff_hot) | met |
+| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.352 V (ss_hot) | 1.351 V (ss_hot) | met |
+| rcout_track_time_constants | rcout.track_taus | at least 6 | 4.60 (ss_hot) | 1.96 (ss_hot) | missed, pending |
+| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 28.0 dB (ff_hot) | 27.9 dB (ff_hot) | missed |
+| sndr | model.sndr_db | at least 52 dB | 65.7 dB (ff_hot) | 65.7 dB (ff_hot, model) | met |
+| sndr_stretch | model.sndr_db | at least 58 dB (stretch) | 65.7 dB (ff_hot) | 65.7 dB (ff_hot, model) | met |
+| thd | model.thd_dbc | at most -60 dBc | -83.7 dBc (ff_hot) | -83.7 dBc (ff_hot, model) | met |
+| model_agreement | agree.amp_diff_pct | at most 1 % | | 0.488 % (tt) | met |
+| flow_violations | flow.route_violations | 0 | 0 | 0 (flow) | met |
+| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | 194.79 ns, 0.843 ns | 196.23 ns, 0.810 ns | met |
+| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | 198.08 ns, 0.221 ns | 198.59 ns, 0.218 ns | met |
 | rtl_bench | rtl.failures | 0 | 0 (RTL) | 0 (RTL) | met |
-| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm (RTL) | 15.83 ppm (RTL) | met |
-| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % (RTL) | 0.00075 % (RTL) | met |
-| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg (RTL) | 0.00002 deg (RTL) | met |
-| rtl_reset | reset.unknown_outputs | 0 | 0 (Icarus) | 0 (Icarus) | met |
+| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm | 15.83 ppm (RTL) | met |
+| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % | 0.00075 % (RTL) | met |
+| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg | 0.00002 deg (RTL) | met |
+| rtl_reset | reset.unknown_outputs | 0 | 0 | 0 (Icarus) | met |
+
+The single RC pole (6.6 kohm, 10 pF) passed to OUT both the jump of V2 at each P2 and V2's own
+steps, which at the tone's steepest leave 3.2 mV peak to peak through that pole on their own.
+rcout is now a two-stage ladder, and the worst hold window reads 1.09 to 1.87 mV over the
+corners. Its slow mode, about 170 ns at tt, leaves the converter's held samples lower, so the
+tone amplitude error grew and the DC error, which read high, fell. The track budget of six time
+constants can not be met together with the feedthrough and stands open
+(`doc/notes/clock-feedthrough-out.md`).
 
 The first drawing of int1 moved the dc level at tt from 0.19 % to 0.82 %, and three of the eight
 mismatch samples went over 1 %. Three changes brought the extracted chain inside every row
@@ -73,26 +81,27 @@ mismatch samples went over 1 %. Three changes brought the extracted chain inside
 
 The filter model (`model/`, a real-number SystemVerilog model run with the RTL in Icarus) takes
 its amplifier, switch and capacitor figures from block simulations at each corner and reads 65.7
-to 66.2 dB SNDR over 0 to 100 kHz and -84.0 to -83.7 dBc THD (model bench, CI run of 1df82ce).
+to 66.2 dB SNDR over 0 to 100 kHz and -84.1 to -83.7 dBc THD (model bench, CI run of 3b8b101).
 Its kT/C noise is an estimate from a seeded generator sized by each switched capacitor, and
-amplifier noise is left out. At 0.54 of full scale its THD is -82.5 dBc, and the RTL raises its
-range flag there, which stands open in `signoff/pending`. The logic goes through the kit's stock
-OpenROAD flow on sky130hd at 4 MHz (`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or
-antenna violation.
+amplifier noise is left out. At 0.54 of full scale, the largest amplitude the configuration
+accepts, its THD is -82.5 dBc and the range flag stays low. The agree bench runs its own chain
+tone and the model over the same 800 clocks at tt: 0.7940 Vpp on transistors against 0.7979 Vpp
+in the model. The logic goes through the kit's stock OpenROAD flow on sky130hd at 4 MHz
+(`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or antenna violation.
 
-The tone bench gives 0.7971 Vpp at the converter against a prediction of 0.8009 Vpp at tt, with
+The tone bench gives 0.7940 Vpp at the converter against a prediction of 0.8008 Vpp at tt, with
 0 bit errors against the integer model over 800 bits. It fits the samples that the 2 pF
 capacitor holds, with the capacitor reset to VCM before each track. The mean of OUT over a
-bitstream period reads 1.7 to 2.7 % low at the four corners, because each reset draws charge
-through rcout (tone.out_amp_err_pct, dc.avg_err_pct). Further tone figures, int1 extracted
-(CI run of 1df82ce):
+bitstream period reads 0.6 to 1.1 % low at the four corners, because each reset draws charge
+through rcout (dc.avg_err_pct), and a sine fitted to OUT itself reads 1.5 to 2.3 % low
+(tone.out_amp_err_pct). Further tone figures, int1 extracted (CI run of 3b8b101):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| start_us, reset to a tone within 1 % | 53.7 | none | 51.7 | 54.7 |
-| fit_residual_mv, largest held sample off the fit | 1.09 | 15.8 | 1.29 | 1.16 |
-| clock_feedthrough_mv, worst hold window | 11.7 | 9.9 | 9.5 | 12.7 |
-| clock_feedthrough_median_mv | 5.0 | 4.2 | 4.4 | 6.5 |
+| start_us, reset to a tone within 1 % | 53.7 | none | 52.7 | 54.7 |
+| fit_residual_mv, largest held sample off the fit | 1.22 | 15.6 | 0.91 | 1.15 |
+| clock_feedthrough_mv, worst hold window | 1.43 | 1.09 | 1.27 | 1.87 |
+| clock_feedthrough_median_mv | 1.11 | 0.86 | 0.92 | 1.50 |
 
 At ss_cold the held samples leave the fitted sine by up to 16 mV at the tone's peaks, where V2
 and its 160 to 300 mV jump at each P2 run into the OTA's range at 1.62 V, so no start time is
@@ -101,14 +110,15 @@ reach their working levels within the first clock after a 1 us supply ramp.
 
 ![tone at tt](doc/tone.png)
 
-`doc/tone.png` is the tone bench at tt with int1 extracted (`make tone`, drawn from the CI run of 1df82ce). The grey trace is V2, whose
-spikes at the start of each P2 come from the feedback units of int1 being connected to it.
+`doc/tone.png` is the tone bench at tt with int1 extracted, drawn from the CI run of 3b8b101 by
+`make datasheet`. The grey trace is V2, whose spikes at the start of each P2 come from the
+feedback units of int1 being connected to it. rcout's ladder keeps them off OUT.
 
 Figures that are not rows, from block benches on the schematic: the OTA has 73.2 to 76.0 dB of
 DC gain at VCM and draws 190 to 200 uA, and its slew rate (10 to 15 V/us) is below the plan's
 20 V/us. The bootstrapped switch's on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold.
 The crossings of the corners (`doc/design_review.rst`) found rcout and int2's output range short,
-and nothing else. int2's range is now closed by ota2, and rcout stays open.
+and nothing else. int2's range is now closed by ota2. The crossings were not rerun with the ladder.
 
 ### int1 layout
 
@@ -138,25 +148,27 @@ device, which moves C_dac and C_fb alike.
 
 ### Sign-off cost
 
-A clean-clone `bash .ci/run` of commit 1df82ce on this machine (eight cores, empty HOME, with a
-copy of the shared lock beside it and little else running) took 23.2 minutes and 121 core-minutes
+A clean-clone `bash .ci/run` of commit 3b8b101 on this machine (eight cores, empty HOME, with a
+copy of the shared lock beside it and little else running) took 24.8 minutes and 141 core-minutes
 (user and system time of all its processes) and exited 0 with both configurations OPEN. That is
 within the 240 core-minutes on this machine, but machines of our kind differ by up to about 2.8
-times in speed, and a slower one would need some 340 core-minutes, more than two cores give in
-2 hours. The extracted int1 made every chain run about a third dearer, and the flow and the model
-added some 16 core-minutes. The longest run of each bench, with eight runs sharing the eight
-cores:
+times in speed, and a slower one would need some 395 core-minutes, more than two cores give in
+2 hours. The 17 chain runs that the locked rows ask for (four tone, twelve dc and the agree
+bench's own chain) take some 90 of them. A looser vntol or a longer maximum step did not shorten
+a dc run (55 against 54 to 60 s over 100 clocks at tt), because the switch edges set the step.
+The longest run of each bench, with eight runs sharing the eight cores:
 
 | bench | runs | longest run | limit |
 |---|---|---|---|
-| tone (800 clocks, logic in d_cosim) | 4 | 370 s | 50 min |
-| dc (600 clocks), with 8 mismatch samples | 12 | 304 s | 45 min |
-| flow (stock OpenROAD flow, two threads) | 1 | 471 s | 52 min |
-| ripple (80 us) | 4 | 138 s | 15 min |
-| loop | 4, and 4 more for the planted Miller fault | 68 s | 10 min |
-| settle, chain and int1.toml | 8 | 56 s | 10 min |
-| model (block figures and the Icarus record) | 4, and 4 more for the planted fault | 36 s | 4 min |
-| idd | 1 | 35 s | 10 min |
+| tone (800 clocks, logic in d_cosim) | 4 | 445 s | 50 min |
+| agree (its own 800-clock chain and the model, tt) | 1 | 363 s | 50 min |
+| dc (600 clocks), with 8 mismatch samples | 12 | 345 s | 45 min |
+| flow (stock OpenROAD flow, two threads) | 1 | 463 s | 52 min |
+| ripple (80 us) | 4 | 152 s | 15 min |
+| loop | 4, and 4 more for the planted Miller fault | 77 s | 10 min |
+| settle, chain and int1.toml | 8 | 60 s | 10 min |
+| model (block figures and the Icarus record) | 4, and 4 more for the planted fault | 42 s | 4 min |
+| idd | 1 | 37 s | 10 min |
 | rcout, ota_gain | 8 | 2 s | 5 min |
 
 Any XSPICE instance makes ngspice drop trtol to 1 for the whole circuit, which had tripled the

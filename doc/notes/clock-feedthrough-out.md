@@ -55,8 +55,10 @@ units (20 pF) at OUT. The first pole (near 1.7 MHz) filters both the steps and t
 The price is the converter's held error. The ladder's slow mode, R1 (C1 + C2 + 2 pF), is about
 170 ns at tt, so some of the kick is still missing at the end of the track. The held samples read
 lower by about 0.3 % of the swing at tt and 0.6 % at ss_hot. The tone amplitude, which already read
-low, moves towards its 2 % limit, and the DC level, which read high, moves towards zero. The
-sign-off run gives the figures. rcout's track budget of six time constants is now further off and
+low, moves towards its 2 % limit, and the DC level, which read high, moves towards zero. In the
+clean-clone CI run of 3b8b101 (int1 extracted) the worst hold window reads 1.43, 1.09, 1.27 and
+1.87 mV at tt, ss_cold, ss_hot and ff_hot, the tone amplitude error 0.54 to 1.51 % (ss_hot), and
+the DC level error 0.02 to 0.34 % (0.05 to 0.39 % over the eight mismatch samples). rcout's track budget of six time constants is now further off and
 stands open in `signoff/pending`, because any RC network that filters 4 MHz this well is slower
 than six time constants in a 500 ns track.
 
