@@ -15,7 +15,6 @@ RESET = 1.1885e-6  # logic reset released in P1 of clock 4
 BITS = 800
 BIT_DELAY = 40e-9  # into P1, so that the last of 800 reads lands before the run ends
 START_LIMIT = 0.01  # of the fitted tone's span
-HOLD_GUARD = 20e-9  # off each end of a hold, where the track switch moves
 
 
 def main(folder):
@@ -61,10 +60,7 @@ def main(folder):
         unsettled = f"tone: no start time: {error}"
 
     # CLOCK FEEDTHROUGH WHILE THE CONVERTER HOLDS
-    starts, ends = chain.low_windows(time, data["v(track)"], vdd / 2)
-    inside = starts >= start
-    ripple = chain.window_ripple(time, data["v(out)"], starts[inside] + HOLD_GUARD,
-                                 ends[inside] - HOLD_GUARD)
+    ripple = chain.hold_ripple(time, data["v(out)"], data["v(track)"], vdd, start)
 
     print(f"predicted_vpp = {2 * predicted:.6f}")
     print(f"amp_vpp = {2 * held_amplitude:.6f}")

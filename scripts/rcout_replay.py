@@ -14,7 +14,6 @@ from duntone import chain, records, replay
 
 CLOCK = 250e-9
 FIT_CLOCKS = 400
-HOLD_GUARD = 20e-9
 UNITS = {"k": 1e3, "p": 1e-12, "": 1.0}
 
 
@@ -58,9 +57,7 @@ def main(path, vdd, scale, networks):
         source = steps_only(time, v2, phase, vdd) if staircase else v2
         connected = phase > vdd / 2 if p1_only else None
         grid, out, _ = replay.replay(time, source, track, vdd, stages, scale, connected)
-        starts, ends = chain.low_windows(grid, np.interp(grid, time, track), vdd / 2)
-        inside = starts >= grid[0] + 20 * CLOCK
-        ripple = chain.window_ripple(grid, out, starts[inside] + HOLD_GUARD, ends[inside] - HOLD_GUARD)
+        ripple = chain.hold_ripple(grid, out, np.interp(grid, time, track), vdd, grid[0] + 20 * CLOCK)
         print(f"{text}: clock_feedthrough_mv = {ripple.max() * 1e3:.2f}, "
               f"median {np.median(ripple) * 1e3:.2f}")
 

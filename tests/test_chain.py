@@ -212,3 +212,12 @@ def test_ripple_refuses_garbled_windows():
     broken[300] = np.nan
     with pytest.raises(MeasurementError):
         chain.window_ripple(time, broken, starts, ends)
+
+
+def test_hold_ripple_takes_the_holds_after_its_start():
+    time, values, starts, ends = ripple_record([0.002, 0.005])
+    track = np.full(time.size, VDD)
+    for start, end in zip(starts, ends):
+        track[(time >= start) & (time < end)] = 0.0
+    assert chain.hold_ripple(time, values, track, VDD, 0.0) == pytest.approx([0.004, 0.010], rel=1e-2)
+    assert chain.hold_ripple(time, values, track, VDD, starts[1] - 10e-9) == pytest.approx([0.010], rel=1e-2)

@@ -118,6 +118,8 @@ def settled_from(instants, values, expected, limit, fit_start):
 
 
 # CLOCK FEEDTHROUGH
+HOLD_GUARD = 20e-9  # off each end of a hold, where the track switch moves
+
 
 def window_ripple(time, values, starts, ends, step=1e-9):
     """Peak to peak of values in each window after a least-squares straight line is taken out."""
@@ -137,3 +139,11 @@ def window_ripple(time, values, starts, ends, step=1e-9):
         residual = window - line
         ripple.append(residual.max() - residual.min())
     return np.array(ripple)
+
+
+def hold_ripple(time, values, track, vdd, after, guard=HOLD_GUARD):
+    """window_ripple over each hold of the converter that starts at or after after, less guard
+    at each end."""
+    starts, ends = low_windows(time, track, vdd / 2)
+    inside = starts >= after
+    return window_ripple(time, values, starts[inside] + guard, ends[inside] - guard)
