@@ -155,3 +155,72 @@ def test_harmonics_on_the_tone_fail():
         measure.thd(tone_at(163), RATE, TONE, harmonics=(1, 2))
     with pytest.raises(ValueError):
         measure.thd(tone_at(163), RATE, TONE, harmonics=())
+
+
+# HARMONICS AT KNOWN FREQUENCIES
+
+HELD_RATE = 1e6
+HELD = np.arange(400)
+
+
+def held_tone(harmonics, size=0.4, offset=0.9, phase=0.5):
+    omega = 2 * math.pi * TONE / HELD_RATE
+    record = size * np.sin(omega * HELD + phase) + offset
+    for order, (amplitude, shift) in harmonics.items():
+        record += amplitude * np.sin(order * omega * HELD + shift)
+    return record
+
+
+def test_harmonic_fit_reads_known_harmonics():
+    record = held_tone({2: (4e-4, 0.3), 3: (1.26e-4, -1.0), 5: (4e-5, 2.0)})
+    fitted = measure.fit_harmonics(record, TONE, HELD_RATE)
+    assert fitted.amplitude == pytest.approx(0.4, rel=1e-9)
+    assert fitted.offset == pytest.approx(0.9, abs=1e-12)
+    assert fitted.hd_dbc(2) == pytest.approx(-60.0, abs=1e-6)
+    assert fitted.hd_dbc(3) == pytest.approx(20 * math.log10(1.26e-4 / 0.4), abs=1e-6)
+    assert fitted.hd_dbc(4) < -150
+    expected = 10 * math.log10((4e-4 ** 2 + 1.26e-4 ** 2 + 4e-5 ** 2) / 0.4 ** 2)
+    assert fitted.thd_dbc == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("second, third", [(1e-3, 1e-4), (1e-4, 1e-3)])
+def test_harmonic_fit_keeps_each_order_apart(second, third):
+    fitted = measure.fit_harmonics(held_tone({2: (second, 0.0), 3: (third, 0.0)}), TONE, HELD_RATE)
+    assert fitted.harmonics[2] == pytest.approx(second, rel=1e-6)
+    assert fitted.harmonics[3] == pytest.approx(third, rel=1e-6)
+
+
+def test_sinad_counts_harmonics_and_noise():
+    noise = 1e-3 * np.random.default_rng(11).standard_normal(HELD.size)
+    record = held_tone({2: (1e-3, 0.0)}) + noise
+    fitted = measure.fit_harmonics(record, TONE, HELD_RATE)
+    expected = 10 * math.log10(0.08 / (0.5e-6 + 1e-6))
+    assert fitted.sinad_db == pytest.approx(expected, abs=0.5)
+    # the noise moves each fitted harmonic by about 7 % of 1 mV
+    assert fitted.thd_dbc == pytest.approx(-52.0, abs=1.5)
+
+
+def test_harmonic_fit_of_a_flat_record_fails():
+    with pytest.raises(ValueError):
+        measure.fit_harmonics(np.full(400, 0.9), TONE, HELD_RATE)
+
+
+@pytest.mark.parametrize("record", [[], [0.1] * 8, [[0.1, 0.2]] * 40, ["x"] * 40,
+                                    [0.1] * 39 + [float("nan")]])
+def test_garbled_harmonic_records_fail(record):
+    with pytest.raises(ValueError):
+        measure.fit_harmonics(record, TONE, HELD_RATE)
+
+
+@pytest.mark.parametrize("harmonics", [(), (1, 2), (2, 2), (2.5,)])
+def test_bad_harmonic_orders_fail(harmonics):
+    with pytest.raises(ValueError):
+        measure.fit_harmonics(held_tone({}), TONE, HELD_RATE, harmonics)
+
+
+def test_aliased_harmonics_fail():
+    # at 4.5 times the tone's rate the fourth harmonic folds onto the fifth
+    rate = TONE * 4.5
+    record = np.sin(2 * math.pi * TONE * HELD / rate)
+    with pytest.raises(ValueError):
+        measure.fit_harmonics(record, TONE, rate)

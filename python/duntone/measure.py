@@ -58,6 +58,69 @@ def fit_sine(samples, frequency, rate):
     return size, phase, offset
 
 
+# HARMONICS AT KNOWN FREQUENCIES
+
+class Harmonics:
+    """DC, tone and harmonics fitted together, with THD and SINAD of the record."""
+
+    def __init__(self, amplitude, phase, offset, harmonics, sinad_db):
+        self.amplitude = amplitude
+        self.phase = phase
+        self.offset = offset
+        self.harmonics = harmonics  # order: amplitude
+        self.sinad_db = sinad_db
+
+    def hd_dbc(self, order):
+        size = self.harmonics[order]
+        return 20 * math.log10(size / self.amplitude) if size > 0 else -math.inf
+
+    @property
+    def thd_dbc(self):
+        total = sum(size * size for size in self.harmonics.values())
+        return 10 * math.log10(total / self.amplitude ** 2) if total > 0 else -math.inf
+
+
+def fit_harmonics(samples, frequency, rate, harmonics=(2, 3, 4, 5)):
+    """Least-squares fit of DC, the tone and its harmonics, each at its known frequency.
+
+    The record need not hold whole cycles. A harmonic that aliases onto DC, the tone or
+    another harmonic can not be told apart, so it raises. SINAD takes everything but DC
+    and the fitted tone as noise and distortion, over the whole band of the record.
+    """
+    record = _record(samples)
+    frequency, rate = _tone(frequency, rate)
+    orders = tuple(harmonics)
+    if not orders or any(int(order) != order or order < 2 for order in orders):
+        raise ValueError(f"harmonics {orders} must be whole orders of 2 or more")
+    if len(set(orders)) != len(orders):
+        raise ValueError(f"harmonics {orders} repeat an order")
+    folded = [abs(((order * frequency + rate / 2) % rate) - rate / 2) for order in (1, *orders)]
+    spacing = rate / record.size
+    for index, value in enumerate(folded):
+        if value < spacing or rate / 2 - value < spacing:
+            raise ValueError(f"order {(1, *orders)[index]} falls on DC or on half the rate")
+        if any(abs(value - other) < spacing for other in folded[:index]):
+            raise ValueError(f"order {(1, *orders)[index]} aliases onto a lower order")
+
+    time = np.arange(record.size, dtype=float)
+    columns = [np.ones_like(time)]
+    for order in (1, *orders):
+        omega = 2 * math.pi * order * frequency / rate
+        columns += [np.sin(omega * time), np.cos(omega * time)]
+    basis = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(basis, record, rcond=None)
+    amplitude, phase = _polar(coefficients[1], coefficients[2])
+    if amplitude <= 1e-12 * (np.abs(record).max() + 1e-300):
+        raise ValueError("record holds no tone")
+    sizes = {order: _polar(coefficients[3 + 2 * index], coefficients[4 + 2 * index])[0]
+             for index, order in enumerate(orders)}
+
+    rest = record - basis[:, :3] @ coefficients[:3]
+    power = float(rest @ rest) / record.size
+    sinad = 10 * math.log10(amplitude ** 2 / 2 / power) if power > 0 else math.inf
+    return Harmonics(amplitude, phase, float(coefficients[0]), sizes, sinad)
+
+
 # FREQUENCY AND PHASE FIT
 
 def fit_sine_frequency(samples, rate, iterations=8):
