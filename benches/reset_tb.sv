@@ -14,6 +14,34 @@ module reset_tb;
   int   unknown = 0;
   int   cycle;
 
+  // RELEASE SWEEP
+  // rst falls at each offset from a rising edge of CKL, from well before it to well after it,
+  // and both outputs are recorded after each edge from that one on.
+  localparam int RELEASES = 15;
+  localparam int RECORDED = 600;
+  string core_bits, wrapper_bits;
+  real   offset;
+
+  function automatic real release_offset(input int index);  // ns
+    case (index)
+      0:       return -60.0;
+      1:       return -5.0;
+      2:       return -1.0;
+      3:       return -0.5;
+      4:       return -0.2;
+      5:       return -0.05;
+      6:       return -0.01;
+      7:       return 0.0;
+      8:       return 0.01;
+      9:       return 0.05;
+      10:      return 0.2;
+      11:      return 0.5;
+      12:      return 1.0;
+      13:      return 5.0;
+      default: return 60.0;
+    endcase
+  endfunction
+
   resonator dut (
     .clk, .rst, .cfg_data, .cfg_enable, .bit_out, .overload, .out_of_range
   );
@@ -54,6 +82,27 @@ module reset_tb;
     @(negedge clk);
     cfg_enable = 1'b1;
     repeat (2000) @(negedge clk);
+
+    // Release across an edge, with cfg_enable low so that the product tone runs from reset
+    for (int trial = 0; trial < RELEASES; trial++) begin
+      offset = release_offset(trial);
+      @(negedge clk);
+      cfg_enable = 1'b0;
+      rst = 1'b1;
+      repeat (3) @(negedge clk);
+      core_bits = "";
+      wrapper_bits = "";
+      fork
+        #(125.0 + offset) rst = 1'b0;
+        for (cycle = 0; cycle < RECORDED; cycle++) begin
+          @(posedge clk);
+          #2;
+          core_bits = {core_bits, bit_out === 1'b1 ? "1" : bit_out === 1'b0 ? "0" : "x"};
+          wrapper_bits = {wrapper_bits, bitstream === 1'b1 ? "1" : bitstream === 1'b0 ? "0" : "x"};
+        end
+      join
+      $display("release %.3f %s %s", offset, core_bits, wrapper_bits);
+    end
 
     $display("edges = %0d", edges);
     $display("unknown_outputs = %0d", unknown);

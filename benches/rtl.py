@@ -15,6 +15,9 @@ from duntone import measure, resonator  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "resonator.sv", ROOT / "benches" / "rtl_tb.sv"]
 EXAMPLE_CYCLES = 16384
+# The largest amplitude that configure() takes at 80 kHz, where x1's noise comes closest to the
+# range flag
+ACCEPTED = (80e3, 0.51, 0.0, 5)  # f0, amplitude, phase, shift
 
 
 def workdir():
@@ -52,8 +55,8 @@ def stimulus():
     product = resonator.product_setting()
     example = resonator.example_setting()
     overdriven = resonator.raw_setting(resonator.FCLK, resonator.F0, 0.95)
-    moved = resonator.configure(resonator.FCLK, 20e3, 0.3, 0.7)
-    accepted = resonator.configure(resonator.FCLK, resonator.F0, resonator.RANGE_FRACTION)
+    moved = resonator.configure(resonator.FCLK, 20e3, 0.25, 0.7)
+    accepted = resonator.configure(resonator.FCLK, *ACCEPTED)
     wide = resonator.raw_setting(resonator.FCLK, resonator.F0, 0.58)
     limit = resonator.RANGE_LIMIT
     bounds = {name: resonator.Setting(product.shift, product.a2, x1, 0) for name, x1 in (
@@ -94,6 +97,11 @@ def stimulus():
     rows += idle(400, 1, "overload_again")
     rows += reset(2, 1, "reset_again")
     rows += idle(1000, 1, "after_reset", noisy=True)
+
+    # Reset with cfg_enable low and random cfg_data, which must not shift while the loop is held
+    rows += reset(3, 0, "reset_low")
+    rows += idle(resonator.RESET_STAGES, 0, "releasing", noisy=True)
+    rows += idle(500, 0, "free_run")
     settings = {"product": product, "example": example, "moved": moved}
     return rows, settings, bounds
 
@@ -176,9 +184,11 @@ def main():
     check(trace[first - 1][7:9] == (product.shift, product.a2), "reset loads a1 and a2")
     check(all(trace[index][9] == preset for index in cycles("reset") + cycles("reset_again")),
           "reset presets the shift register whatever cfg_data does")
-    check(trace[first][1:5] == (product.x1, product.x2, 0, 0)
-          and trace[first][7:9] == (product.shift, product.a2),
-          "enable's first rise after reset loads the preset frame")
+    stages = resonator.RESET_STAGES
+    check(all(trace[index][1:5] == (product.x1, product.x2, 0, 0) and trace[index][9] == preset
+              for index in range(first, first + stages + 1)),
+          "the loop is held for two edges after rst falls and loads the preset frame on the third")
+    check(trace[first + stages + 1][1] != product.x1, "the loop steps on the fourth edge")
 
     # Shifting with enable low leaves the working registers alone
     shifting = cycles("example_shift")
@@ -259,7 +269,7 @@ def main():
 
     # Range flag at and beyond the accepted amplitude
     check(not any(trace[index][5] or trace[index][6] for index in cycles("accepted")),
-          "0.54 of full scale raises no flag")
+          "the largest accepted amplitude at 80 kHz raises no flag")
     wide = cycles("wide")
     check(trace[wide[-1]][6] == 1 and not any(trace[index][5] for index in wide),
           "0.58 of full scale flags the range alone")
@@ -270,10 +280,21 @@ def main():
               for index in cycles("reset_again")), "reset clears bit_out and both flags")
     check(trace[cycles("reset_again")[-1]][1:3] == (product.x1, product.x2), "reset reloads")
     after = cycles("after_reset")
-    check(trace[after[0]][1:5] == (product.x1, product.x2, 0, 0),
-          "with cfg_enable high through reset, the first clock after it reloads the preset")
+    check(all(trace[index][1:5] == (product.x1, product.x2, 0, 0)
+              for index in after[:stages + 1]) and trace[after[stages + 1]][1] != product.x1,
+          "with cfg_enable high through reset, the third edge after it reloads the preset")
     check(not any(trace[index][5] or trace[index][6] for index in after),
           "the product tone after reset raises no flag")
+
+    # Release with cfg_enable low
+    releasing = cycles("releasing")
+    check(all(trace[index][1:5] == (product.x1, product.x2, 0, 0) and trace[index][9] == preset
+              for index in releasing), "the loop and the shift register are held while rst releases")
+    free_run = cycles("free_run")
+    check(trace[free_run[0]][1] != product.x1 and trace[free_run[0]][9] == (preset << 1) & (
+          (1 << resonator.FRAME_BITS) - 1), "the loop steps and shifts on the third edge after rst falls")
+    check(not any(trace[index][5] or trace[index][6] for index in free_run),
+          "the free-running product tone raises no flag")
 
     print(f"cycles = {len(trace)}")
     print(f"failures = {failures}")

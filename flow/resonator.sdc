@@ -13,6 +13,10 @@ set_input_delay $budget -clock ckl $inputs
 set_output_delay $budget -clock ckl [all_outputs]
 set_load 0.01 [all_outputs]
 
+# RESET
+# rst goes only to the two synchroniser stages, which may see its release at any time
+set_false_path -from [get_ports rst]
+
 # DERATE
 # No Liberty of the kit reaches 125 C or 1.98 V, so 5% early and late on cells and nets
 # stands in for them at the ss_100C_1v60 and ff_n40C_1v95 corners.

@@ -31,6 +31,21 @@ module resonator #(
 
   localparam logic [FRAME_BITS-1:0] PRESET_FRAME = {SHIFT_PRESET, A2_PRESET, X1_PRESET, X2_PRESET};
 
+  // RESET SYNCHRONISER
+  // rst sets both stages at once and its release reaches the loop two CKL edges later, so every
+  // register below leaves reset on the same edge wherever rst falls against CKL.
+  logic [1:0] reset_stages;
+  logic       core_reset;
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      reset_stages <= 2'b11;
+    else
+      reset_stages <= {reset_stages[0], 1'b0};
+  end
+
+  assign core_reset = reset_stages[1];
+
   // REGISTERS
   logic        [3:0]            shift;
   logic        [31:0]           a2;
@@ -89,8 +104,8 @@ module resonator #(
 
   // STATE UPDATE
   // A rise of cfg_enable takes the place of one step: it loads the frame and clears the modulator.
-  always_ff @(posedge clk or posedge rst) begin
-    if (rst) begin
+  always_ff @(posedge clk or posedge core_reset) begin
+    if (core_reset) begin
       shift        <= SHIFT_PRESET;
       a2           <= A2_PRESET;
       x1           <= X1_PRESET;

@@ -33,11 +33,19 @@ def logic_record(clocks, bits, glitch_p2=False):
 
 def test_model_bits_are_the_recorded_product_bits():
     expected = (CASES / "product_bits.txt").read_text().strip()
-    assert "".join(str(bit) for bit in chain.model_bits(200)) == expected
+    stages = resonator.RESET_STAGES
+    assert "".join(str(bit) for bit in chain.model_bits(200)) == "0" * stages + expected[:-stages]
+
+
+def test_model_bits_wait_for_the_synchroniser():
+    _, levels, _ = resonator.run(resonator.product_setting(), 50)
+    loop = [1 if level > 0 else 0 for level in levels]
+    assert list(chain.model_bits(52)) == [0, 0] + loop
+    assert list(chain.model_bits(51)) != [0] + loop
 
 
 def test_model_bits_follow_the_setting():
-    other = resonator.configure(resonator.FCLK, 20e3)
+    other = resonator.configure(resonator.FCLK, 20e3, 0.2)
     assert np.any(chain.model_bits(200, other) != chain.model_bits(200))
 
 

@@ -66,7 +66,7 @@ def test_amplitude_equation_refuses_a_dead_loop():
 
 @pytest.mark.parametrize("fraction, phase", [(0.3, 1.0), (0.5, -2.0), (0.2, 3.0)])
 def test_configuration_meets_the_amplitude_equation(fraction, phase):
-    setting = resonator.configure(resonator.FCLK, resonator.F0, fraction, phase)
+    setting = resonator.tone_words(resonator.FCLK, resonator.F0, fraction, phase)
     assert resonator.setting_amplitude(setting) == pytest.approx(2 * fraction, rel=1e-6)
     a1, a2 = setting.a1_value, setting.a2_value
     assert resonator.tone_phase(a1, a2, setting.x1 / ONE, setting.x2 / ONE) == pytest.approx(
@@ -169,7 +169,7 @@ def test_overload_is_flagged_and_cleared_by_a_reload():
 def test_range_limit_word():
     assert resonator.RANGE_LIMIT == 4810363371
     assert resonator.RANGE_LIMIT / (resonator.FULL_SCALE * ONE) == pytest.approx(0.56, abs=1e-9)
-    assert resonator.RANGE_FRACTION < resonator.RANGE_FLAG_FRACTION < 0.567
+    assert resonator.RANGE_FLAG_FRACTION < 0.567
 
 
 @pytest.mark.parametrize("x1, raised", [
@@ -182,15 +182,6 @@ def test_range_flag_at_its_threshold(x1, raised):
     assert (model.range, model.overload) == (raised, 0)
 
 
-@pytest.mark.parametrize("f0, phase", [
-    (resonator.F0, 0.0), (resonator.F0, 2.0), (resonator.FCLK / 100, 0.7)])
-def test_no_flag_at_the_largest_accepted_amplitude(f0, phase):
-    setting = resonator.configure(resonator.FCLK, f0, resonator.RANGE_FRACTION, phase)
-    x1, _, model = record(setting, 16384)
-    assert np.max(np.abs(x1)) > resonator.RANGE_FRACTION * resonator.FULL_SCALE
-    assert not model.range and not model.overload
-
-
 def test_range_flag_alone_at_0p58():
     model = resonator.Resonator(resonator.raw_setting(resonator.FCLK, resonator.F0, 0.58))
     for _ in range(4096):
@@ -201,21 +192,116 @@ def test_range_flag_alone_at_0p58():
 def test_configuration_refuses_0p6_of_full_scale():
     with pytest.raises(ValueError):
         resonator.configure(resonator.FCLK, resonator.F0, 0.6)
-    resonator.configure(resonator.FCLK, resonator.F0, 0.54)
+    resonator.configure(resonator.FCLK, resonator.F0, 0.4)
 
 
-@pytest.mark.parametrize("fraction, f0, shift", [
-    (0.0, resonator.F0, 6), (float("nan"), resonator.F0, 6), (0.5, 0.0, 6),
-    (0.5, 3e6, 6), (0.5, resonator.F0, 15), (0.5, resonator.F0, 16)])
-def test_configuration_refuses_bad_settings(fraction, f0, shift):
+@pytest.mark.parametrize("fraction, f0, phase, shift", [
+    (0.0, resonator.F0, 0.0, 6), (float("nan"), resonator.F0, 0.0, 6), (0.3, 0.0, 0.0, 6),
+    (0.3, 3e6, 0.0, 6), (0.3, resonator.F0, 0.0, 15), (0.3, resonator.F0, 0.0, 16),
+    (0.3, resonator.F0, float("nan"), 6), (0.3, resonator.FCLK / 70000, 0.0, 6)])
+def test_configuration_refuses_bad_settings(fraction, f0, phase, shift):
     with pytest.raises(ValueError):
-        resonator.configure(resonator.FCLK, f0, fraction, 0.0, shift)
+        resonator.configure(resonator.FCLK, f0, fraction, phase, shift)
+
+
+# SWING LIMITS
+
+def test_biquad_outputs_at_dc():
+    v1, v2 = resonator.biquad_outputs(np.ones(4000))
+    assert v2[-1] == pytest.approx(design.GAIN * design.VR, rel=1e-6)
+    assert abs(v1[-1]) < 1e-6
+    v1, v2 = resonator.biquad_outputs(-np.ones(4000))
+    assert v2[-1] == pytest.approx(-design.GAIN * design.VR, rel=1e-6)
+
+
+def test_biquad_outputs_carry_the_tone_and_its_step():
+    clocks = np.arange(65536)
+    tone = np.sin(2 * np.pi * resonator.F0 / resonator.FCLK * clocks)
+    v1, v2 = resonator.biquad_outputs(tone)
+    size, _, _ = measure.fit_sine(v2[8192:], resonator.F0, resonator.FCLK)
+    x = np.pi * resonator.F0 / resonator.FCLK
+    expected = design.VR * design.GAIN * abs(design.biquad(resonator.F0)) * x / np.sin(x)
+    assert size == pytest.approx(expected, rel=1e-4)
+
+    # V1 is the step of V2 times C_INT2 / C_IN2
+    steps = np.diff(v2) * design.C_INT2 / design.C_IN2
+    assert np.allclose(steps, v1[:-1], atol=1e-12)
+
+
+def test_swing_bounds_take_the_tighter_side(monkeypatch):
+    assert resonator.swing_bounds() == pytest.approx((0.24, 0.451), abs=1e-9)
+    monkeypatch.setattr(resonator, "V1_RANGE", (0.2, 1.0))
+    monkeypatch.setattr(resonator, "V1_LOWEST", 0.5)
+    assert resonator.swing_bounds()[0] == pytest.approx(0.1)
+    monkeypatch.setattr(resonator, "V1_RANGE", (0.2, 1.5))
+    monkeypatch.setattr(resonator, "V1_LOWEST", 0.7)
+    assert resonator.swing_bounds()[0] == pytest.approx(0.2)
+    monkeypatch.setattr(resonator, "V2_RANGE", (0.6, 1.6))
+    assert resonator.swing_bounds()[1] == pytest.approx(0.3)
+    monkeypatch.setattr(resonator, "V2_RANGE", (0.1, 1.2))
+    assert resonator.swing_bounds()[1] == pytest.approx(0.3)
+
+
+def test_oxide_sets_the_lowest_v1():
+    assert resonator.V1_LOWEST == pytest.approx(0.66)
+    assert resonator.V1_LOWEST > resonator.V1_RANGE[0]
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi])
+def test_swing_peaks_are_the_same_for_a_tone_and_its_negative(phase):
+    setting = resonator.tone_words(resonator.FCLK, resonator.F0, 0.3, phase)
+    peaks = resonator.swing(setting, 8192)
+    x1, _, _ = record(setting, 8192)
+    assert peaks.x1 == pytest.approx(np.max(np.abs(x1)) / 2, rel=1e-9)
+    assert peaks.v2 == pytest.approx(0.3 * design.VR * design.GAIN, rel=0.03)
+
+
+def test_swing_of_a_larger_tone_is_larger():
+    small = resonator.swing(resonator.tone_words(resonator.FCLK, 20e3, 0.2), 8192)
+    large = resonator.swing(resonator.tone_words(resonator.FCLK, 20e3, 0.4), 8192)
+    assert large.v2 == pytest.approx(2 * small.v2, rel=0.02)
+    # the modulator's noise on V1 does not grow with the tone
+    assert 1.5 * small.v1 < large.v1 < 2 * small.v1
+
+
+def test_refuses_v1_past_the_oxide_limit():
+    # 0.54 of full scale at 20 kHz takes V1 from 0.50 to 1.30 V
+    peaks = resonator.swing(resonator.tone_words(resonator.FCLK, 20e3, 0.54), 16384)
+    assert peaks.v1 == pytest.approx(0.40, abs=0.01)
+    with pytest.raises(ValueError, match="V1 swings"):
+        resonator.configure(resonator.FCLK, 20e3, 0.54)
+
+
+def test_refuses_a_saturating_x2():
+    setting = resonator.tone_words(resonator.FCLK, 70e3, 0.4, np.pi / 4)
+    assert resonator.swing(setting, 16384).overload
+    with pytest.raises(ValueError, match="x2 reaches"):
+        resonator.configure(resonator.FCLK, 70e3, 0.4, np.pi / 4)
+
+
+def test_refuses_x1_near_the_range_flag():
+    with pytest.raises(ValueError, match="x1 reaches"):
+        resonator.configure(resonator.FCLK, 80e3, 0.54, 0.0, shift=5)
+
+
+def test_refuses_v2_past_its_range(monkeypatch):
+    monkeypatch.setattr(resonator, "V1_LOWEST", 0.3)
+    monkeypatch.setattr(resonator, "V1_RANGE", (0.3, 1.5))
+    resonator.configure(resonator.FCLK, 1e3, 0.5)
+    with pytest.raises(ValueError, match="V2 swings"):
+        resonator.configure(resonator.FCLK, 1e3, 0.56)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the preset takes V1 to 0.625 V, under the "
+                   "0.66 V that xsy's boosted gate allows at 1.98 V with high MIM capacitance")
+def test_configuration_accepts_the_product_tone():
+    resonator.configure(resonator.FCLK, resonator.F0)
 
 
 # CONFIGURATION INTERFACE
 
 def test_frame_round_trip():
-    setting = resonator.configure(resonator.FCLK, 20e3, 0.3, -1.2, shift=5)
+    setting = resonator.tone_words(resonator.FCLK, 20e3, 0.3, -1.2, shift=5)
     word = int("".join(str(bit) for bit in setting.frame()), 2)
     assert resonator.Setting.from_frame(word) == setting
     assert len(setting.frame()) == resonator.FRAME_BITS
@@ -224,7 +310,10 @@ def test_frame_round_trip():
 def test_shifting_leaves_the_working_registers_alone():
     model = resonator.Resonator()
     reference = resonator.Resonator()
-    new = resonator.configure(resonator.FCLK, 20e3, 0.3, 0.5)
+    for _ in range(resonator.RESET_STAGES):
+        model.clock()
+        reference.clock()
+    new = resonator.tone_words(resonator.FCLK, 20e3, 0.3, 0.5)
     for bit in new.frame():
         model.clock(data=bit, enable=0)
         reference.clock(data=0, enable=0)
@@ -252,10 +341,36 @@ def test_first_bits_after_reset():
     for _ in range(4):
         model.clock(rst=1)
     bits = []
-    for _ in range(200):
+    for _ in range(200 + resonator.RESET_STAGES):
         model.clock()
         bits.append(str(model.bit))
-    assert "".join(bits) == expected
+    assert "".join(bits) == "0" * resonator.RESET_STAGES + expected
+
+
+def test_release_holds_the_loop_and_the_frame_for_two_edges():
+    model = resonator.Resonator()
+    shift_in(model, resonator.example_setting())
+    model.clock(rst=1)
+    held = model.state() + (model.frame,)
+    for _ in range(resonator.RESET_STAGES):
+        model.clock(data=1, enable=0)
+        assert model.state() + (model.frame,) == held
+    model.clock(data=1, enable=0)
+    assert model.x1 != held[1] and model.frame == ((held[-1] << 1) | 1) & (
+        (1 << resonator.FRAME_BITS) - 1)
+
+
+def test_enable_through_reset_loads_on_the_third_edge():
+    model = resonator.Resonator()
+    model.clock(rst=1, enable=1)
+    for _ in range(resonator.RESET_STAGES):
+        model.clock(enable=1)
+    assert model.enable == 0
+    model.clock(enable=1)
+    product = resonator.product_setting()
+    assert (model.x1, model.x2, model.enable) == (product.x1, product.x2, 1)
+    model.clock(enable=1)
+    assert model.x1 != product.x1
 
 
 def test_rtl_presets_match_the_model():

@@ -41,11 +41,19 @@ def low_windows(time, values, threshold):
 # BITSTREAM
 
 def model_bits(count, setting=None):
-    """The integer model's first bits after reset, 1 for the +2 level."""
+    """BIT after each of the first CKL edges that follow the release of reset, 1 for the +2 level.
+
+    The reset synchroniser holds the loop for RESET_STAGES edges, so the stream starts with
+    that many zeros before the loop's first bit.
+    """
     if count < 1:
         raise ValueError(f"bit count {count} must be positive")
-    _, levels, _ = resonator.run(setting or resonator.product_setting(), count)
-    return np.array([1 if level > 0 else 0 for level in levels])
+    model = resonator.Resonator(setting or resonator.product_setting())
+    bits = []
+    for _ in range(count):
+        model.clock()
+        bits.append(model.bit)
+    return np.array(bits)
 
 
 def read_bits(time, bit, phase, vdd, after, delay, margin=0.2):

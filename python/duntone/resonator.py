@@ -1,6 +1,11 @@
 from dataclasses import dataclass
 import math
 
+import numpy as np
+from scipy import signal
+
+from duntone import design
+
 # WORD FORMATS
 FRACTION = 32                 # fractional bits of every state and of a2
 STATE_BITS = 36               # two's complement, so states span -8 to 8
@@ -9,6 +14,7 @@ A2_BITS = 32
 A2_SHORT_BITS = 16            # a2 bits kept for the NTF term
 ERROR_SHORT_FRACTION = 12     # e(n-1) fraction kept for the NTF term
 FRAME_BITS = SHIFT_BITS + A2_BITS + 2 * STATE_BITS
+RESET_STAGES = 2              # CKL edges from the release of rst to the end of reset
 
 ONE = 1 << FRACTION
 STATE_MAX = (1 << (STATE_BITS - 1)) - 1
@@ -17,14 +23,35 @@ LEVEL = 2 * ONE               # quantiser levels are +-2
 FULL_SCALE = 2.0
 
 # FLAG THRESHOLDS
-# The range flag sits above the largest amplitude that configure() accepts, because x1 carries
-# the modulator's noise on top of the tone (a tone of 0.54 at the product frequency takes x1 to
-# 0.541). It stays below 0.567, where int2's amplifier falls under 70 dB of gain at its worst
-# corner.
-RANGE_FRACTION = 0.54                             # of full scale, the biquad's output range
+# The range flag stays below 0.567 of full scale, where int2's amplifier falls under 70 dB of
+# gain at its worst corner. configure() keeps x1 under it with the modulator's noise included.
 RANGE_FLAG_FRACTION = 0.56                        # of full scale, |x1| that raises out_of_range
 RANGE_LIMIT = int(RANGE_FLAG_FRACTION * FULL_SCALE * ONE)
 OVERLOAD_LIMIT = 10 * ONE                         # |u| at the quantiser input, where e saturates
+
+# AMPLIFIER RANGES
+# 70 dB ranges at ss_hot, the worst corner of both amplifiers (ota_gain bench on the schematic,
+# one run at ss_hot with the 70 dB crossings taken for ota as the deck takes them for ota2).
+V1_RANGE = (0.344, 1.256)                         # int1's ota, V
+V2_RANGE = (0.270, 1.351)                         # int2's ota2, V
+
+# GATE OXIDE
+# xsy and xscds (bswr) lift their gate from VCM while their channel sits at V1. At 1.98 V with
+# high MIM capacitance the gate reaches 2.64 V (bswr alone, tt and ff, -40 C), against 2.58 V
+# with low MIM, so V1 must stay above 0.66 V to hold the oxide at 1.98 V.
+OXIDE_LIMIT = 1.98                                # V across a thin gate oxide
+BOOSTED_GATE = 2.64                               # V, bswr's gate with its reference at VCM
+V1_LOWEST = BOOSTED_GATE - OXIDE_LIMIT
+
+# SWING CHECK
+# The check runs the integer model through the biquad's equations with the filter at rest, as
+# after reset. Its peaks must stay this far inside every bound, which covers the modulator's
+# noise peaks that a longer run finds (up to 3 mV on V1 from 16384 to 131072 clocks).
+CHECK_CLOCKS = 16384
+CHECK_PERIODS = 2.5
+SWING_MARGIN = 0.005                              # V on V1 and V2
+X1_MARGIN = 0.005                                 # of full scale, under the range flag
+X2_LIMIT = 7 * ONE                                # |x2|, an eighth under saturation
 
 # PRODUCT SETTING
 FCLK = 4.0e6
@@ -147,17 +174,16 @@ def setting_frequency(setting, fclk):
 
 # CONFIGURATION
 
-def configure(fclk, f0, amplitude=PRODUCT_AMPLITUDE, phase=0.0, shift=PRODUCT_SHIFT):
-    """Register words for a tone of f0 at clock fclk.
+def tone_words(fclk, f0, amplitude=PRODUCT_AMPLITUDE, phase=0.0, shift=PRODUCT_SHIFT):
+    """Register words for a tone of f0 at clock fclk, before any check of the swings.
 
     amplitude is a fraction of full scale (0.5 puts x1 at 1.0 in published units),
     phase is in radians and shift sets a1 = 2**-shift.
     """
     if not math.isfinite(amplitude) or amplitude <= 0:
         raise ValueError(f"amplitude {amplitude} must be positive")
-    if amplitude > RANGE_FRACTION:
-        raise ValueError(
-            f"amplitude {amplitude} of full scale is beyond the biquad's range of {RANGE_FRACTION}")
+    if not math.isfinite(phase):
+        raise ValueError(f"phase {phase} must be finite")
     if not 0 < f0 < fclk / 2:
         raise ValueError(f"f0 {f0} must lie between 0 and fclk/2")
 
@@ -176,8 +202,21 @@ def configure(fclk, f0, amplitude=PRODUCT_AMPLITUDE, phase=0.0, shift=PRODUCT_SH
     return Setting(shift, a2_word, to_word(x1_0), to_word(x2_0))
 
 
+def configure(fclk, f0, amplitude=PRODUCT_AMPLITUDE, phase=0.0, shift=PRODUCT_SHIFT):
+    """tone_words() for a tone that keeps every swing inside its bound, else ValueError."""
+    if not fclk / RECORD <= f0:
+        raise ValueError(f"f0 {f0} is below fclk/{RECORD}, the slowest tone that is checked")
+    setting = tone_words(fclk, f0, amplitude, phase, shift)
+    problems = swing_problems(setting)
+    if problems:
+        raise ValueError(f"a tone of {amplitude} of full scale at {f0} Hz, phase {phase}: "
+                         + "; ".join(problems))
+    return setting
+
+
 def product_setting():
-    return configure(FCLK, F0)
+    """The reset preset."""
+    return tone_words(FCLK, F0)
 
 
 def example_setting():
@@ -207,6 +246,7 @@ class Resonator:
             self.frame = (self.frame << 1) | bit
         self.enable = 0
         self.load(self.preset)
+        self.reset_edges = RESET_STAGES
 
     def load(self, setting):
         self.shift = setting.shift
@@ -248,6 +288,10 @@ class Resonator:
         if rst:
             self.reset()
             return
+        if self.reset_edges:
+            self.reset_edges -= 1
+            return
+
         rising = enable and not self.enable
         if rising:
             self.load(Setting.from_frame(self.frame))
@@ -259,6 +303,88 @@ class Resonator:
 
     def state(self):
         return (self.bit, self.x1, self.x2, self.e1, self.e2, self.overload, self.range)
+
+
+# SWINGS
+
+@dataclass(frozen=True)
+class Swing:
+    """Peaks of a run from a load: x1 of full scale, x2 in words, V1 and V2 from VCM in volts."""
+    x1: float
+    x2: int
+    v1: float
+    v2: float
+    overload: int
+    range: int
+
+
+def biquad_outputs(levels, vr=design.VR):
+    """V1 and V2 from VCM for a stream of quantiser levels (+1, -1), the filter at rest.
+
+    int1:  (C_INT1 + C_DAMP) x(n) = C_INT1 x(n-1) + C_DAC u(n) - C_FB y(n)
+    int2:  y(n+1) = y(n) + (C_IN2 / C_INT2) x(n)
+    """
+    total = design.C_INT1 + design.C_DAMP
+    a = design.C_INT1 / total
+    b_in = design.C_DAC / total
+    b_fb = design.C_FB / total
+    k = design.C_IN2 / design.C_INT2
+    poles = [1.0, -(1 + a - b_fb * k), a]
+    u = np.asarray(levels, dtype=float) * vr
+    return signal.lfilter([b_in, -b_in], poles, u), signal.lfilter([0.0, b_in * k], poles, u)
+
+
+def swing(setting, clocks):
+    model = Resonator(setting)
+    levels = np.empty(clocks)
+    x1_peak = 0
+    x2_peak = 0
+    for index in range(clocks):
+        x1_peak = max(x1_peak, abs(model.x1))
+        levels[index] = model.step()
+        x2_peak = max(x2_peak, abs(model.x2))
+    v1, v2 = biquad_outputs(levels)
+    return Swing(x1_peak / ONE / FULL_SCALE, x2_peak, float(np.max(np.abs(v1))),
+                 float(np.max(np.abs(v2))), model.overload, model.range)
+
+
+def swing_bounds():
+    """Largest excursions of V1 and V2 from VCM, the lower and upper bounds taken alike."""
+    vcm = design.VCM
+    v1 = min(V1_RANGE[1] - vcm, vcm - max(V1_RANGE[0], V1_LOWEST))
+    v2 = min(V2_RANGE[1] - vcm, vcm - V2_RANGE[0])
+    return v1, v2
+
+
+def check_clocks(setting, fclk=FCLK):
+    frequency = setting_frequency(setting, fclk)
+    return max(CHECK_CLOCKS, math.ceil(CHECK_PERIODS * fclk / frequency))
+
+
+def swing_problems(setting, clocks=None, margins=True):
+    """What a run of the setting from its load takes past its bound, as a list of reasons."""
+    peaks = swing(setting, clocks or check_clocks(setting))
+    v1_bound, v2_bound = swing_bounds()
+    x1_bound = RANGE_FLAG_FRACTION
+    x2_bound = X2_LIMIT
+    if margins:
+        v1_bound -= SWING_MARGIN
+        v2_bound -= SWING_MARGIN
+        x1_bound -= X1_MARGIN
+    problems = []
+    if peaks.v1 > v1_bound:
+        problems.append(f"V1 swings {peaks.v1:.3f} V from VCM, beyond {v1_bound:.3f} V")
+    if peaks.v2 > v2_bound:
+        problems.append(f"V2 swings {peaks.v2:.3f} V from VCM, beyond {v2_bound:.3f} V")
+    if peaks.x1 > x1_bound:
+        problems.append(f"x1 reaches {peaks.x1:.4f} of full scale, beyond {x1_bound:.4f}")
+    if peaks.x2 > x2_bound:
+        problems.append(f"x2 reaches {peaks.x2 / ONE:.3f}, beyond {x2_bound / ONE:.3f}")
+    if peaks.overload:
+        problems.append("the loop overloads")
+    if peaks.range and not margins:
+        problems.append("the range flag rises")
+    return problems
 
 
 def run(setting, samples):

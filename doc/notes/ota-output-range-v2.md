@@ -43,10 +43,12 @@ corners, where ss_hot is within 30 mV of the worst crossing.
   project configuration at the four locked corners.
 
 ## Fix as built
-int2 now has its own amplifier, `circuits/ota2.spice`, with the input pair and the mirror at four
-times the area and the same W/L as ota (pair 80/3, mirror 64/2), to cut int2's offset
-(`int2-offset-dc-level.md`). The longer mirror and pair raise the first stage's output
-resistance, and with the second stage unchanged the 70 dB range reaches 1.377 V at ss_hot_rclow,
-1.378 V at ss_hot, 1.384 V at ff_hot_low and 1.397 V at ss_cold_typ (ota_gain bench, schematic,
-with `benches/crossings.toml` for the crossings). The bench now sweeps ota on IB1 for V1's range
-and ota2 on IB2 for V2's. int1's drawn OTA is unchanged, so ota1's margin is not touched.
+int2 now has its own amplifier, `circuits/ota2.spice`. Its mirror is 64/2, sixteen times the area
+of ota's 16/0.5 at the same W/L, to cut int2's offset (`int2-offset-dc-level.md`). The input pair
+stays at 40/1.5 as in ota, because a pair of 80/3 upset the loop bench's injection. The longer
+mirror raises the first stage's output resistance, and with the second stage unchanged the 70 dB
+range reaches 1.351 V at ss_hot (ota_gain bench on the schematic, in the CI run of 3b8b101 and
+again in the run at ss_hot behind the logic's configuration limits) and 1.350 V at ss_hot_rclow
+(`int2-offset-dc-level.md`). The crossings were not rerun with the 40/1.5 pair. The bench sweeps
+ota on IB1 for V1's range and ota2 on IB2 for V2's. int1's drawn OTA is unchanged, so ota1's
+margin is not touched.

@@ -17,6 +17,7 @@ scale, so the flag still rises before V2 leaves that range. The model bench now 
 range_flag = 0 at 0.54, and the rtl bench checks 0.54 for no flag, 0.58 for the range flag
 alone, and the threshold word plus and minus one on both signs.
 
-The noise on x1 grows with f0/fclk. Above about fclk/80 an accepted tone of 0.54 can pass 0.56,
-which stands open in `signoff/pending` (configure_limits) with configure()'s missing check of
-x2's swing.
+The noise on x1 grows with f0/fclk, and above about fclk/80 a tone of 0.54 can pass 0.56.
+configure() now runs each setting through the integer model and refuses any whose x1 comes
+within 0.005 of full scale of the flag, along with the other bounds in the logic's configuration
+limits (`v1-oxide-limit.md`).

@@ -1,0 +1,40 @@
+# V1's swing against the gate oxide of int1's switches
+
+## Symptom
+configure() accepted any amplitude up to 0.54 of full scale at any frequency. At 20 kHz such a
+tone takes V1 from 0.50 to 1.30 V with both flags low (integer model through the biquad's
+difference equations). int1's ota falls under 70 dB above 1.256 V at ss_hot, and xsy's boosted
+gate then stands more than 1.98 V above V1.
+
+## Cause
+V1 is int1's output, and its swing is V2's step from clock to clock times C_INT2/C_IN2 (36), plus
+the DAC's steps through int1. It grows with the tone's frequency and carries the modulator's
+noise (about 40 mV at 20 kHz), so a bound on V2 alone does not hold it.
+
+xsy and xscds are `bswr` cells whose boost capacitor is lifted from VCM, while their channel sits
+at V1. A transient of bswr alone with its reference at VCM and A at 0.5 V puts the gate at these
+levels at 1.98 V and -40 C (schematic with its wire loads, run outside CI):
+
+| transistors | MIM capacitance | gate |
+|---|---|---|
+| ff | low | 2.58 V |
+| ff | high | 2.64 V |
+| tt | high | 2.64 V |
+
+The boost is a capacitor ratio, so high MIM capacitance raises it. For 1.98 V or less across the
+oxide, V1 must stay above 0.66 V.
+
+## Fix
+configure() now runs each setting through the integer model and the biquad's equations and
+refuses it when V1 leaves 0.66 to 1.256 V, V2 leaves int2's 70 dB range of 0.270 to 1.351 V
+(ota_gain bench at ss_hot), x1 comes near the range flag or x2 near saturation. The largest
+accepted amplitude against frequency is tabled in the logic's document.
+
+## Still open
+The reset preset, half of full scale at 9.95 kHz, takes V1 to 0.625 V in the same model, which
+puts 2.01 V across xsy's oxide at 1.98 V with high MIM capacitance, and configure() refuses that
+tone. The largest accepted amplitude at 9.95 kHz is 0.415 of full scale. The boost of xsy and
+xscds must come down by about 50 mV at that corner (a gate of 2.59 V keeps the preset within
+1.98 V) or their reference must move below VCM. With a gate of 2.59 V the preset would be
+accepted and the largest amplitude at 9.95 kHz would rise to 0.525. V1's own offset at the
+end of P2 (-22 mV at tt, `int2-offset-dc-level.md`) is not in the check.
