@@ -3,6 +3,8 @@ import math
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from duntone.records import fit_tones
+
 MINIMUM_SAMPLES = 16
 
 
@@ -102,23 +104,17 @@ def fit_harmonics(samples, frequency, rate, harmonics=(2, 3, 4, 5)):
         if any(abs(value - other) < spacing for other in folded[:index]):
             raise ValueError(f"order {(1, *orders)[index]} aliases onto a lower order")
 
-    time = np.arange(record.size, dtype=float)
-    columns = [np.ones_like(time)]
-    for order in (1, *orders):
-        omega = 2 * math.pi * order * frequency / rate
-        columns += [np.sin(omega * time), np.cos(omega * time)]
-    basis = np.column_stack(columns)
-    coefficients, *_ = np.linalg.lstsq(basis, record, rcond=None)
-    amplitude, phase = _polar(coefficients[1], coefficients[2])
+    fitted, offset = fit_tones(record, [order * frequency for order in (1, *orders)], rate)
+    (amplitude, phase), *rest = fitted
     if amplitude <= 1e-12 * (np.abs(record).max() + 1e-300):
         raise ValueError("record holds no tone")
-    sizes = {order: _polar(coefficients[3 + 2 * index], coefficients[4 + 2 * index])[0]
-             for index, order in enumerate(orders)}
+    sizes = {order: size for order, (size, _) in zip(orders, rest)}
 
-    rest = record - basis[:, :3] @ coefficients[:3]
-    power = float(rest @ rest) / record.size
+    time = np.arange(record.size, dtype=float)
+    error = record - offset - amplitude * np.sin(2 * math.pi * frequency / rate * time + phase)
+    power = float(error @ error) / record.size
     sinad = 10 * math.log10(amplitude ** 2 / 2 / power) if power > 0 else math.inf
-    return Harmonics(amplitude, phase, float(coefficients[0]), sizes, sinad)
+    return Harmonics(amplitude, phase, offset, sizes, sinad)
 
 
 # FREQUENCY AND PHASE FIT
