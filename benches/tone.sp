@@ -1,4 +1,4 @@
-duntone tone: whole chain with the resonator logic, 800 clocks from reset
+duntone tone: whole chain with the resonator logic, 2000 clocks from reset
 
 .include circuits/chain.spice
 .include benches/adc_load.spice
@@ -16,7 +16,7 @@ vddd vddd 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 20n 201.1885u 0 20n
+tran 20n 501.1885u 0 20n
 wrdata tone.txt v(out) v(adc) v(track) v(xdut.v2) v(xdut.bit) v(xdut.p1)
 .endc
 .end
