@@ -103,9 +103,31 @@ through rcout (dc.avg_err_pct), and a sine fitted to OUT itself reads 1.5 to 2.3
 | clock_feedthrough_mv, worst hold window | 1.43 | 1.09 | 1.27 | 1.87 |
 | clock_feedthrough_median_mv | 1.11 | 0.86 | 0.92 | 1.50 |
 
-At ss_cold the held samples leave the fitted sine by up to 16 mV at the tone's peaks, where V2
-and its 160 to 300 mV jump at each P2 run into the OTA's range at 1.62 V, so no start time is
-given there. In the idd bench the clock phases and the boosted gate of int1's integrating switch
+These tone figures were taken with the bench's first converter, whose track and reset switches
+were kit transmission gates. At ss_cold those gates barely conduct between about 0.85 and 0.95 V,
+and the reset left the 2 pF anywhere from 0.79 to 1.01 V. That, and not V2's range, is why the
+held samples left the fitted sine by up to 16 mV and no start time was given there. The same
+converter fed an ideal sine through rcout held samples up to 16.2 mV off the fit at ss_cold, against
+0.13 to 0.17 mV at the other corners. The converter now has bootstrapped track and reset switches
+(`benches/adc_load.spice`), and the converter bench holds it to 0.5 mV at every corner
+(converter_fit_residual). The chain's tone figures at ss_cold have not been rerun with it.
+Figures of the converter bench (ideal 0.8 Vpp sine through 50 ohm into rcout, 200 held samples,
+rcout and the converter on the schematic, `signoff sim signoff/duntone.toml converter` at each
+corner):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| residual_mv, largest held sample off the fit | 0.023 | 0.008 | 0.008 | 0.014 |
+| thd_dbc, harmonics 2 to 5 of the held samples | -104.0 | -97.8 | -98.0 | -94.8 |
+| track_error_mv, capacitor against OUT 5 ns before the hold | 0.019 | 0.033 | 0.042 | 0.017 |
+| gate_oxide_v, largest voltage across a switch's gate oxide | 1.56 | 1.43 | 1.45 | 1.64 |
+
+The switches are bsw's circuit with a 25 fF capacitor from the gate to the boost capacitor's
+bottom plate, which sets the gate about 0.7 VDDA above the input. With the full VDDA of bsw, each
+track and each reset closes the switch over terminals up to 0.4 V apart, and the gate oxide saw
+2.09 V at ff_hot (`doc/notes/converter-switches.md`).
+
+In the idd bench the clock phases and the boosted gate of int1's integrating switch
 reach their working levels within the first clock after a 1 us supply ramp.
 
 ![tone at tt](doc/tone.png)
@@ -145,6 +167,23 @@ to the summing node S, from `scripts/coupling.py` on signoff's extracted netlist
 
 Magic also reports 5.7 to 6.2 fF between the plates of every MIM unit on top of the kit's
 device, which moves C_dac and C_fb alike.
+
+int1's own sign-off (`signoff/int1.toml`) simulates the extracted int1 alone in
+`benches/int1_settle.sp`. Its neighbours are bench sources and loads:
+
+| pin | in the testbench |
+|---|---|
+| P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB | 1 ns edges through 200 ohm and 40 fF of wire, timed as clkgen's outputs at ss_hot (its slowest corner) at every corner |
+| IB1 | 10 uA with 5 Mohm and 110 fF, the bias block's output device |
+| DL | VREFP or VREFN from each P1 to the next P2 and VCM in P2, through the DAC's 250 ohm; twelve ones, then zeros |
+| V2 | VCM through 600 ohm, about 1/gm of ota2's output device, with 280 fF |
+| V1 | 330 fF for C_in2 and the wire |
+| VCM | 0.9 V through 100 ohm with the DAC's 5.4 pF of decoupling |
+
+`signoff run signoff/int1.toml` on this branch ends SIGNOFF PASS: settling reads 58.8 (ss_cold)
+to 90.2 ns (ss_hot) against 110 ns, where the chain reads 66.3 to 90.96 ns with int1 extracted
+(settle bench of duntone.toml, `signoff sim`). The testbench holds V2 at VCM, so V2's jump at
+each P2 is missing from it, and the two benches differ most at ss_cold (58.8 against 68.4 ns).
 
 ### Sign-off cost
 

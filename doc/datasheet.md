@@ -252,17 +252,24 @@ work behind them is this:
   inside the DC level and tone rows.
 - Supply ripple rejection misses its stretch row of 40 dB at every corner. The stretch row
   gates nothing.
-- At ss_cold the tone has no start time within the 200 us run. The held samples leave the
-  fitted sine at the tone's peaks, where V2 and its jump at each P2 run into the amplifier's
-  range at 1.62 V. The amplitude and the bits at ss_cold still stand.
+- At ss_cold the tone had no start time within the 200 us run, because the held samples left
+  the fitted sine by up to 15.6 mV. The cause was the bench's converter of that run, whose kit
+  transmission gates barely conduct near VCM at 1.62 V and -40 C, and not V2's range. The
+  converter now has bootstrapped switches, and the same ideal sine through rcout that left
+  16.2 mV with the transmission gates leaves 0.008 mV (converter bench, schematic). The ss_cold
+  figures of the tone bench above are from the old converter and have not been rerun. The
+  amplitude and the bits at ss_cold still stand.
 - configure() accepts some settings that saturate x2 and raise overload (shift 8 at 20 kHz,
   shift 7 above about 32.5 kHz), and above about fclk/80 a tone of 0.54 of full scale can raise
   the range flag (doc/logic.md).
 - The start time at the other corners is set by the integrators' rail start. A reset of V1 and
   V2 to VCM with the logic's reset would leave only the loop's own settling (Start time of the
   tone, section Fix).
-- int1's own sign-off holds its settling row open, because its neighbours in that testbench
-  (bias, clkgen, dac, int2 and rcout) are not drawn.
+- int1's own sign-off held its settling row open in the run above, because its neighbours in
+  that testbench (bias, clkgen, dac, int2 and rcout) are not drawn. Its testbench now holds int1
+  alone, with bench sources and loads in place of its neighbours, and reads 58.8 to 90.2 ns over
+  the corners (extracted int1, `signoff run signoff/int1.toml`), against 66.3 to 90.96 ns in the
+  chain.
 
 The memory-encoded DC level generator and the comparator that digitises the converter's
 response are later work of the specification and are not built.

@@ -22,5 +22,7 @@ The sine fitted to the held samples of the last 400 clocks is extended back to t
 time is the instant of the first held sample after which no sample leaves 1% of the fitted span.
 If a sample inside the fit window leaves it, the tone has not settled within the run. The post
 script then prints its other figures without start_us and logs the reason. The amplitude and bit
-rows still judge the run. At ss_cold the held samples carry a slow wander of some 15 mV (fit
-residual), so no start time is printed there.
+rows still judge the run. In the run above the held samples at ss_cold left the fit by up to
+15.6 mV, so no start time was printed there. The cause was the bench's converter, whose kit
+transmission gates barely conduct near VCM at 1.62 V and -40 C (Bench converter switches). The
+converter is now bootstrapped, and the ss_cold start time has not been measured with it.
