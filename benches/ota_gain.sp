@@ -36,6 +36,8 @@ let offset2 = 1000*(v(vcm)-v(inn2))
 meas dc ota_gain_db find gain_db when v(out)=0.9
 meas dc gain_min_v1_db min gain_db from=0.63 to=1.17
 meas dc offset_mv find offset when v(out)=0.9
+meas dc ota_out_low_70db_v find v(out) when gain_db=70 cross=last from=0.9 to=2.1
+meas dc ota_out_high_70db_v find v(out) when gain_db=70 cross=1 from=-0.3 to=0.9
 * int2's ota2 over V2's range
 meas dc ota2_gain_db find gain2_db when v(out2)=0.9
 meas dc gain_min_v2_db min gain2_db from=0.47 to=1.33

@@ -186,5 +186,9 @@ def tone_figures(samples, rate=design.FCLK, frequency=design.F0, band=100e3, sli
 
 
 def setting_at(fraction):
-    """Register words of the product tone at a fraction of full scale."""
-    return resonator.configure(resonator.FCLK, resonator.F0, fraction)
+    """Register words of the product tone at a fraction of full scale.
+
+    The words skip configure()'s swing check, because the model bench runs tones beyond it on
+    purpose to exercise the range flag.
+    """
+    return resonator.tone_words(resonator.FCLK, resonator.F0, fraction)

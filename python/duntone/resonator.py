@@ -30,15 +30,14 @@ RANGE_LIMIT = int(RANGE_FLAG_FRACTION * FULL_SCALE * ONE)
 OVERLOAD_LIMIT = 10 * ONE                         # |u| at the quantiser input, where e saturates
 
 # AMPLIFIER RANGES
-# 70 dB ranges at ss_hot, the worst corner of both amplifiers (ota_gain bench on the schematic,
-# one run at ss_hot with the 70 dB crossings taken for ota as the deck takes them for ota2).
+# 70 dB ranges at ss_hot, the worst corner of both amplifiers (ota_gain bench, schematic)
 V1_RANGE = (0.344, 1.256)                         # int1's ota, V
 V2_RANGE = (0.270, 1.351)                         # int2's ota2, V
 
 # GATE OXIDE
-# xsy and xscds (bswr) lift their gate from VCM while their channel sits at V1. At 1.98 V with
-# high MIM capacitance the gate reaches 2.64 V (bswr alone, tt and ff, -40 C), against 2.58 V
-# with low MIM, so V1 must stay above 0.66 V to hold the oxide at 1.98 V.
+# xsy and xscds (bswr) lift their gate from VCM while their channel sits at V1. At 1.98 V and
+# -40 C with high MIM capacitance the gate reaches 2.64 V (bswr_gate recorded bench, schematic,
+# ff), so V1 must stay above 0.66 V to hold the oxide at 1.98 V.
 OXIDE_LIMIT = 1.98                                # V across a thin gate oxide
 BOOSTED_GATE = 2.64                               # V, bswr's gate with its reference at VCM
 V1_LOWEST = BOOSTED_GATE - OXIDE_LIMIT
