@@ -9,8 +9,13 @@ import pytest
 from duntone import chain, design, resonator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import tone as bench  # noqa: E402
+
 RATE = 50e6
-STOP = 201.1885e-6
+TONE_RATE = 80e6  # a whole number of samples per clock, so that every P1 edge falls alike
+STOP = bench.RESET + bench.CLOCKS * bench.CLOCK
 
 
 def figures(script, folder):
@@ -32,7 +37,7 @@ def write(path, columns):
 
 
 def tone_record(folder, amplitude, droop=0.0):
-    time = np.arange(0, STOP, 1 / RATE)
+    time = np.arange(round(STOP * TONE_RATE) + 1) / TONE_RATE
     tone = 0.9 + amplitude * np.sin(2 * math.pi * design.F0 * time + 0.4)
     phase = (time - 1.1885e-6) % 1e-6
     track = np.where(phase < 0.5e-6, 1.8, 0.0)
@@ -43,10 +48,11 @@ def tone_record(folder, amplitude, droop=0.0):
         if np.isnan(adc[index]):
             adc[index] = 0.9 if phase[index] > 0.85e-6 else adc[index - 1]
     # BIT carries model bit k from 20 ns into P2 of clock 5 + k, and P1 is high late in each clock.
-    bits = chain.model_bits(805)
+    bits = chain.model_bits(bench.BITS + 5)
     index = np.floor((time - 20e-9) / 250e-9).astype(int) - 5
     bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * 1.8
-    p1 = np.where((time % 250e-9 >= 130e-9) & (time % 250e-9 < 245e-9), 1.8, 0.0)
+    offset = np.arange(time.size) % round(250e-9 * TONE_RATE) / TONE_RATE
+    p1 = np.where((offset >= 130e-9) & (offset < 245e-9), 1.8, 0.0)
     write(os.path.join(folder, "tone.txt"), {"time": time, "v(out)": tone - droop,
                                             "v(adc)": adc, "v(track)": track,
                                             "v(xdut.v2)": tone, "v(xdut.bit)": bit,

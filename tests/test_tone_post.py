@@ -9,10 +9,18 @@ import pytest
 from duntone import chain, design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RATE = 50e6
-STOP = 201.1885e-6
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import tone as bench  # noqa: E402
+
+# A whole number of samples per clock, so that every P1 edge falls alike. The grid moves the
+# detected end of each track by up to half a sample, 6.25 ns.
+RATE = 80e6
 CLOCK = 250e-9
 RESET = 1.1885e-6
+STOP = RESET + bench.CLOCKS * CLOCK
+HOLDS = bench.CLOCKS // 4
+FEEDTHROUGH_HOLDS = bench.FEEDTHROUGH_CLOCKS // 4
 VDD = 1.8
 
 
@@ -38,7 +46,7 @@ def tone_record(folder, settling=None, ripple=None, burst=0.0, flips=(), drop=()
     4 MHz cosine on OUT in hold k, burst is added to OUT while the converter tracks, flips are
     bit indices to invert and drop are columns to leave out.
     """
-    time = np.arange(0, STOP, 1 / RATE)
+    time = np.arange(round(STOP * RATE) + 1) / RATE
     tone = 0.9 + design.predicted_amplitude(1.0) * np.sin(2 * math.pi * design.F0 * time + 0.4)
     held_tone = tone + (settling(time) if settling else 0)
 
@@ -63,11 +71,11 @@ def tone_record(folder, settling=None, ripple=None, burst=0.0, flips=(), drop=()
         else:
             adc[index] = adc[index - 1]
 
-    bits = chain.model_bits(805)
+    bits = chain.model_bits(bench.BITS + 5)
     bits[list(flips)] ^= 1
     index = np.floor((time - 20e-9) / CLOCK).astype(int) - 5
     bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * VDD
-    offset = time % CLOCK
+    offset = np.arange(time.size) % round(CLOCK * RATE) / RATE
     p1 = np.where((offset >= 130e-9) & (offset < 245e-9), VDD, 0.0)
 
     columns = {"time": time, "v(out)": out, "v(adc)": adc, "v(track)": np.where(tracking, VDD, 0.0),
@@ -82,13 +90,13 @@ def test_clean_run_figures(tmp_path):
     tone_record(tmp_path)
     result = figures(tmp_path)
     assert result["bit_errors"] == 0
-    assert result["start_us"] == pytest.approx(0.7, abs=0.005)
+    assert result["start_us"] == pytest.approx(0.7, abs=0.01)
     assert result["clock_feedthrough_mv"] < 0.1
     assert result["amp_err_pct"] < 0.01
 
 
 def test_bit_errors_are_counted(tmp_path):
-    tone_record(tmp_path, flips=(0, 400, 799, 802))
+    tone_record(tmp_path, flips=(0, bench.BITS // 2, bench.BITS - 1, bench.BITS + 2))
     assert figures(tmp_path)["bit_errors"] == 3
 
 
@@ -99,7 +107,7 @@ def test_start_against_one_percent_of_the_span(tmp_path):
         return np.where(after < 20e-6, -0.012, np.where(after < 40e-6, 0.006, 0.0))
 
     tone_record(tmp_path, settling=settling)
-    assert figures(tmp_path)["start_us"] == pytest.approx(20.7, abs=0.005)
+    assert figures(tmp_path)["start_us"] == pytest.approx(20.7, abs=0.01)
 
 
 def test_a_tone_that_never_settles_gives_no_start_time(tmp_path):
@@ -113,7 +121,7 @@ def test_a_tone_that_never_settles_gives_no_start_time(tmp_path):
     assert residual > 8
 
 
-@pytest.mark.parametrize("worst", [101, 150, 197])
+@pytest.mark.parametrize("worst", [HOLDS - FEEDTHROUGH_HOLDS + 1, HOLDS - FEEDTHROUGH_HOLDS // 2, HOLDS - 3])
 def test_clock_feedthrough_worst_and_median(tmp_path, worst):
     tone_record(tmp_path, ripple=lambda k: 0.005 if k == worst else 0.0015, burst=0.05)
     result = figures(tmp_path)
@@ -122,7 +130,7 @@ def test_clock_feedthrough_worst_and_median(tmp_path, worst):
 
 
 def test_clock_feedthrough_ignores_holds_before_the_fit(tmp_path):
-    tone_record(tmp_path, ripple=lambda k: 0.02 if k < 90 else 0.001)
+    tone_record(tmp_path, ripple=lambda k: 0.02 if k < HOLDS - FEEDTHROUGH_HOLDS - 10 else 0.001)
     assert figures(tmp_path)["clock_feedthrough_mv"] == pytest.approx(2.0, rel=0.05)
 
 
