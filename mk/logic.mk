@@ -21,4 +21,4 @@ $(COSIM_DIR)/resonator_cosim.so: $(COSIM_SOURCES)
 rtl-check:
 	python3 benches/rtl.py
 	python3 benches/reset.py
-	python3 -m pytest -q tests/test_resonator.py tests/test_measure.py
+	python3 -m pytest -q tests/test_resonator.py tests/test_reset_post.py tests/test_amplitude_limits.py tests/test_measure.py

@@ -21,7 +21,8 @@ temperature without trim.
 
 The datasheet, with the pins, the programming sequence and the electrical characteristics of a
 sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). The logic's ports, configuration frame
-and flags are in [`doc/logic.md`](doc/logic.md).
+and flags, its reset and the largest amplitude the configuration accepts at each frequency are
+in [`doc/logic.md`](doc/logic.md).
 
 ## Results
 
@@ -83,9 +84,9 @@ The filter model (`model/`, a real-number SystemVerilog model run with the RTL i
 its amplifier, switch and capacitor figures from block simulations at each corner and reads 65.7
 to 66.2 dB SNDR over 0 to 100 kHz and -84.1 to -83.7 dBc THD (model bench, CI run of 3b8b101).
 Its kT/C noise is an estimate from a seeded generator sized by each switched capacitor, and
-amplifier noise is left out. At 0.54 of full scale, the largest amplitude the configuration
-accepts, its THD is -82.5 dBc and the range flag stays low. The agree bench runs its own chain
-tone and the model over the same 800 clocks at tt: 0.7940 Vpp on transistors against 0.7979 Vpp
+amplifier noise is left out. At 0.54 of full scale, above the 0.415 that the configuration now
+accepts at 9.95 kHz, its THD is -82.5 dBc and the range flag stays low. The agree bench runs its
+own chain tone and the model over the same 800 clocks at tt: 0.7940 Vpp on transistors against 0.7979 Vpp
 in the model. The logic goes through the kit's stock OpenROAD flow on sky130hd at 4 MHz
 (`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or antenna violation.
 
@@ -284,5 +285,5 @@ layout, runs the tests, runs `signoff run` on each configuration in `signoff/` a
 | make flow | the logic through the stock OpenROAD flow (build/flow), its figures and doc/flow.png |
 | make rtl-check | the rtl and reset benches and their tests |
 | make datasheet RUN="signoff run of <commit>" | the datasheet's characteristics, doc/tone.png, doc/model_spectrum.png and doc/corners.png from build/signoff |
-| make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, v2_offset, clkgen, dac, bias), from benches/recorded.toml |
+| make recorded BENCH=b CORNER=c | a block bench kept out of CI (bsw_ron, offset_cds, v2_offset, clkgen, dac, bias, bswr_gate), from benches/recorded.toml |
 | signoff sim benches/crossings.toml BENCH --corner C | a block bench at a crossing of the corners (ss_cold_typ, ff_hot_low, ff_cold_high, ss_hot_rclow, ff_cold_rchigh) |

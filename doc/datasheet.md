@@ -46,7 +46,7 @@ BITIN of the chain, and CKL of the chain clocks the logic.
 | OUT | output | chain | the tone, into the converter's track switch and 2 pF | 0.8 Vpp about VCM |
 | BITIN | input | chain | bitstream from the logic | BIT |
 | CKL | output | chain | logic clock from clkgen | to the logic's clock input |
-| RST | input | logic | reset, active high, asynchronous | released in P1 of clock 4 |
+| RST | input | logic | reset, active high, asserted asynchronously and released through two flip-flops on CKL | released in P1 of clock 4 |
 | cfg_data | input | logic | serial configuration data, sampled on the rising edge of CKL | tied low |
 | cfg_enable | input | logic | low to shift a frame, rising to load it | tied low |
 | BIT | output | logic | bitstream, high for the +2 level | to BITIN |
@@ -81,15 +81,16 @@ needs no programming for its own test tone. Another tone is loaded through a 108
 frame of four words, shift (a1 = 2^-shift), a2, x1(0) and x2(0), sent most significant bit
 first:
 
-1. Assert RST and release it clear of a rising edge of CKL.
-2. Hold cfg_enable low and present the 108 frame bits on cfg_data, one per rising edge of CKL.
+1. Assert RST. The loop takes its first step on the third rising edge of CKL after RST falls.
+2. From that edge on, hold cfg_enable low and present the 108 frame bits on cfg_data, one per rising edge of CKL.
    The loop keeps running on its old words meanwhile.
 3. Raise cfg_enable and hold it high. The first rising edge with cfg_enable high loads the
    frame, clears the modulator and both flags, and takes the place of one loop step.
 
-The port table, the bit positions of the frame, the amplitudes that the configuration accepts
-and the thresholds of both flags are given in [Resonator logic](logic.md), sections Ports,
-Configuration frame and Flags.
+The port table, the bit positions of the frame, the thresholds of both flags and the largest
+amplitude that the configuration accepts at each frequency are given in
+[Resonator logic](logic.md), sections Ports, Configuration frame, Flags and Configuration
+limits.
 
 ## Electrical characteristics
 
@@ -259,9 +260,11 @@ work behind them is this:
   16.2 mV with the transmission gates leaves 0.008 mV (converter bench, schematic). The ss_cold
   figures of the tone bench above are from the old converter and have not been rerun. The
   amplitude and the bits at ss_cold still stand.
-- configure() accepts some settings that saturate x2 and raise overload (shift 8 at 20 kHz,
-  shift 7 above about 32.5 kHz), and above about fclk/80 a tone of 0.54 of full scale can raise
-  the range flag (doc/logic.md).
+- The reset preset takes V1 down to 0.625 V (integer model and the design equations), which
+  puts 2.01 V across the gate oxide of int1's switches xsy and xscds at ff, 1.98 V and -40 C with
+  high MIM capacitance (bswr_gate recorded bench, schematic). configure() refuses that tone and
+  accepts at most 0.415 of full scale at 9.95 kHz until the boost of those switches is lowered
+  (Resonator logic, section Configuration limits).
 - The start time at the other corners is set by the integrators' rail start. A reset of V1 and
   V2 to VCM with the logic's reset would leave only the loop's own settling (Start time of the
   tone, section Fix).

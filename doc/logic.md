@@ -103,10 +103,10 @@ finds.
 | x2 | 7 | none | an eighth under saturation |
 | overload flag | low | none | |
 
-The amplifier ranges come from the ota_gain bench on the schematic at ss_hot. The lower bound
-of V1 is set by int1's switches xsy and xscds, whose gate is lifted about 1.74 V above VCM at
-1.98 V with high MIM capacitance (2.64 V, from a transient of bswr alone at tt and ff and -40 C),
-while their channel sits at V1. V1 must stay above 0.66 V to keep 1.98 V or less across the
+The amplifier ranges come from the ota_gain bench on the schematic at ss_hot, the worst of the
+four locked corners for both amplifiers. The lower bound of V1 is set by int1's switches xsy and
+xscds, whose gate is lifted about 1.74 V above VCM at 1.98 V and -40 C with high MIM capacitance
+(2.64 V at ff, bswr_gate recorded bench on the schematic), while their channel sits at V1. V1 must stay above 0.66 V to keep 1.98 V or less across the
 oxide. Both bounds are applied to either side of VCM, so the tighter side counts. Tones with
 frequencies below fclk/65536 are refused, because the check would not cover a whole period.
 
@@ -146,9 +146,10 @@ the filter, and V1 rings beyond its steady swing. Above about fclk/60 the modula
 x1 and the swing of x2 grow, and a smaller shift reaches higher tones.
 
 Note that the reset preset itself, at half of full scale and 9.95 kHz, takes V1 to 0.625 V
-(integer model and the design equations), which puts 2.01 V across the oxide of xsy at 1.98 V
-with high MIM capacitance. `configure()` refuses that tone, and the preset stands as a listed
-miss until the boost of int1's switches is lowered (`notes/v1-oxide-limit.md`).
+(integer model and the design equations, 131072 clocks), which puts 2.01 V across the oxide of
+xsy at that corner. `configure()` refuses that tone, and the preset stands open
+(int1_switch_oxide in `signoff/pending`) until the boost of int1's switches is lowered, as the
+note on V1's swing against the gate oxide of int1's switches describes.
 
 ## Verification
 

@@ -46,9 +46,18 @@ corners, where ss_hot is within 30 mV of the worst crossing.
 int2 now has its own amplifier, `circuits/ota2.spice`. Its mirror is 64/2, sixteen times the area
 of ota's 16/0.5 at the same W/L, to cut int2's offset (`int2-offset-dc-level.md`). The input pair
 stays at 40/1.5 as in ota, because a pair of 80/3 upset the loop bench's injection. The longer
-mirror raises the first stage's output resistance, and with the second stage unchanged the 70 dB
-range reaches 1.351 V at ss_hot (ota_gain bench on the schematic, in the CI run of 3b8b101 and
-again in the run at ss_hot behind the logic's configuration limits) and 1.350 V at ss_hot_rclow
-(`int2-offset-dc-level.md`). The crossings were not rerun with the 40/1.5 pair. The bench sweeps
-ota on IB1 for V1's range and ota2 on IB2 for V2's. int1's drawn OTA is unchanged, so ota1's
-margin is not touched.
+mirror raises the first stage's output resistance, and with the second stage unchanged the top
+of the 70 dB range moves as below (ota_gain bench on the schematic, `signoff sim` at each corner
+at a32b1dc).
+
+| corner | ota2, top of the 70 dB range (V) | ota, 70 dB range (V) |
+|---|---|---|
+| tt | 1.587 | 0.249 to 1.538 |
+| ss_cold | 1.373 | 0.266 to 1.307 |
+| ss_hot | 1.351 | 0.344 to 1.256 |
+| ff_hot | 1.744 | 0.308 to 1.657 |
+
+ss_hot_rclow gave 1.350 V for ota2 (`int2-offset-dc-level.md`). The crossings of
+`benches/crossings.toml` were not rerun with the 40/1.5 pair. The bench sweeps ota on IB1 for V1's
+range and ota2 on IB2 for V2's, and now also prints ota's crossings (ota_out_low_70db_v,
+ota_out_high_70db_v). int1's drawn OTA is unchanged, so ota1's margin is not touched.

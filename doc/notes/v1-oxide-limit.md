@@ -12,14 +12,16 @@ the DAC's steps through int1. It grows with the tone's frequency and carries the
 noise (about 40 mV at 20 kHz), so a bound on V2 alone does not hold it.
 
 xsy and xscds are `bswr` cells whose boost capacitor is lifted from VCM, while their channel sits
-at V1. A transient of bswr alone with its reference at VCM and A at 0.5 V puts the gate at these
-levels at 1.98 V and -40 C (schematic with its wire loads, run outside CI):
+at V1. The bswr_gate recorded bench (`make recorded BENCH=bswr_gate CORNER=...`, schematic with its
+wire loads, run at a32b1dc) holds bswr's channel at 0.5, 0.66 and 0.9 V with its reference at VCM
+and prints the peak of the gate and the peak across the oxide:
 
-| transistors | MIM capacitance | gate |
-|---|---|---|
-| ff | low | 2.58 V |
-| ff | high | 2.64 V |
-| tt | high | 2.64 V |
+| corner | gate | oxide at V1 = 0.5 V | oxide at V1 = 0.66 V |
+|---|---|---|---|
+| ff_cold_oxide (1.98 V, -40 C, high MIM) | 2.639 V | 2.135 V | 1.977 V |
+| tt_cold_oxide (1.98 V, -40 C, high MIM) | 2.632 V | 2.127 V | 1.969 V |
+| ff_hot (1.98 V, 125 C, low MIM) | 2.541 V | 2.036 V | 1.878 V |
+| tt | 2.447 V | 1.941 V | 1.784 V |
 
 The boost is a capacitor ratio, so high MIM capacitance raises it. For 1.98 V or less across the
 oxide, V1 must stay above 0.66 V.
@@ -31,10 +33,11 @@ refuses it when V1 leaves 0.66 to 1.256 V, V2 leaves int2's 70 dB range of 0.270
 accepted amplitude against frequency is tabled in the logic's document.
 
 ## Still open
-The reset preset, half of full scale at 9.95 kHz, takes V1 to 0.625 V in the same model, which
-puts 2.01 V across xsy's oxide at 1.98 V with high MIM capacitance, and configure() refuses that
+The reset preset, half of full scale at 9.95 kHz, takes V1 to 0.625 V in the same model (131072
+clocks), which puts 2.01 V across xsy's oxide at ff_cold_oxide, and configure() refuses that
 tone. The largest accepted amplitude at 9.95 kHz is 0.415 of full scale. The boost of xsy and
 xscds must come down by about 50 mV at that corner (a gate of 2.59 V keeps the preset within
 1.98 V) or their reference must move below VCM. With a gate of 2.59 V the preset would be
-accepted and the largest amplitude at 9.95 kHz would rise to 0.525. V1's own offset at the
-end of P2 (-22 mV at tt, `int2-offset-dc-level.md`) is not in the check.
+accepted and the largest amplitude at 9.95 kHz would rise to 0.525. V1's own offset at the end
+of P2 (-22 mV at tt, `int2-offset-dc-level.md`) is not in the check. The preset stands in
+`signoff/pending` as int1_switch_oxide.
