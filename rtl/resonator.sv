@@ -25,8 +25,8 @@ module resonator #(
   localparam logic signed [WIDE_BITS-1:0] STATE_MIN      = -(41'sd1 <<< (STATE_BITS - 1));
   localparam logic signed [WIDE_BITS-1:0] LEVEL          = 41'sd2 <<< FRACTION;
   localparam logic signed [WIDE_BITS-1:0] OVERLOAD_LIMIT = 41'sd10 <<< FRACTION;
-  // The range limit sits above the 0.54 of full scale that the configuration accepts, because x1
-  // carries the modulator's noise on top of the tone, and below int2's amplifier range at 0.567.
+  // The range limit sits below int2's amplifier range at 0.567 of full scale. configure() keeps
+  // every tone it accepts under the limit with the modulator's noise on x1 included.
   localparam logic signed [STATE_BITS-1:0] RANGE_LIMIT   = 36'sd4810363371;  // 0.56 of full scale
 
   localparam logic [FRAME_BITS-1:0] PRESET_FRAME = {SHIFT_PRESET, A2_PRESET, X1_PRESET, X2_PRESET};
