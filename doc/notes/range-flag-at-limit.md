@@ -20,4 +20,6 @@ alone, and the threshold word plus and minus one on both signs.
 The noise on x1 grows with f0/fclk, and above about fclk/80 a tone of 0.54 can pass 0.56.
 configure() now runs each setting through the integer model and refuses any whose x1 comes
 within 0.005 of full scale of the flag, along with the other bounds in the logic's configuration
-limits (`v1-oxide-limit.md`).
+limits (`v1-oxide-limit.md`). The rtl bench now checks for no flag at the largest amplitude that
+configure() accepts at 80 kHz (0.51 of full scale with shift 5), where x1's noise comes closest
+to the flag, in place of 0.54 at the product frequency.
