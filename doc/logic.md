@@ -37,8 +37,11 @@ While the loop is held, cfg_data is not shifted and the stored level of cfg_enab
 the chain benches the bitstream therefore carries two zeros after the release before the integer
 model's first bit.
 
-The flow times the release from the second stage to the loop's registers as a recovery check,
-and rst itself is a false path.
+The flow times the release from the second stage to the loop's registers as recovery and
+removal checks, and rst itself is a false path. The removal check now sets the flow's worst hold
+slack, 0.334 ns at the slow corner and 0.126 ns at the fast one (flow bench at 698db5b, routed,
+5 % derate), against 0.810 and 0.218 ns without the synchroniser (CI run of 3b8b101). Recovery
+leaves 246 ns at the slow corner.
 
 ## Configuration frame
 
