@@ -106,10 +106,14 @@ module duntone_model;
       $fatal(1);
     end
 
-    // Reset over two logic edges, then either a new frame or the product setting
+    // Reset over two logic edges, then either a new frame or the product setting. The reset
+    // synchroniser holds the shift register for two more edges after the release, so the frame
+    // waits for them.
     repeat (2) @(posedge clk);
     @(negedge clk);
     rst = 1'b0;
+    if (frame_size > 0)
+      repeat (2) @(negedge clk);
     for (int index = 0; index < frame_size; index++) begin
       cfg_data = frame[index];
       @(negedge clk);

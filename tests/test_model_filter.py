@@ -47,6 +47,24 @@ def constant_level(binary, folder, gain2):
     return record["v2"][-1] - design.VCM
 
 
+# FRAME LOADING
+
+def test_a_frame_loads_the_integer_model_words(binary, tmp_path):
+    setting = resonator.tone_words(resonator.FCLK, 20e3, 0.3, 0.5)
+    frame = tmp_path / "frame.txt"
+    frame.write_text("".join(f"{bit}\n" for bit in filter_model.frame_bits(setting)))
+    filter_model.write_params(tmp_path / "params.txt", *ideal_params())
+    record = filter_model.run(binary, tmp_path / "params.txt", tmp_path / "record.txt", 600,
+                              frame=frame)
+    bits = "".join(str(int(bit)) for bit in record["bit"])
+    _, levels, _ = resonator.run(setting, 300)
+    expected = "".join("1" if level > 0 else "0" for level in levels)
+    assert expected in bits
+
+    _, levels, _ = resonator.run(resonator.product_setting(), 300)
+    assert "".join("1" if level > 0 else "0" for level in levels) not in bits
+
+
 def test_finite_gain_of_int2_gives_the_known_dc_error(binary, tmp_path):
     # In steady state V1 sits at V2/A2 in P2, and C_d carries it into int1's balance.
     ideal = design.GAIN * design.VR
