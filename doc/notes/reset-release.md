@@ -21,4 +21,7 @@ both the logic and its d_cosim wrapper with the integer model. The RTL before th
 at every offset (502 to 646 bits off over 600 edges each), and the fixed RTL matches at all 15.
 
 The two extra clocks move the chain's first bit: `python/duntone/chain.py` now gives BIT with two
-zeros ahead of the integer model's bits, so the tone bench's read still starts at the reset.
+zeros ahead of the integer model's bits, so the tone bench's read still starts at the reset. The
+tone bench at tt (`signoff sim` at 698db5b, int1 extracted, 2000 clocks) reads no bit error, 0.792
+Vpp and -67.1 dBc THD. The filter model shifts a frame in only after the same two edges, since
+the shift register is held with the loop.
