@@ -10,7 +10,7 @@ from duntone import chain, design, resonator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATE = 50e6
-STOP = 201.1885e-6
+STOP = 501.1885e-6
 
 
 def figures(script, folder):
@@ -43,10 +43,11 @@ def tone_record(folder, amplitude, droop=0.0):
         if np.isnan(adc[index]):
             adc[index] = 0.9 if phase[index] > 0.85e-6 else adc[index - 1]
     # BIT carries model bit k from 20 ns into P2 of clock 5 + k, and P1 is high late in each clock.
-    bits = chain.model_bits(805)
+    bits = chain.model_bits(2005)
     index = np.floor((time - 20e-9) / 250e-9).astype(int) - 5
     bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * 1.8
-    p1 = np.where((time % 250e-9 >= 130e-9) & (time % 250e-9 < 245e-9), 1.8, 0.0)
+    offset = time % 250e-9
+    p1 = 1.8 * np.clip(np.minimum(offset - 110e-9, 250e-9 - offset) / 40e-9, 0.0, 1.0)
     write(os.path.join(folder, "tone.txt"), {"time": time, "v(out)": tone - droop,
                                             "v(adc)": adc, "v(track)": track,
                                             "v(xdut.v2)": tone, "v(xdut.bit)": bit,
