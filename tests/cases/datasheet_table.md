@@ -12,7 +12,10 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Start time, reset to a tone within 1 % of its span | – | 51.7 (ss_hot) | 53.7 | none at ss_cold | us | – | no limit | tone bench, int1 extracted, rest schematic |
 | Clock feedthrough at OUT, median hold window | 4 MHz ripple while the converter holds | 4.2 (ss_cold) | 5 | 6.5 (ff_hot) | mVpp | aim: at most 2 mVpp | aim not met | tone bench, int1 extracted, rest schematic |
 | Clock feedthrough at OUT, worst hold window | 4 MHz ripple while the converter holds | 9.5 (ss_hot) | 11.7 | 12.7 (ff_hot) | mVpp | at most 2 mVpp | missed | tone bench, int1 extracted, rest schematic |
-| Bit errors against the integer model | first 800 bits after reset | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
+| Bit errors against the integer model | 2000 bits after reset | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
+| THD of the held tone, harmonics 2 to 5 | held samples of the last 1600 of 2000 clocks | -79.8 (ss_cold) | -66.5 | -59.4 (ss_hot) | dBc | at most -60 dBc, stretch at most -70 dBc | missed, stretch missed | tone bench, int1 extracted, rest schematic |
+| SINAD of the held samples, 0 to 500 kHz | held samples of the last 1600 of 2000 clocks | 55.7 (ss_hot) | 57.1 | 58 (ss_cold) | dB | – | no limit | tone bench, int1 extracted, rest schematic |
+| THD of V2 at the end of P1 | last 1600 of 2000 clocks | -74.5 (ss_cold) | -70.7 | -59.5 (ss_hot) | dBc | stretch at most -76 dBc | stretch missed | tone bench, int1 extracted, rest schematic |
 | DC level error | bitstream density 3/4 | 0.25 (ss_cold) | 0.35 | 0.55 (ff_hot) | % | at most 1 % | met | dc bench, int1 extracted, rest schematic |
 | DC level error with mismatch | 8 fixed-seed samples at tt, typ is their median | 0.03 (sample 8) | 0.25 | 0.71 (sample 6) | % | at most 1 % | met | dc bench, int1 extracted, rest schematic |
 | Model against transistors, tone amplitude | – | not measured | not measured | not measured | % | at most 1 % | not measured | agree bench, not run |
@@ -42,6 +45,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Phase margin, int2 amplifier | loaded by rcout and 2 pF | 80.8 (ff_hot) | 90.7 | 101 (ss_cold) | deg | at least 55 deg | met | loop bench, int1 extracted, rest schematic |
 | Time constants of rcout in one 500 ns track | – | 4.6 (ss_hot) | 6.23 | 7.86 (ff_hot) | – | at least 6 | missed | rcout bench, schematic |
 | int2 output range at 70 dB gain, upper end | – | 1.35 (ss_hot) | 1.59 | 1.74 (ff_hot) | V | at least 1.33 V | met | ota_gain bench, schematic |
+| Bench converter, largest held sample off the fit | ideal sine through 50 ohm into rcout | 0.008 (ss_cold) | 0.023 | 0.023 (tt) | mV | at most 0.5 mV | met | converter bench, schematic |
 
 #### Logic
 
@@ -70,6 +74,8 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 - Start time, reset to a tone within 1 % of its span at ss_cold: none, a held sample at 166.890 us in the fit window lies outside the limit, so the tone is not valid within the run (tone bench, int1 extracted, rest schematic).
 - Clock feedthrough at OUT, median hold window: 4.2 (ss_cold) to 6.5 mVpp (ff_hot) against an aim of 2 mVpp, not yet a spec row (tone bench, int1 extracted, rest schematic).
 - Clock feedthrough at OUT, worst hold window: 9.5 (ss_hot) to 12.7 mVpp (ff_hot) against at most 2 mVpp (tone bench, int1 extracted, rest schematic).
+- THD of the held tone, harmonics 2 to 5: -79.8 (ss_cold) to -59.4 dBc (ss_hot) against at most -60 dBc, stretch at most -70 dBc (tone bench, int1 extracted, rest schematic).
+- THD of V2 at the end of P1: -74.5 (ss_cold) to -59.5 dBc (ss_hot) against stretch at most -76 dBc (tone bench, int1 extracted, rest schematic).
 - Model against transistors, tone amplitude: not measured (report: there is no [[bench]] named agree yet).
 - Supply ripple rejection: 28 (ff_hot) to 34.3 dB (ss_hot) against stretch at least 40 dB (ripple bench, int1 extracted, rest schematic).
 - Time constants of rcout in one 500 ns track: 4.6 (ss_hot) to 7.86 (ff_hot) against at least 6 (rcout bench, schematic).
