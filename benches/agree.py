@@ -22,6 +22,10 @@ TONE_DECK = ROOT / "benches" / "tone.sp"
 CHAIN_MINUTES = 45
 STOP = tone.RESET + tone.BITS * tone.CLOCK
 
+# WINDOWS, IN CLOCKS AFTER RESET
+AMPLITUDE_WINDOW = (400, 800)
+THD_WINDOW = (tone.BITS - 1600, tone.BITS)
+
 
 # TRANSISTOR CHAIN
 
@@ -66,8 +70,8 @@ def chain_tone(folder, values, vdd):
     model.simulate(chain_deck(folder, values["SIGNOFF_NETLIST"]), folder / "chain",
                    values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], CHAIN_MINUTES)
     data = agree.read_chain(folder / "chain" / "tone.txt", STOP)
-    held = agree.chain_held(data, vdd, tone.RESET, tone.SAMPLE_DELAY, tone.FIT_CLOCKS, tone.CLOCK)
-    return agree.fit_held(held, design.F0, tone.SAMPLE_RATE)
+    return [agree.chain_held(data, vdd, tone.RESET, tone.SAMPLE_DELAY, tone.CLOCK, *window)
+            for window in (AMPLITUDE_WINDOW, THD_WINDOW)]
 
 
 # FILTER MODEL
@@ -89,8 +93,17 @@ def model_tone(folder, values):
 
     binary = filter_model.build(folder)
     record = filter_model.run(binary, params, folder / "model_tone.txt", tone.BITS)
-    held = agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
-    return agree.fit_held(held, design.F0, tone.SAMPLE_RATE)
+    return [agree.model_held(record, tone.BITS, *window) for window in (AMPLITUDE_WINDOW, THD_WINDOW)]
+
+
+def figures(held):
+    """Amplitude fit and harmonics of one side's held samples in the two windows."""
+    amplitude_held, thd_held = held
+    amplitude = agree.fit_held(amplitude_held, design.F0, tone.SAMPLE_RATE,
+                               agree.minimum_held(*AMPLITUDE_WINDOW))
+    harmonics = agree.held_harmonics(thd_held, design.F0, tone.SAMPLE_RATE,
+                                     agree.minimum_held(*THD_WINDOW))
+    return amplitude, harmonics
 
 
 def main():
@@ -100,13 +113,18 @@ def main():
         folder = pathlib.Path(values["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
 
-        model_amplitude, _, model_offset = model_tone(folder, values)
+        if THD_WINDOW[0] < AMPLITUDE_WINDOW[0]:
+            raise ValueError(f"the tone runs {tone.BITS} clocks, too few for a THD window of 1600 "
+                             f"clocks after the first {AMPLITUDE_WINDOW[0]}")
+
+        (model_amplitude, _, model_offset), model_harmonics = figures(model_tone(folder, values))
         model_seconds = time.time() - started
 
-        chain_amplitude, _, chain_offset = chain_tone(folder, values, vdd)
+        (chain_amplitude, _, chain_offset), chain_harmonics = figures(chain_tone(folder, values, vdd))
         chain_seconds = time.time() - started - model_seconds
 
         difference = agree.difference_pct(model_amplitude, chain_amplitude)
+        thd_difference = agree.thd_difference_db(model_harmonics.thd_dbc, chain_harmonics.thd_dbc)
     except (CharacterisationError, ModelError, MeasurementError, ValueError, KeyError, OSError,
             subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -115,6 +133,14 @@ def main():
     print(f"amp_diff_pct = {difference:.4f}")
     print(f"chain_amp_vpp = {2 * chain_amplitude:.6f}")
     print(f"model_amp_vpp = {2 * model_amplitude:.6f}")
+    print(f"thd_diff_db = {thd_difference:.3f}")
+    print(f"chain_thd_dbc = {chain_harmonics.thd_dbc:.3f}")
+    print(f"model_thd_dbc = {model_harmonics.thd_dbc:.3f}")
+    for order in (2, 3, 4, 5):
+        print(f"chain_hd{order}_dbc = {chain_harmonics.hd_dbc(order):.3f}")
+        print(f"model_hd{order}_dbc = {model_harmonics.hd_dbc(order):.3f}")
+    print(f"chain_sinad_db = {chain_harmonics.sinad_db:.3f}")
+    print(f"model_sinad_db = {model_harmonics.sinad_db:.3f}")
     print(f"chain_offset_mv = {(chain_offset - design.VCM) * 1e3:.3f}")
     print(f"model_offset_mv = {(model_offset - design.VCM) * 1e3:.3f}")
     print(f"chain_wall_s = {chain_seconds:.1f}")

@@ -15,7 +15,8 @@ from duntone import block_figures, design, filter_model  # noqa: E402
 from duntone.block_figures import CharacterisationError  # noqa: E402
 from duntone.filter_model import ModelError  # noqa: E402
 
-DECKS = {"gain": ROOT / "benches" / "model_gain.sp", "loop": ROOT / "benches" / "model_blocks.sp"}
+DECKS = {"gain": ROOT / "benches" / "model_gain.sp", "loop": ROOT / "benches" / "model_blocks.sp",
+         "jump": ROOT / "benches" / "model_jump.sp"}
 SPICE_MINUTES = 10
 SETTLE_CLOCKS = 4096          # the biquad's transient dies within some 700 clocks
 RECORD = design.RECORD
@@ -71,6 +72,8 @@ def parameters(folder, environment_values):
     loop = block_figures.read(folder / "loop" / "loop_ac.txt", "frequency")
     transient = block_figures.read(folder / "loop" / "transient.txt", "time")
     passive = block_figures.read(folder / "loop" / "passive_op.txt", "vdda")
+    jumps = {level: block_figures.read(folder / "jump" / f"jump_{level}", "time")
+             for level in block_figures.JUMP_LEVELS}
     netlist = pathlib.Path(environment_values["SIGNOFF_NETLIST"]).read_text()
 
     figures = {}
@@ -87,7 +90,9 @@ def parameters(folder, environment_values):
     scalars = filter_model.nominal(float(environment_values["SIGNOFF_TEMP"]), unit)
     scalars["r1_ohm"] = ladder["r1"]
     scalars["r2_ohm"] = ladder["r2"]
-    tables = {}
+    segments, deviations = block_figures.jump_tables(jumps)
+    tables = {"v2_jump.segments": segments}
+    tables.update(zip(filter_model.JUMP_TABLES, deviations, strict=True))
     amplifiers = (
         ("ota1", "ota", "1", INT1_FEEDBACK, INT1_SUMMING, max(bswr.values()), INT1_FEEDBACK),
         ("ota2", "ota2", "2", INT2_FEEDBACK, INT2_SUMMING, INT2_SWITCH_SCALE * max(bsw.values()),
@@ -124,7 +129,11 @@ def parameters(folder, environment_values):
             f"{name}_slew_up_v_per_us": rise / 1e6,
             f"{name}_slew_down_v_per_us": fall / 1e6,
         })
+    jump_areas = np.array([table[:, 1] for table in deviations]).T @ np.diff(segments, axis=1)[:, 0]
     figures.update({
+        "v2_jump_area_low_mv_ns": jump_areas[0] * 1e12,
+        "v2_jump_area_mid_mv_ns": jump_areas[len(jump_areas) // 2] * 1e12,
+        "v2_jump_area_high_mv_ns": jump_areas[-1] * 1e12,
         "bswr_ron_ohm": max(bswr.values()),
         "bsw_ron_ohm": max(bsw.values()),
         "r1_kohm": ladder["r1"] / 1e3,

@@ -22,12 +22,14 @@ RATE = design.FCLK / 4
 VDD = 1.8
 
 
-def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=()):
+def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=(), harmonics=None):
     """A chain record with a tone on the converter and its track line as tone.sp drives it."""
     time = np.append(np.arange(0, stop - 1e-12, 10e-9), stop)
     phase = (time - tone.RESET) % 1e-6
     track = np.where((time >= tone.RESET) & (phase < 0.5e-6), VDD, 0.0)
     adc = OFFSET + amplitude * np.sin(2 * math.pi * design.F0 * time + 1.1)
+    for order, size in (harmonics or {}).items():
+        adc += size * np.sin(2 * math.pi * order * design.F0 * time + 0.3 * order)
     columns = {"time": time, "v(adc)": adc, "v(track)": track}
     names = [name for name in columns if name not in drop]
     path = folder / "tone.txt"
@@ -37,17 +39,19 @@ def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=()):
     return path
 
 
-def chain_fit(path, stop=bench.STOP):
+def chain_fit(path, stop=bench.STOP, window=bench.AMPLITUDE_WINDOW):
     data = agree.read_chain(path, stop)
-    held = agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.FIT_CLOCKS, tone.CLOCK)
-    return held, agree.fit_held(held, design.F0, tone.SAMPLE_RATE)
+    held = agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.CLOCK, *window)
+    return held, agree.fit_held(held, design.F0, tone.SAMPLE_RATE, agree.minimum_held(*window))
 
 
-def model_record(amplitude=AMPLITUDE, clocks=tone.BITS, first_hold=0):
+def model_record(amplitude=AMPLITUDE, clocks=tone.BITS, first_hold=0, harmonics=None):
     """A model record as filter_model.run returns it, holding every fourth clock."""
     rows = np.arange(clocks)
     hold = ((rows - first_hold) % 4 == 0).astype(float)
     held = OFFSET + amplitude * np.sin(2 * math.pi * design.F0 * rows / design.FCLK - 0.7)
+    for order, size in (harmonics or {}).items():
+        held += size * np.sin(2 * math.pi * order * design.F0 * rows / design.FCLK + 0.2 * order)
     return {"hold": hold, "held": held, "sample": held}
 
 
@@ -92,15 +96,15 @@ def test_chain_that_never_holds_fails(tmp_path):
     data = agree.read_chain(chain_record(tmp_path), bench.STOP)
     data["v(track)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasurementError, match="never holds"):
-        agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.FIT_CLOCKS, tone.CLOCK)
+        agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.CLOCK, *bench.AMPLITUDE_WINDOW)
 
 
 # MODEL
 
 @pytest.mark.parametrize("first_hold", [0, 2])
 def test_model_fit_gives_the_known_tone(first_hold):
-    held = agree.model_held(model_record(first_hold=first_hold), tone.BITS, tone.FIT_CLOCKS)
-    amplitude, _, offset = agree.fit_held(held, design.F0, RATE)
+    held = agree.model_held(model_record(first_hold=first_hold), tone.BITS, *bench.AMPLITUDE_WINDOW)
+    amplitude, _, offset = agree.fit_held(held, design.F0, RATE, 90)
     assert held.size == 100
     assert amplitude == pytest.approx(AMPLITUDE, rel=1e-6)
     assert offset == pytest.approx(OFFSET, abs=1e-9)
@@ -109,35 +113,110 @@ def test_model_fit_gives_the_known_tone(first_hold):
 def test_model_fit_takes_only_the_last_clocks():
     record = model_record()
     record["held"][:400] += 0.3 * np.sin(np.arange(400))
-    held = agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
-    assert agree.fit_held(held, design.F0, RATE)[0] == pytest.approx(AMPLITUDE, rel=1e-6)
+    held = agree.model_held(record, tone.BITS, *bench.AMPLITUDE_WINDOW)
+    assert agree.fit_held(held, design.F0, RATE, 90)[0] == pytest.approx(AMPLITUDE, rel=1e-6)
 
 
 def test_model_record_of_another_length_fails():
-    with pytest.raises(MeasurementError, match="not 800"):
-        agree.model_held(model_record(clocks=799), tone.BITS, tone.FIT_CLOCKS)
+    with pytest.raises(MeasurementError, match=f"not {tone.BITS}"):
+        agree.model_held(model_record(clocks=799), tone.BITS, *bench.AMPLITUDE_WINDOW)
 
 
 def test_model_record_with_a_bad_value_fails():
     record = model_record()
     record["held"][500] = math.nan
     with pytest.raises(MeasurementError, match="not finite"):
-        agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+        agree.model_held(record, tone.BITS, *bench.AMPLITUDE_WINDOW)
     record = model_record()
     record["hold"][500] = 2
     with pytest.raises(MeasurementError, match="not finite"):
-        agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+        agree.model_held(record, tone.BITS, *bench.AMPLITUDE_WINDOW)
     del record["held"]
     with pytest.raises(MeasurementError, match="lacks held"):
-        agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+        agree.model_held(record, tone.BITS, *bench.AMPLITUDE_WINDOW)
 
 
 def test_too_few_held_samples_fail():
     record = model_record()
     record["hold"][700:] = 0
-    held = agree.model_held(record, tone.BITS, tone.FIT_CLOCKS)
+    held = agree.model_held(record, tone.BITS, *bench.AMPLITUDE_WINDOW)
     with pytest.raises(MeasurementError, match="only 75 held samples"):
-        agree.fit_held(held, design.F0, RATE)
+        agree.fit_held(held, design.F0, RATE, 90)
+
+
+def test_model_fit_takes_only_its_window():
+    record = model_record()
+    record["held"][:400] += 0.3 * np.sin(np.arange(400))
+    record["held"][800:] += 0.2
+    held = agree.model_held(record, tone.BITS, 400, 800)
+    assert held.size == 100
+    assert agree.fit_held(held, design.F0, RATE, 90)[0] == pytest.approx(AMPLITUDE, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(400, 400), (800, 400), (-4, 400), (0, tone.BITS + 4), (400.0, 800)])
+def test_a_window_that_is_not_inside_the_record_fails(tmp_path, first, last):
+    with pytest.raises(MeasurementError):
+        agree.model_held(model_record(), tone.BITS, first, last)
+    data = agree.read_chain(chain_record(tmp_path), bench.STOP)
+    with pytest.raises(MeasurementError):
+        agree.chain_held(data, VDD, tone.RESET, tone.SAMPLE_DELAY, tone.CLOCK, first, last)
+
+
+def test_minimum_held_is_nine_tenths_of_the_holds():
+    assert agree.minimum_held(400, 800) == 90
+    assert agree.minimum_held(400, 2000) == 360
+
+
+# HARMONICS
+
+HD2 = AMPLITUDE * 10 ** (-62 / 20)
+HD3 = AMPLITUDE * 10 ** (-74 / 20)
+KNOWN_THD = 10 * math.log10((HD2 ** 2 + HD3 ** 2) / AMPLITUDE ** 2)
+
+
+def test_chain_harmonics_give_the_known_thd(tmp_path):
+    path = chain_record(tmp_path, harmonics={2: HD2, 3: HD3})
+    held = agree.chain_held(agree.read_chain(path, bench.STOP), VDD, tone.RESET, tone.SAMPLE_DELAY,
+                            tone.CLOCK, 0, tone.BITS)
+    fitted = agree.held_harmonics(held, design.F0, RATE, agree.minimum_held(0, tone.BITS))
+    assert fitted.thd_dbc == pytest.approx(KNOWN_THD, abs=0.01)
+    assert fitted.hd_dbc(2) == pytest.approx(-62, abs=0.01)
+    assert fitted.hd_dbc(3) == pytest.approx(-74, abs=0.05)
+
+
+def test_model_harmonics_give_the_known_thd():
+    held = agree.model_held(model_record(harmonics={2: HD2, 3: HD3}), tone.BITS, 0, tone.BITS)
+    fitted = agree.held_harmonics(held, design.F0, RATE, agree.minimum_held(0, tone.BITS))
+    assert fitted.thd_dbc == pytest.approx(KNOWN_THD, abs=0.01)
+    assert fitted.hd_dbc(2) == pytest.approx(-62, abs=0.01)
+
+
+def test_a_doubled_harmonic_reads_six_db_higher():
+    single = agree.model_held(model_record(harmonics={2: HD2}), tone.BITS, 0, tone.BITS)
+    double = agree.model_held(model_record(harmonics={2: 2 * HD2}), tone.BITS, 0, tone.BITS)
+    readings = [agree.held_harmonics(held, design.F0, RATE, 100).thd_dbc for held in (single, double)]
+    assert readings[1] - readings[0] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_too_few_samples_for_the_harmonics_fail():
+    held = agree.model_held(model_record(), tone.BITS, 400, 800)
+    with pytest.raises(MeasurementError, match="only 100 held samples"):
+        agree.held_harmonics(held, design.F0, RATE, 360)
+    with pytest.raises(ValueError):
+        agree.held_harmonics(held[:20] * math.nan, design.F0, RATE, 10)
+
+
+@pytest.mark.parametrize("model, chain, expected", [(-70.0, -62.0, -8.0), (-62.0, -70.0, 8.0)])
+def test_thd_difference_is_the_model_less_the_chain(model, chain, expected):
+    assert agree.thd_difference_db(model, chain) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, None, "-62"])
+def test_thd_difference_of_a_missing_figure_fails(value):
+    with pytest.raises(MeasurementError):
+        agree.thd_difference_db(value, -62.0)
+    with pytest.raises(MeasurementError):
+        agree.thd_difference_db(-62.0, value)
 
 
 # DIFFERENCE
@@ -163,8 +242,8 @@ def test_difference_of_a_missing_amplitude_fails(value):
 def test_unequal_fitted_amplitudes_in_both_orders(tmp_path):
     _, (chain_amplitude, _, _) = chain_fit(chain_record(tmp_path))
     for model_amplitude, expected in ((0.402, 0.5), (0.398, 0.5)):
-        held = agree.model_held(model_record(model_amplitude), tone.BITS, tone.FIT_CLOCKS)
-        fitted = agree.fit_held(held, design.F0, RATE)[0]
+        held = agree.model_held(model_record(model_amplitude), tone.BITS, *bench.AMPLITUDE_WINDOW)
+        fitted = agree.fit_held(held, design.F0, RATE, 90)[0]
         assert agree.difference_pct(fitted, chain_amplitude) == pytest.approx(expected, rel=1e-5)
 
 
@@ -178,7 +257,7 @@ def test_flat_deck_reads_in_every_include():
     assert f'simulation="{ROOT}/build/cosim/resonator_cosim.so"' in text
     assert {"chain", "adc_load", "resonator_logic"} <= bench.subcircuits(lines)
     assert "vrefp refp 0 {vrefp}" in text
-    assert "tran 20n 201.1885u 0 20n" in text
+    assert f"tran 20n {bench.STOP * 1e6:.4f}u 0 20n" in text
 
 
 def test_deck_that_holds_a_netlist_cell_is_refused(tmp_path):

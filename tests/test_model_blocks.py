@@ -130,6 +130,62 @@ def test_unit_capacitance_from_its_current():
         block_figures.unit_capacitance(frequency, unit, source * 3)
 
 
+# V2'S JUMP
+
+def jump_run(level, height, width=20e-9, step=0.1e-9):
+    """V2 at a level that jumps by height at each P2 start and holds it for width."""
+    time = np.arange(0, 1000e-9 + step / 2, step)
+    since = (time - block_figures.JUMP_P2_START) % 250e-9
+    v2 = level + np.where(since < width, height, 0.0)
+    return {"time": time, "v(v2)": v2}
+
+
+def interval_means(height, width_ns):
+    edges = np.asarray(block_figures.JUMP_EDGES, dtype=float)
+    covered = np.clip(width_ns, edges[:-1], edges[1:]) - edges[:-1]
+    return height * covered / np.diff(edges)
+
+
+@pytest.mark.parametrize("height", [0.2, -0.05])
+def test_a_rectangular_jump_gives_its_interval_means(height):
+    data = jump_run(1.1, height, width=27e-9)
+    level, means = block_figures.jump_table(data["time"], data["v(v2)"])
+    assert level == pytest.approx(1.1, abs=1e-12)
+    assert np.allclose(means, interval_means(height, 27), atol=0.01 * abs(height))
+    area = means @ np.diff(block_figures.JUMP_EDGES) * 1e-9
+    assert area == pytest.approx(height * 27e-9, rel=1e-3)
+
+
+def test_jump_tables_follow_the_level_in_both_directions():
+    heights = {name: 0.1 * (float(name) - 0.9) for name in block_figures.JUMP_LEVELS}
+    runs = {name: jump_run(float(name), height, width=10e-9) for name, height in heights.items()}
+    segments, tables = block_figures.jump_tables(runs)
+    assert segments.shape == (len(block_figures.JUMP_EDGES) - 1, 2)
+    assert segments[0, 0] == 0 and segments[-1, 1] == pytest.approx(250e-9)
+    first = tables[0]
+    assert np.allclose(first[:, 0], [float(name) for name in block_figures.JUMP_LEVELS], atol=1e-9)
+    assert first[0, 1] == pytest.approx(-0.04, rel=1e-3)
+    assert first[-1, 1] == pytest.approx(0.04, rel=1e-3)
+    assert np.allclose(tables[-1][:, 1], 0.0, atol=1e-4)
+
+
+def test_missing_or_garbled_jump_runs_fail():
+    runs = {name: jump_run(float(name), 0.1) for name in block_figures.JUMP_LEVELS}
+    del runs["1.3"]
+    with pytest.raises(CharacterisationError, match="1.3"):
+        block_figures.jump_tables(runs)
+    runs["1.3"] = jump_run(1.0, 0.1)
+    with pytest.raises(CharacterisationError, match="settles at"):
+        block_figures.jump_tables(runs)
+    short = jump_run(0.9, 0.1)
+    with pytest.raises(CharacterisationError, match="outside"):
+        block_figures.jump_table(short["time"][:5000], short["v(v2)"][:5000])
+    broken = short["v(v2)"].copy()
+    broken[100] = math.nan
+    with pytest.raises(CharacterisationError, match="not finite"):
+        block_figures.jump_table(short["time"], broken)
+
+
 # BENCH
 
 def test_the_bench_refuses_to_run_outside_signoff():

@@ -2,9 +2,10 @@ import math
 import pathlib
 import subprocess
 
+import numpy as np
 import pytest
 
-from duntone import design, filter_model, measure, resonator
+from duntone import block_figures, design, filter_model, measure, resonator
 
 CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -12,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 def ideal_params(gain2=None):
     scalars = filter_model.nominal(noise=False)
-    tables = {}
+    tables = filter_model.no_jump()
     for name in ("ota1", "ota2"):
         values, table = filter_model.ideal_amplifier(name)
         scalars.update(values)
@@ -137,3 +138,41 @@ def test_parameter_files_are_checked_on_both_sides(tmp_path):
     del broken["vcm"]
     with pytest.raises(filter_model.ModelError, match="missing"):
         filter_model.write_params(tmp_path / "other.txt", broken, tables)
+
+
+# V2'S JUMP THROUGH THE LADDER
+
+def held_level(binary, folder, deviation, segments=None):
+    scalars, tables = ideal_params()
+    for index, name in enumerate(filter_model.JUMP_TABLES):
+        value = deviation if segments is None or index in segments else 0.0
+        tables[name] = [(0.5, value), (1.3, value)]
+    filter_model.write_params(folder / "params.txt", scalars, tables)
+    (folder / "bits.txt").write_text("1\n")
+    record = filter_model.run(binary, folder / "params.txt", folder / "record.txt", 3000,
+                              bits=folder / "bits.txt")
+    held = record["held"][record["hold"] > 0]
+    return held[-1], record["v2"][-1]
+
+
+@pytest.mark.parametrize("deviation", [2e-3, -5e-3])
+def test_a_deviation_through_the_clock_moves_the_held_level_by_itself(binary, tmp_path, deviation):
+    base, v2 = held_level(binary, tmp_path, 0.0)
+    moved, moved_v2 = held_level(binary, tmp_path, deviation)
+    assert moved_v2 == pytest.approx(v2, abs=1e-12)
+    # The 2 pF returns to VCM before each track, so only part of a level reaches the hold.
+    share = (base - design.VCM) / (v2 - design.VCM)
+    assert moved - base == pytest.approx(share * deviation, rel=1e-3)
+
+
+def test_deviations_in_and_after_p2_add_up_to_the_whole(binary, tmp_path):
+    edges = np.asarray(block_figures.JUMP_EDGES, dtype=float)
+    inside = {index for index in range(len(edges) - 1) if edges[index + 1] <= 122}
+    after = set(range(len(edges) - 1)) - inside
+    base, _ = held_level(binary, tmp_path, 0.0)
+    whole, _ = held_level(binary, tmp_path, 0.01)
+    during, _ = held_level(binary, tmp_path, 0.01, inside)
+    later, _ = held_level(binary, tmp_path, 0.01, after)
+    assert (during - base) + (later - base) == pytest.approx(whole - base, rel=1e-6)
+    assert 0 < during - base < whole - base
+    assert 0 < later - base < whole - base

@@ -118,6 +118,66 @@ def slew_rates(time, out, fall_window, rise_window, low=0.3, high=0.7):
     return rates[0], rates[1]
 
 
+# V2'S JUMP AT P2
+
+JUMP_LEVELS = ("0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3")
+JUMP_CLOCK_START = 500e-9      # the third clock of the jump deck, by when it repeats
+JUMP_P2_START = 125e-9         # into the clock
+JUMP_SETTLED = 118e-9          # into P2, before its falling edge kicks V2
+# Edges of the intervals over which V2's deviation is averaged, from the start of P2 to the
+# next. They are short while the jump recovers, because the converter samples OUT 190 ns later.
+JUMP_EDGES = (0, 2, 4, 6, 8, 10, 13, 16, 20, 25, 30, 40, 50, 70, 100, 122, 130, 160, 250)
+
+
+def jump_table(time, v2, clock_start=JUMP_CLOCK_START, edges_ns=JUMP_EDGES):
+    """V2's mean deviation from its level at the end of P2 in each interval that follows the
+    start of P2, and that level."""
+    time = np.asarray(time, dtype=float)
+    v2 = np.asarray(v2, dtype=float)
+    if time.ndim != 1 or time.shape != v2.shape or time.size < 16:
+        raise CharacterisationError("the jump transient is missing or too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v2))) or np.any(np.diff(time) <= 0):
+        raise CharacterisationError("the jump transient holds values that are not finite or times that do not rise")
+    start = clock_start + JUMP_P2_START
+    edges = start + np.asarray(edges_ns, dtype=float) * 1e-9
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise CharacterisationError("the jump intervals lie outside the transient")
+    level = float(np.interp(start + JUMP_SETTLED, time, v2))
+
+    # Trapezoids on the simulator's own points, with the edges put in
+    grid = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
+    deviation = np.interp(grid, time, v2) - level
+    running = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (deviation[1:] + deviation[:-1]) / 2)))
+    areas = np.diff(np.interp(edges, grid, running))
+    return level, areas / np.diff(edges)
+
+
+def jump_tables(data_by_level):
+    """Tables of V2's deviation against its level, one per interval, from one run per level."""
+    levels = []
+    rows = []
+    for name in JUMP_LEVELS:
+        if name not in data_by_level:
+            raise CharacterisationError(f"no jump transient at {name} V")
+        data = data_by_level[name]
+        level, means = jump_table(data["time"], data["v(v2)"])
+        if abs(level - float(name)) > 0.05:
+            raise CharacterisationError(f"V2 settles at {level:.3f} V in the run at {name} V")
+        levels.append(level)
+        rows.append(means)
+    levels = np.asarray(levels)
+    if np.any(np.diff(levels) <= 0):
+        raise CharacterisationError("V2's levels in the jump runs do not rise")
+    rows = np.asarray(rows)
+
+    # The model's tables need evenly spaced levels.
+    grid = np.linspace(levels[0], levels[-1], len(levels))
+    tables = [np.column_stack((grid, np.interp(grid, levels, rows[:, index])))
+              for index in range(rows.shape[1])]
+    segments = np.column_stack((np.asarray(JUMP_EDGES[:-1]) * 1e-9, np.asarray(JUMP_EDGES[1:]) * 1e-9))
+    return segments, tables
+
+
 # SWITCHES AND PASSIVES
 
 def switch_resistance(data, prefix, window=(1080e-9, 1120e-9)):

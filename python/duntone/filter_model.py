@@ -5,7 +5,7 @@ import subprocess
 
 import numpy as np
 
-from duntone import design, measure, resonator
+from duntone import block_figures, design, measure, resonator
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "resonator.sv"] + [
@@ -15,6 +15,7 @@ SOURCES = [ROOT / "rtl" / "resonator.sv"] + [
 # TIMING
 CLOCK = 1 / design.FCLK
 PHASE = 121e-9                # each phase less the non-overlap
+P2_WIDTH = 122e-9             # from the start of P2 to its end, where the model reads V2
 TRACK_EDGE = 63.5e-9          # converter track edges into P1, as in the tone bench
 
 # WIRE AND ADC LOADS
@@ -26,13 +27,14 @@ S2_WIRE = 35e-15
 
 SCALARS = (
     "vcm", "vrefp", "vrefn", "temperature_k", "unit_cap_f", "noise_scale", "seed",
-    "phase_s", "clock_s", "track_edge_s",
+    "phase_s", "clock_s", "track_edge_s", "p2_width_s",
     "c_a_units", "c_dac_units", "c_fb_units", "c_d_units", "c_in2_units", "c_b_units",
     "int1.c_s_par_f", "int2.c_s_par_f", "r1_ohm", "c1_f", "r2_ohm", "c2_f", "c_adc_f",
     "ota1.offset_v", "ota1.tau_s", "ota1.slew_up_vps", "ota1.slew_down_vps",
     "ota2.offset_v", "ota2.tau_s", "ota2.slew_up_vps", "ota2.slew_down_vps",
 )
-TABLES = ("ota1.gain", "ota2.gain")
+JUMP_TABLES = tuple(f"v2_jump.{index}" for index in range(1, len(block_figures.JUMP_EDGES)))
+TABLES = ("ota1.gain", "ota2.gain", "v2_jump.segments") + JUMP_TABLES
 
 
 class ModelError(RuntimeError):
@@ -47,7 +49,7 @@ def nominal(temperature_c=27.0, unit_cap=design.UNIT, noise=True, seed=1):
         "vcm": design.VCM, "vrefp": design.VREFP, "vrefn": design.VREFN,
         "temperature_k": temperature_c + 273.15, "unit_cap_f": unit_cap,
         "noise_scale": 1.0 if noise else 0.0, "seed": seed,
-        "phase_s": PHASE, "clock_s": CLOCK, "track_edge_s": TRACK_EDGE,
+        "phase_s": PHASE, "clock_s": CLOCK, "track_edge_s": TRACK_EDGE, "p2_width_s": P2_WIDTH,
         "c_a_units": design.C_INT1, "c_dac_units": design.C_DAC, "c_fb_units": design.C_FB,
         "c_d_units": design.C_DAMP, "c_in2_units": design.C_IN2, "c_b_units": design.C_INT2,
         "int1.c_s_par_f": S1_WIRE, "int2.c_s_par_f": S2_WIRE,
@@ -62,6 +64,14 @@ def ideal_amplifier(name, gain=1e12):
     return {f"{name}.offset_v": 0.0, f"{name}.tau_s": 0.0,
             f"{name}.slew_up_vps": 1e18, f"{name}.slew_down_vps": 1e18}, \
         {f"{name}.gain": [(0.0, gain), (1.8, gain)]}
+
+
+def no_jump(low=0.0, high=1.8):
+    """V2 that stays at its level through every P2."""
+    edges = np.asarray(block_figures.JUMP_EDGES, dtype=float) * 1e-9
+    tables = {"v2_jump.segments": np.column_stack((edges[:-1], edges[1:]))}
+    tables.update({name: [(low, 0.0), (high, 0.0)] for name in JUMP_TABLES})
+    return tables
 
 
 def write_params(path, scalars, tables):
