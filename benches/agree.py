@@ -70,8 +70,9 @@ def chain_tone(folder, values, vdd):
     model.simulate(chain_deck(folder, values["SIGNOFF_NETLIST"]), folder / "chain",
                    values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], CHAIN_MINUTES)
     data = agree.read_chain(folder / "chain" / "tone.txt", STOP)
-    return [agree.chain_held(data, vdd, tone.RESET, tone.SAMPLE_DELAY, tone.CLOCK, *window)
+    held = [agree.chain_held(data, vdd, tone.RESET, tone.SAMPLE_DELAY, tone.CLOCK, *window)
             for window in (AMPLITUDE_WINDOW, THD_WINDOW)]
+    return held, agree.chain_v2(data, vdd, tone.RESET, tone.V2_LEAD, tone.CLOCK, *THD_WINDOW)
 
 
 # FILTER MODEL
@@ -93,17 +94,20 @@ def model_tone(folder, values):
 
     binary = filter_model.build(folder)
     record = filter_model.run(binary, params, folder / "model_tone.txt", tone.BITS)
-    return [agree.model_held(record, tone.BITS, *window) for window in (AMPLITUDE_WINDOW, THD_WINDOW)]
+    held = [agree.model_held(record, tone.BITS, *window) for window in (AMPLITUDE_WINDOW, THD_WINDOW)]
+    return held, agree.model_v2(record, tone.BITS, *THD_WINDOW)
 
 
-def figures(held):
-    """Amplitude fit and harmonics of one side's held samples in the two windows."""
-    amplitude_held, thd_held = held
+def figures(side):
+    """Amplitude fit and harmonics of one side's held samples in the two windows, and the
+    harmonics of its V2 at the clock rate."""
+    (amplitude_held, thd_held), v2 = side
     amplitude = agree.fit_held(amplitude_held, design.F0, tone.SAMPLE_RATE,
                                agree.minimum_held(*AMPLITUDE_WINDOW))
     harmonics = agree.held_harmonics(thd_held, design.F0, tone.SAMPLE_RATE,
                                      agree.minimum_held(*THD_WINDOW))
-    return amplitude, harmonics
+    v2_harmonics = agree.held_harmonics(v2, design.F0, design.FCLK, THD_WINDOW[1] - THD_WINDOW[0])
+    return amplitude, harmonics, v2_harmonics
 
 
 def main():
@@ -117,10 +121,10 @@ def main():
             raise ValueError(f"the tone runs {tone.BITS} clocks, too few for a THD window of 1600 "
                              f"clocks after the first {AMPLITUDE_WINDOW[0]}")
 
-        (model_amplitude, _, model_offset), model_harmonics = figures(model_tone(folder, values))
+        (model_amplitude, _, model_offset), model_harmonics, model_v2 = figures(model_tone(folder, values))
         model_seconds = time.time() - started
 
-        (chain_amplitude, _, chain_offset), chain_harmonics = figures(chain_tone(folder, values, vdd))
+        (chain_amplitude, _, chain_offset), chain_harmonics, chain_v2 = figures(chain_tone(folder, values, vdd))
         chain_seconds = time.time() - started - model_seconds
 
         difference = agree.difference_pct(model_amplitude, chain_amplitude)
@@ -139,6 +143,10 @@ def main():
     for order in (2, 3, 4, 5):
         print(f"chain_hd{order}_dbc = {chain_harmonics.hd_dbc(order):.3f}")
         print(f"model_hd{order}_dbc = {model_harmonics.hd_dbc(order):.3f}")
+    print(f"chain_v2_thd_dbc = {chain_v2.thd_dbc:.3f}")
+    print(f"model_v2_thd_dbc = {model_v2.thd_dbc:.3f}")
+    print(f"chain_v2_hd2_dbc = {chain_v2.hd_dbc(2):.3f}")
+    print(f"model_v2_hd2_dbc = {model_v2.hd_dbc(2):.3f}")
     print(f"chain_sinad_db = {chain_harmonics.sinad_db:.3f}")
     print(f"model_sinad_db = {model_harmonics.sinad_db:.3f}")
     print(f"chain_offset_mv = {(chain_offset - design.VCM) * 1e3:.3f}")

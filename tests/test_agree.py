@@ -17,12 +17,14 @@ import tone  # noqa: E402
 import test_tone_post  # noqa: E402
 
 AMPLITUDE = 0.4
+V2_AMPLITUDE = 0.397
 OFFSET = 0.9012
 RATE = design.FCLK / 4
 VDD = 1.8
 
 
-def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=(), harmonics=None):
+def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=(), harmonics=None,
+                 v2_harmonics=None):
     """A chain record with a tone on the converter and its track line as tone.sp drives it."""
     time = np.append(np.arange(0, stop - 1e-12, 10e-9), stop)
     phase = (time - tone.RESET) % 1e-6
@@ -30,7 +32,12 @@ def chain_record(folder, amplitude=AMPLITUDE, stop=bench.STOP, drop=(), harmonic
     adc = OFFSET + amplitude * np.sin(2 * math.pi * design.F0 * time + 1.1)
     for order, size in (harmonics or {}).items():
         adc += size * np.sin(2 * math.pi * order * design.F0 * time + 0.3 * order)
-    columns = {"time": time, "v(adc)": adc, "v(track)": track}
+    # P1 ends 64.5 ns into each clock after reset, as clkgen's does in the tone deck.
+    p1 = np.where((time - tone.RESET + 56.5e-9) % 250e-9 < 121e-9, VDD, 0.0)
+    v2 = OFFSET + V2_AMPLITUDE * np.sin(2 * math.pi * design.F0 * time + 0.4)
+    for order, size in (v2_harmonics or {}).items():
+        v2 += size * np.sin(2 * math.pi * order * design.F0 * time - 0.5 * order)
+    columns = {"time": time, "v(adc)": adc, "v(track)": track, "v(xdut.v2)": v2, "v(xdut.p1)": p1}
     names = [name for name in columns if name not in drop]
     path = folder / "tone.txt"
     with open(path, "w") as handle:
@@ -45,14 +52,18 @@ def chain_fit(path, stop=bench.STOP, window=bench.AMPLITUDE_WINDOW):
     return held, agree.fit_held(held, design.F0, tone.SAMPLE_RATE, agree.minimum_held(*window))
 
 
-def model_record(amplitude=AMPLITUDE, clocks=tone.BITS, first_hold=0, harmonics=None):
+def model_record(amplitude=AMPLITUDE, clocks=tone.BITS, first_hold=0, harmonics=None,
+                 v2_harmonics=None):
     """A model record as filter_model.run returns it, holding every fourth clock."""
     rows = np.arange(clocks)
     hold = ((rows - first_hold) % 4 == 0).astype(float)
     held = OFFSET + amplitude * np.sin(2 * math.pi * design.F0 * rows / design.FCLK - 0.7)
     for order, size in (harmonics or {}).items():
         held += size * np.sin(2 * math.pi * order * design.F0 * rows / design.FCLK + 0.2 * order)
-    return {"hold": hold, "held": held, "sample": held}
+    v2 = OFFSET + V2_AMPLITUDE * np.sin(2 * math.pi * design.F0 * rows / design.FCLK + 0.3)
+    for order, size in (v2_harmonics or {}).items():
+        v2 += size * np.sin(2 * math.pi * order * design.F0 * rows / design.FCLK - 0.1 * order)
+    return {"hold": hold, "held": held, "sample": held, "v2": v2}
 
 
 # CHAIN
@@ -72,7 +83,7 @@ def test_chain_amplitude_is_the_tone_bench_amplitude(tmp_path):
     assert 2 * amplitude == pytest.approx(expected, abs=2e-6)
 
 
-@pytest.mark.parametrize("column", ["v(adc)", "v(track)"])
+@pytest.mark.parametrize("column", ["v(adc)", "v(track)", "v(xdut.v2)", "v(xdut.p1)"])
 def test_chain_record_without_a_column_fails(tmp_path, column):
     with pytest.raises(MeasurementError, match=column.replace("(", r"\(").replace(")", r"\)")):
         agree.read_chain(chain_record(tmp_path, drop=(column,)), bench.STOP)
@@ -217,6 +228,66 @@ def test_thd_difference_of_a_missing_figure_fails(value):
         agree.thd_difference_db(value, -62.0)
     with pytest.raises(MeasurementError):
         agree.thd_difference_db(-62.0, value)
+
+
+# V2 AT THE CLOCK RATE
+
+V2_HD2 = V2_AMPLITUDE * 10 ** (-70 / 20)
+V2_HD3 = V2_AMPLITUDE * 10 ** (-80 / 20)
+V2_THD = 10 * math.log10((V2_HD2 ** 2 + V2_HD3 ** 2) / V2_AMPLITUDE ** 2)
+
+
+def test_chain_v2_gives_the_known_harmonics(tmp_path):
+    path = chain_record(tmp_path, v2_harmonics={2: V2_HD2, 3: V2_HD3})
+    data = agree.read_chain(path, bench.STOP)
+    v2 = agree.chain_v2(data, VDD, tone.RESET, tone.V2_LEAD, tone.CLOCK, *bench.THD_WINDOW)
+    assert v2.size == 1600
+    fitted = agree.held_harmonics(v2, design.F0, design.FCLK, 1600)
+    assert fitted.amplitude == pytest.approx(V2_AMPLITUDE, rel=1e-4)
+    assert fitted.thd_dbc == pytest.approx(V2_THD, abs=0.05)
+    assert fitted.hd_dbc(2) == pytest.approx(-70, abs=0.05)
+
+
+def test_model_v2_gives_the_known_harmonics():
+    record = model_record(v2_harmonics={2: V2_HD2, 3: V2_HD3})
+    v2 = agree.model_v2(record, tone.BITS, *bench.THD_WINDOW)
+    fitted = agree.held_harmonics(v2, design.F0, design.FCLK, 1600)
+    assert fitted.thd_dbc == pytest.approx(V2_THD, abs=0.01)
+    assert fitted.hd_dbc(3) == pytest.approx(-80, abs=0.01)
+
+
+def test_model_v2_takes_only_its_window():
+    record = model_record()
+    record["v2"][:400] += 0.3
+    v2 = agree.model_v2(record, tone.BITS, 400, tone.BITS)
+    assert v2.size == tone.BITS - 400
+    assert agree.held_harmonics(v2, design.F0, design.FCLK, 1600).offset == pytest.approx(OFFSET, abs=1e-9)
+
+
+def test_chain_v2_with_a_missing_phase_fails(tmp_path):
+    data = agree.read_chain(chain_record(tmp_path), bench.STOP)
+    gap = (data["time"] > 300e-6) & (data["time"] < 300.6e-6)
+    data["v(xdut.p1)"] = np.where(gap, VDD, data["v(xdut.p1)"])
+    with pytest.raises(MeasurementError, match="P1 phases"):
+        agree.chain_v2(data, VDD, tone.RESET, tone.V2_LEAD, tone.CLOCK, *bench.THD_WINDOW)
+
+
+def test_chain_v2_beyond_the_record_fails(tmp_path):
+    data = agree.read_chain(chain_record(tmp_path), bench.STOP)
+    with pytest.raises(MeasurementError, match="beyond"):
+        agree.chain_v2(data, VDD, tone.RESET, tone.V2_LEAD, tone.CLOCK, 400, tone.BITS + 4)
+
+
+def test_model_v2_missing_or_garbled_fails():
+    record = model_record()
+    record["v2"][900] = math.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        agree.model_v2(record, tone.BITS, *bench.THD_WINDOW)
+    with pytest.raises(MeasurementError, match="not 2000"):
+        agree.model_v2(model_record(clocks=1999), tone.BITS, *bench.THD_WINDOW)
+    del record["v2"]
+    with pytest.raises(MeasurementError, match="lacks v2"):
+        agree.model_v2(record, tone.BITS, *bench.THD_WINDOW)
 
 
 # DIFFERENCE

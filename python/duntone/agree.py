@@ -7,7 +7,8 @@ from duntone import measure, records
 from duntone.records import MeasurementError
 
 HELD_SHARE = 0.9              # of the holds that a window of whole converter periods holds
-CHAIN_COLUMNS = ("time", "v(adc)", "v(track)")
+CHAIN_COLUMNS = ("time", "v(adc)", "v(track)", "v(xdut.v2)", "v(xdut.p1)")
+SPACING_TOLERANCE = 5e-9     # seconds that the P1 phases may stray from an even spacing
 
 
 def read_chain(path, stop, tolerance=1e-9):
@@ -64,6 +65,39 @@ def model_held(record, clocks, first, last):
         raise MeasurementError("the model record holds values that are not finite or flags not 0 or 1")
     rows = np.arange(clocks)
     return held[(rows >= first) & (rows < last) & (hold > 0)]
+
+
+def chain_v2(data, vdd, reset, lead, clock, first, last):
+    """V2 a lead before each P1 ends, from clock first to clock last after reset.
+
+    Every clock of the window must give one reading, evenly spaced, since the harmonics are
+    fitted at the clock rate.
+    """
+    first, last = _window(first, last)
+    time = data["time"]
+    if reset + last * clock > time[-1] + SPACING_TOLERANCE:
+        raise MeasurementError(f"clock {last} after reset lies beyond the record's end")
+    ends = records.falling_edges(time, data["v(xdut.p1)"], vdd / 2) - lead
+    ends = ends[(ends >= reset + first * clock) & (ends < reset + last * clock)]
+    if ends.size != last - first or (ends.size > 1 and np.ptp(np.diff(ends)) > SPACING_TOLERANCE):
+        raise MeasurementError(f"{ends.size} P1 phases, not {last - first} evenly spaced, in clocks "
+                               f"{first} to {last}")
+    return np.interp(ends, time, data["v(xdut.v2)"])
+
+
+def model_v2(record, clocks, first, last):
+    """The model's V2 from clock first to clock last of its record, one value a clock."""
+    first, last = _window(first, last)
+    if "v2" not in record:
+        raise MeasurementError("the model record lacks v2")
+    v2 = np.asarray(record["v2"], dtype=float)
+    if v2.shape != (clocks,):
+        raise MeasurementError(f"the model record holds {v2.shape[0]} clocks, not {clocks}")
+    if last > clocks:
+        raise MeasurementError(f"clock {last} lies beyond the model record of {clocks} clocks")
+    if not np.all(np.isfinite(v2)):
+        raise MeasurementError("the model's V2 holds values that are not finite")
+    return v2[first:last]
 
 
 def _enough(samples, minimum):
