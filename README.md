@@ -86,7 +86,12 @@ Its kT/C noise is an estimate from a seeded generator sized by each switched cap
 amplifier noise is left out. At 0.54 of full scale, the largest amplitude the configuration
 accepts, its THD is -82.5 dBc and the range flag stays low. The agree bench runs its own chain
 tone and the model over the same 800 clocks at tt: 0.7940 Vpp on transistors against 0.7979 Vpp
-in the model. The logic goes through the kit's stock OpenROAD flow on sky130hd at 4 MHz
+in the model. The model now also drives the ladder with V2's jump at each P2, taken from block
+runs of ota2 with C_fb and rcout, and the model bench reads -80.8 dBc of THD at tt (model bench
+of ea79ab4). On THD the model does not yet agree with the transistors. Over the last 1600 of
+2000 clocks at tt it holds a tone with -75.3 dBc of THD against -66.5 dBc on the chain, 8.8 dB
+off where agree_thd allows 3 dB (agree bench of 9e01226, note "Filter model against the
+transistors on THD"). The logic goes through the kit's stock OpenROAD flow on sky130hd at 4 MHz
 (`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or antenna violation.
 
 The tone bench gives 0.7940 Vpp at the converter against a prediction of 0.8008 Vpp at tt, with
