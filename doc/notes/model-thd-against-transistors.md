@@ -63,14 +63,38 @@ THD is -75.8 dBc, against -75.3 dBc with them.
   reach the chain's V2 the model needed about ten times as much, so we did not keep them.
 
 ## Cause
-Not found. The gap sits in V2 itself, inside the loop. The held tone reads 4.2 dB more THD than
-V2 on the chain and 5.1 dB more in the model, so the ladder and the converter add about the
-same on each side. The chain's V2 carries HD2 at about -71 dBc in each 500-clock stretch of
-the agree run from clock 400 on, and the model's is near -84 dBc. The chain's per-clock steps
-fit the linear difference equations to within 6 and 17 uV rms (the 600-clock run above), so an
+Not fully found. The gap sits in V2 itself, inside the loop. The held tone reads 4.2 dB more THD
+than V2 on the chain and 5.1 dB more in the model, so the ladder and the converter add about the
+same on each side. The chain's V2 carries HD2 at about -71 dBc in each 500-clock stretch of the
+agree run from clock 400 on, and the model's is near -84 dBc. The chain's per-clock steps fit
+the linear difference equations to within 6 and 17 uV rms (the 600-clock run above), so an
 error that the integrators accumulate does not explain it.
 
+Much of V2's HD2 on transistors comes from the simulator's tolerance. We ran the biquad alone, a
+copy of the tone deck without the converter and the logic with BIT driven from the resonator's
+first 1000 bits, at tt and read V2 3 ns before each P1 ends over clocks 400 to 1000:
+
+| run | V2 THD (dBc) | V2 HD2 (dBc) |
+|---|---|---|
+| tone deck's tolerances (trtol 15, default reltol) | -67.8 | -68.6 |
+| without rcout on V2 | -68.4 | -70.2 |
+| reltol 1e-4 | -73.6 | -75.9 |
+| DL driven through 250 ohm instead of the DAC | -73.0 | -74.5 |
+| DL driven through 250 ohm, reltol 1e-4 | -75.6 | -80.3 |
+| filter model, agree run above, clocks 400 to 2000 | -80.4 | -83.7 |
+
+At the default reltol of 1e-3 the chain's own step error adds about 7 dB of HD2 to V2, as it
+scattered the converter's pedestals (Bench converter switches, time-step scatter). With reltol at
+1e-4 and the DAC's plate driven from a source the biquad comes within a few dB of the model on
+V2's HD2, so the DAC cell is the next suspect for what is left. The run at reltol 1e-4 took 3.6
+times the Newton iterations of the run at the deck's tolerances.
+
 ## Fix
-None yet. agree_thd stays missed until the source of V2's HD2 is found on transistors and
-modelled from a block simulation. Next we will run the tone deck at tt with trtol at 1 and a
-tighter reltol, since `trtol=15` and the default reltol leave the chain's step control loose.
+None yet, and agree_thd stays missed.
+- Run the agree bench's own chain at reltol 1e-4 so that the figure it compares with is not
+  the simulator's. At 3.6 times the iterations its chain run would grow from about 18 minutes
+  to about an hour at tt.
+- Find what the DAC cell adds to V2's HD2 at reltol 1e-4 and model it from a block run of the
+  DAC with int1.
+- The tone bench's THD rows are read at the same loose tolerance, so their figures are likely
+  pessimistic by several dB.
