@@ -79,6 +79,7 @@ first 1000 bits, at tt and read V2 3 ns before each P1 ends over clocks 400 to 1
 | tone deck's tolerances (trtol 15, default reltol) | -67.8 | -68.6 |
 | without rcout on V2 | -68.4 | -70.2 |
 | reltol 1e-4 | -73.6 | -75.9 |
+| reltol 3e-5 | -74.1 | -76.6 |
 | DL driven through 250 ohm instead of the DAC | -73.0 | -74.5 |
 | DL driven through 250 ohm, reltol 1e-4 | -75.6 | -80.3 |
 | filter model, agree run above, clocks 400 to 2000 | -80.4 | -83.7 |
@@ -87,7 +88,8 @@ At the default reltol of 1e-3 the chain's own step error adds about 7 dB of HD2 
 scattered the converter's pedestals (Bench converter switches, time-step scatter). With reltol at
 1e-4 and the DAC's plate driven from a source the biquad comes within a few dB of the model on
 V2's HD2, so the DAC cell is the next suspect for what is left. The run at reltol 1e-4 took 3.6
-times the Newton iterations of the run at the deck's tolerances.
+times the Newton iterations of the run at the deck's tolerances, and reltol 3e-5 moved V2's
+HD2 by only 0.7 dB more, so 1e-4 is close to converged.
 
 ## Fix
 None yet, and agree_thd stays missed.
