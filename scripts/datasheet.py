@@ -212,6 +212,8 @@ GROUPS = (
             conditions="8 fixed-seed samples at tt, typ is their median"),
         Row("Model against transistors, tone amplitude", "agree", "amp_diff_pct", "%",
             spec="model_agreement", not_built=True),
+        Row("Model against transistors, held THD", "agree", "thd_diff_db", "dB", spec="agree_thd",
+            not_built=True, conditions="model less chain, last 1600 of 2000 clocks"),
     )),
     ("Filter model", (
         Row("SNDR, 0 to 100 kHz", "model", "sndr_db", "dB", spec="sndr", stretch="sndr_stretch",
@@ -289,6 +291,9 @@ def places(row, spec_rows):
 
 def limit_text(spec, unit):
     unit = f" {unit}" if unit else ""
+    if "min" in spec and "max" in spec:
+        return (f"{format_number(spec['min'])} to {format_number(spec['max'])}{unit}",
+                lambda value: spec["min"] <= value <= spec["max"])
     if "min" in spec:
         return f"at least {format_number(spec['min'])}{unit}", lambda value: value >= spec["min"]
     if "max" in spec:

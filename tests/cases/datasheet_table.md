@@ -19,6 +19,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | DC level error | bitstream density 3/4 | 0.25 (ss_cold) | 0.35 | 0.55 (ff_hot) | % | at most 1 % | met | dc bench, int1 extracted, rest schematic |
 | DC level error with mismatch | 8 fixed-seed samples at tt, typ is their median | 0.03 (sample 8) | 0.25 | 0.71 (sample 6) | % | at most 1 % | met | dc bench, int1 extracted, rest schematic |
 | Model against transistors, tone amplitude | – | not measured | not measured | not measured | % | at most 1 % | not measured | agree bench, not run |
+| Model against transistors, held THD | model less chain, last 1600 of 2000 clocks | not measured | not measured | not measured | dB | -3 to 3 dB | not measured | agree bench, not run |
 
 #### Filter model
 
@@ -77,6 +78,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 - THD of the held tone, harmonics 2 to 5: -79.8 (ss_cold) to -59.4 dBc (ss_hot) against at most -60 dBc, stretch at most -70 dBc (tone bench, int1 extracted, rest schematic).
 - THD of V2 at the end of P1: -74.5 (ss_cold) to -59.5 dBc (ss_hot) against stretch at most -76 dBc (tone bench, int1 extracted, rest schematic).
 - Model against transistors, tone amplitude: not measured (report: there is no [[bench]] named agree yet).
+- Model against transistors, held THD: not measured (report: there is no [[bench]] named agree yet).
 - Supply ripple rejection: 28 (ff_hot) to 34.3 dB (ss_hot) against stretch at least 40 dB (ripple bench, int1 extracted, rest schematic).
 - Time constants of rcout in one 500 ns track: 4.6 (ss_hot) to 7.86 (ff_hot) against at least 6 (rcout bench, schematic).
 - int1 settling in int1's own sign-off: 90.8 ns (ss_hot), held open (report: bias, clkgen, dac, int2, rcout has no layout yet; met on the schematic) (settle bench, int1 extracted, rest schematic).
