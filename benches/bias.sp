@@ -28,8 +28,8 @@ xd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .meas tran iref_ua param='1e6*iref_avg'
 .meas tran idd_ua avg par('-1e6*i(vdda)') from=8u to=10u
 .meas tran vib1 avg v(ib1) from=8u to=10u
-* Start-up ends when both outputs last enter 5% of 10 uA.
-.meas tran ready1 when par('abs(i(vm1)-10u)')=0.5u cross=last
+* Start-up ends when both outputs last enter 5% of their 12.5 and 10 uA.
+.meas tran ready1 when par('abs(i(vm1)-12.5u)')=0.625u cross=last
 .meas tran ready2 when par('abs(i(vm2)-10u)')=0.5u cross=last
 .meas tran startup_us param='1e6*max(ready1, ready2)'
 .end

@@ -9,7 +9,7 @@ cvcm vcm 0 5.4p
 
 * BIAS CURRENT
 * The bias block's PMOS output (96/4 at 10 uA) with its drain junction and wire.
-iib1 vdda ib1 10u
+iib1 vdda ib1 12.5u
 rib1 vdda ib1 5meg
 cib1 ib1 0 110f
 

@@ -228,6 +228,72 @@ reviewed by hand calculation (R9 to R13).
        from a report that flow/corners.tcl writes in the flow's final stage, and the rows
        flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast.
 
+Fourth review
+-------------
+
+The stimulus as built was probed on transistors for the purity that its model claims, and the
+third review's open items were closed (C5, R14 to R16, C6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - The THD and SNDR rows rest on a model that read -84 dBc of THD, while the extracted chain
+       held -62.5 dBc at tt, -60.3 at ss_hot and -39.9 at ss_cold (R14). HD2 led.
+     - blocks trust in the THD and SNDR rows
+     - The tone bench runs 2000 clocks and fits DC, the tone and harmonics 2 to 5 to the held
+       samples of the last 1600. The sources were hunted one change at a time
+       (doc/notes/tone-distortion.md), and ota2 got a class-AB output. The filter model drives the
+       ladder with V2's jump at each P2, taken from block runs of ota2 (doc/notes/model-thd-against-transistors.md).
+     - tone_thd (at most -60 dBc at every corner), the stretch rows tone_thd_stretch and
+       tone_v2_thd_stretch, and agree_thd (the model's held THD within 3 dB of the chain's at
+       tt), with tests/test_measure.py, tests/test_tone_post.py and tests/test_agree.py.
+       Schematic at tt (signoff sim): held THD -66.5 dBc as built and -74.3 dBc with the class-AB
+       sink. Agree bench at tt with IB1 still at 10 uA: -2.46 dB (chain -75.1, model -77.5 dBc).
+   * - R14
+     - The bench converter's kit transmission gates barely conduct near VCM at ss_cold, so an
+       ideal sine through rcout left held samples 16.2 mV off the fit there.
+     - blocks every ss_cold tone figure
+     - Bootstrapped track and reset switches in benches/adc_load.spice, their boost divided to
+       about 0.7 VDDA to keep the gate oxide under 1.98 V (doc/notes/converter-switches.md). The
+       README, the datasheet and the start-time note no longer blame V2's range.
+     - converter_fit_residual (at most 0.5 mV at every corner) on the converter bench, and
+       tests/test_converter_post.py. Schematic, signoff sim at each corner: 0.008 to 0.023 mV,
+       and THD -94.8 to -104.0 dBc.
+   * - R15
+     - configure() accepted tones that take V1 or V2 past their amplifier's 70 dB range, or xsy's
+       boosted gate more than 1.98 V over a low V1, and some that saturate x2 or raise the range
+       flag.
+     - blocks configure_limits
+     - configure() refuses those settings. scripts/amplitude_limits.py writes the largest
+       amplitude against frequency into doc/logic.md.
+     - tests/test_resonator.py and tests/test_amplitude_limits.py, which sweep the frequency. The
+       oxide bound refuses the product tone itself, because the boosted gate reaches 2.64 V at ff,
+       1.98 V and -40 C (benches/bswr_gate.sp, recorded). That stays open as int1_switch_oxide.
+   * - R16
+     - RST released near a CKL edge could leave a lasting amplitude error with no flag.
+     - blocks a trusted stimulus
+     - RST is asserted asynchronously and released through two flip-flops clocked by CKL.
+     - The reset bench (benches/reset.py), which releases RST at 15 offsets across a CKL edge
+       and compares each bitstream with the integer model: 0 mismatches (RTL in Icarus). The
+       flow rows hold with the released reset's recovery and removal checks, and the
+       logic_ntf_sign fault is still caught.
+   * - C6
+     - int1.toml's settle deck placed bias, clkgen, dac, int2 and rcout, which have no layout, so
+       signoff held int1_settling open.
+     - blocks int1's sign-off
+     - benches/int1_settle.sp holds int1 alone, with clkgen's edges through 200 ohm, IB1 from a
+       current source, DL through the DAC's switch resistance, V2 through ota2's output
+       resistance and V1 loaded by int2's input.
+     - int1_settling in signoff/int1.toml. Extracted int1 with IB1 at 10 uA: 58.8 (ss_cold) to 90.2 ns
+       (ss_hot) against 110 ns (signoff run of int1.toml at 7463efa).
+
 Change after review
 -------------------
 

@@ -30,8 +30,8 @@ RANGE_LIMIT = int(RANGE_FLAG_FRACTION * FULL_SCALE * ONE)
 OVERLOAD_LIMIT = 10 * ONE                         # |u| at the quantiser input, where e saturates
 
 # AMPLIFIER RANGES
-# 70 dB ranges at ss_hot, the worst corner of both amplifiers (ota_gain bench, schematic)
-V1_RANGE = (0.344, 1.256)                         # int1's ota, V
+# 70 dB ranges at ss_hot, the worst corner of both amplifiers (ota_gain bench, schematic, IB1 of 12.5 uA)
+V1_RANGE = (0.379, 1.209)                         # int1's ota, V
 V2_RANGE = (0.270, 1.351)                         # int2's ota2, V
 
 # GATE OXIDE

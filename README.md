@@ -180,7 +180,7 @@ int1's own sign-off (`signoff/int1.toml`) simulates the extracted int1 alone in
 | pin | in the testbench |
 |---|---|
 | P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB | 1 ns edges through 200 ohm and 40 fF of wire, timed as clkgen's outputs at ss_hot (its slowest corner) at every corner |
-| IB1 | 10 uA with 5 Mohm and 110 fF, the bias block's output device |
+| IB1 | 12.5 uA with 5 Mohm and 110 fF, the bias block's output device |
 | DL | VREFP or VREFN from each P1 to the next P2 and VCM in P2, through the DAC's 250 ohm; twelve ones, then zeros |
 | V2 | VCM through 600 ohm, about 1/gm of ota2's output device, with 280 fF |
 | V1 | 330 fF for C_in2 and the wire |

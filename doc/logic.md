@@ -100,7 +100,7 @@ finds.
 
 | quantity | bound | margin | origin |
 |---|---|---|---|
-| V1 | 0.66 to 1.256 V | 5 mV | int1's gate oxide, and int1's ota (70 dB at ss_hot) |
+| V1 | 0.66 to 1.209 V | 5 mV | int1's gate oxide, and int1's ota (70 dB at ss_hot) |
 | V2 | 0.270 to 1.351 V | 5 mV | int2's ota2 (70 dB at ss_hot) |
 | x1 | 0.56 of full scale | 0.005 of full scale | the range flag |
 | x2 | 7 | none | an eighth under saturation |

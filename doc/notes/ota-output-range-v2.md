@@ -57,6 +57,10 @@ at a32b1dc).
 | ss_hot | 1.351 | 0.344 to 1.256 |
 | ff_hot | 1.744 | 0.308 to 1.657 |
 
+With int1's bias at 12.5 uA (Distortion of the held tone) int1's ota reads 0.379 to 1.209 V at
+ss_hot, 0.307 to 1.232 V at ss_cold, 0.269 to 1.515 V at tt and 0.331 to 1.632 V at ff_hot, and
+ota2 is unchanged (ota_gain bench on the schematic, `signoff sim` at each corner).
+
 ss_hot_rclow gave 1.350 V for ota2 (`int2-offset-dc-level.md`). The crossings of
 `benches/crossings.toml` were not rerun with the 40/1.5 pair. The bench sweeps ota on IB1 for V1's
 range and ota2 on IB2 for V2's, and now also prints ota's crossings (ota_out_low_70db_v,

@@ -28,7 +28,7 @@ oxide, V1 must stay above 0.66 V.
 
 ## Fix
 configure() now runs each setting through the integer model and the biquad's equations and
-refuses it when V1 leaves 0.66 to 1.256 V, V2 leaves int2's 70 dB range of 0.270 to 1.351 V
+refuses it when V1 leaves 0.66 to 1.209 V (int1's ota at 12.5 uA, see below), V2 leaves int2's 70 dB range of 0.270 to 1.351 V
 (ota_gain bench at ss_hot), x1 comes near the range flag or x2 near saturation. The largest
 accepted amplitude against frequency is tabled in the logic's document.
 
@@ -41,3 +41,7 @@ xscds must come down by about 50 mV at that corner (a gate of 2.59 V keeps the p
 accepted and the largest amplitude at 9.95 kHz would rise to 0.525. V1's own offset at the end
 of P2 (-22 mV at tt, `int2-offset-dc-level.md`) is not in the check. The preset stands in
 `signoff/pending` as int1_switch_oxide.
+
+int1's bias was later raised from 10 to 12.5 uA (Distortion of the held tone), which moved the top
+of its ota's 70 dB range at ss_hot from 1.256 to 1.209 V. The oxide bound at 0.66 V still sets
+V1's swing, so the table did not change.
