@@ -45,7 +45,7 @@ xmg2 mid ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xmgp mid ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds mid at VDDA while on
 
 * SWITCH
-xmsw A gate B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsw A gate B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, so its channel charge leaves 0.44 mV on the 2 pF at tt where 4 um left 2.0 mV
 
 * WIRE LOADS
 Cwg gate VSS 3f

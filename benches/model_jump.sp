@@ -1,5 +1,6 @@
 duntone model: V2's jump when int1's C_fb connects to it at each P2, at the corner
-.option reltol=1e-6 vntol=1e-10 abstol=1e-14 gmin=1e-15
+* The default gmin, since at 1e-15 the operating point of ota2's class-AB gate fails at ss_cold.
+.option reltol=1e-6 vntol=1e-10 abstol=1e-14
 
 * SUPPLY, REFERENCE AND BIAS
 vdda vdda 0 {vdd}

@@ -17,7 +17,7 @@ def main(source, target, run):
     axis.plot(time, data["v(out)"], linewidth=0.8, label="OUT")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title(f"duntone tone, int1 extracted, 800 clocks ({run})", fontsize=9)
+    axis.set_title(f"duntone tone, int1 extracted, 2000 clocks ({run})", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
