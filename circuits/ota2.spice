@@ -27,7 +27,7 @@ xm6 OUT n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=22
 * (doc/notes/tone-distortion.md).
 xm7 OUT g7 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 140 uA at rest
 xrb7 g7 IB VSS sky130_fd_pr__res_xhigh_po_0p35 l=35 $ about 200 kohm, 0.4 us with C_ab, long against a jump and short against the tone
-xcab1 n1 g7 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_ab, 20 units, six times xm7's gate so most of n1's step reaches it
+xcab1 n1 g7 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_ab, 20 units, about four times xm7's gate so most of n1's step reaches it
 xcab2 n1 g7 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcab3 n1 g7 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcab4 n1 g7 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

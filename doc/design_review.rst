@@ -261,8 +261,9 @@ third review's open items were closed (C5, R14 to R16, C6).
        ideal sine through rcout left held samples 16.2 mV off the fit there.
      - blocks every ss_cold tone figure
      - Bootstrapped track and reset switches in benches/adc_load.spice, their boost divided to
-       about 0.7 VDDA to keep the gate oxide under 1.98 V (doc/notes/converter-switches.md). The
-       README, the datasheet and the start-time note no longer blame V2's range.
+       about 0.7 VDDA to keep the gate oxide under 1.98 V, and 1 um wide so that the pedestal
+       they leave on the 2 pF stays out of the DC level row (doc/notes/converter-switches.md).
+       The README, the datasheet and the start-time note no longer blame V2's range.
      - converter_fit_residual (at most 0.5 mV at every corner) on the converter bench, and
        tests/test_converter_post.py. Schematic, signoff sim at each corner: 0.008 to 0.023 mV,
        and THD -94.8 to -104.0 dBc.

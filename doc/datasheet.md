@@ -62,11 +62,17 @@ configuration pins are verified in the RTL benches alone.
 
 The converter is assumed to sample OUT at fclk/4 (1 MHz), with 500 ns of track and 500 ns of
 hold, and to return its capacitor to VCM in the 150 ns before each track, as a converter that
-reuses its array would. Each track shares the charge of rcout's 20 pF at OUT with a capacitor at
+reuses its array would. The testbenches model it with two bootstrapped switches and 2 pF. Each track shares the charge of rcout's 20 pF at OUT with a capacitor at
 VCM, and the ladder refills OUT from its 30 pF and from V2 within the track. Its slow mode of
 about 170 ns leaves the held samples some 0.3 % of the swing low at tt and 0.6 % at ss_hot, which
 the tone and DC rows include. The tone amplitude is defined by the samples that the converter
 holds.
+
+VREFP, VREFN and VCM come from sources of 100 ohm in every testbench, and the figures below hold
+for sources of at most that. The DAC draws its charge from VREFP and VREFN and both integrators
+and the converter return charge to VCM at every clock, so a larger source impedance adds a
+bit-dependent error to the tone. With 1 ohm sources the held THD at ss_hot moved by 1 dB
+(tone testbench, schematic, with an earlier bias of int1).
 
 After RST is released, both integrators start from their rails, and the chain recovers through
 the whole biquad loop. A test program must wait for the start time given in the
@@ -203,6 +209,10 @@ The measurements behind the rows are these:
   charge-transfer phase, with real loads.
 - SNDR and THD. The model's record at OUT is 65536 samples long and holds 163 tone cycles, so
   no window is applied. SNDR is taken over 0 to 100 kHz and THD over harmonics 2 to 5.
+- THD on transistors. DC, the tone and harmonics 2 to 5 are fitted by least squares at their
+  known frequencies to the 400 samples that the converter holds in the last 1600 of the tone
+  testbench's 2000 clocks. SINAD is the tone against everything else in those samples, 0 to
+  500 kHz, with no noise in the transient. V2 is read 3 ns before each P1 ends.
 
 ### Noise
 
@@ -225,7 +235,7 @@ which shares OUT's charge with a capacitor at VCM.
 
 ![tone at tt](tone.png)
 
-The transistor tone at tt with int1 extracted, over the whole 800-clock run of the tone
+The transistor tone at tt with int1 extracted, over the whole 2000-clock run of the tone
 testbench, drawn by `scripts/plot_tone.py` from the same sign-off run as the table (`make
 datasheet`). The grey trace is V2, whose spikes at the start of each P2 come from int1's feedback
 units being connected to it. rcout's ladder keeps them off OUT.
@@ -253,13 +263,10 @@ work behind them is this:
   inside the DC level and tone rows.
 - Supply ripple rejection misses its stretch row of 40 dB at every corner. The stretch row
   gates nothing.
-- At ss_cold the tone had no start time within the 200 us run, because the held samples left
-  the fitted sine by up to 15.6 mV. The cause was the bench's converter of that run, whose kit
-  transmission gates barely conduct near VCM at 1.62 V and -40 C, and not V2's range. The
-  converter now has bootstrapped switches, and the same ideal sine through rcout that left
-  16.2 mV with the transmission gates leaves 0.008 mV (converter bench, schematic). The ss_cold
-  figures of the tone bench above are from the old converter and have not been rerun. The
-  amplitude and the bits at ss_cold still stand.
+- THD of V2 at the end of P1 misses its stretch row of -76 dBc at some corners. The stretch row
+  gates nothing, and the held tone meets its own stretch row of -70 dBc. Part of V2's figure is
+  the simulator's step error at the chain testbenches' tolerances (note "Filter model against
+  the transistors on THD").
 - The reset preset takes V1 down to 0.625 V (integer model and the design equations), which
   puts 2.01 V across the gate oxide of int1's switches xsy and xscds at ff, 1.98 V and -40 C with
   high MIM capacitance (bswr_gate recorded bench, schematic). configure() refuses that tone and
@@ -268,11 +275,6 @@ work behind them is this:
 - The start time at the other corners is set by the integrators' rail start. A reset of V1 and
   V2 to VCM with the logic's reset would leave only the loop's own settling (Start time of the
   tone, section Fix).
-- int1's own sign-off held its settling row open in the run above, because its neighbours in
-  that testbench (bias, clkgen, dac, int2 and rcout) are not drawn. Its testbench now holds int1
-  alone, with bench sources and loads in place of its neighbours, and reads 58.8 to 90.2 ns over
-  the corners (extracted int1, `signoff run signoff/int1.toml`), against 66.3 to 90.96 ns in the
-  chain.
 
-The memory-encoded DC level generator and the comparator that digitises the converter's
-response are later work of the specification and are not built.
+The memory-encoded DC level generator, the comparator that digitises the converter's response
+and the digitiser are later work of the specification and are not built.

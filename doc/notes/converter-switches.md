@@ -39,3 +39,26 @@ At ngspice's default reltol of 1e-3 the pedestal that each track leaves scatters
 0.15 mV from one hold to the next, with the time steps. In the converter bench at tt with trtol
 at 7 that read as -75 dBc of THD, and as -102 dBc with reltol at 1e-4. The converter bench runs at 1e-4. The chain
 benches run at the default, so their held samples carry this scatter.
+
+## Pedestal
+With 4 um switches the dc_level_mismatch row failed in the clean-clone sign-off run of 03c334b:
+one of the eight samples at tt read 1.085 % against 1 %, and the nominal DC error at tt had
+grown to 0.59 %. Runs of the dc bench with int1's bias at 10 and 12.5 uA, and with and without
+ota2's class-AB sink, gave the same nominal figure within 0.04 %, so neither change was the
+cause. The track switch leaves its channel charge on the 2 pF when it opens. Its boost holds the
+gate at a constant 0.7 VDDA above the input, so the charge is much the same at every level and
+shows as an offset of the held samples, which the DC level row reads but the fitted sine of the
+converter bench does not. The old transmission gates had cancelled much of it between their two
+devices.
+
+The switch is now 1 um wide. Converter bench, schematic, `signoff sim` at each corner:
+
+| switch width | offset_mv at tt | residual_mv, worst | track_error_mv, worst | gate_oxide_v, worst |
+|---|---|---|---|---|
+| 4 um | -2.03 | 0.023 (tt) | 0.042 (ss_hot) | 1.64 (ff_hot) |
+| 2 um | -0.87 | 0.021 (ff_hot) | 0.089 (ss_hot) | 1.72 (ff_hot) |
+| 1 um | -0.44 | 0.017 (ss_hot) | 0.199 (ss_hot) | 1.77 (ff_hot) |
+
+The gate node carries less of the switch's own capacitance at 1 um, so the boost rises, and the
+oxide still stays under 1.98 V. A converter of the field would cancel the pedestal with a
+differential input or a dummy switch, and the bench's single-ended one does not.
