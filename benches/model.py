@@ -90,7 +90,7 @@ def parameters(folder, environment_values):
     scalars = filter_model.nominal(float(environment_values["SIGNOFF_TEMP"]), unit)
     scalars["r1_ohm"] = ladder["r1"]
     scalars["r2_ohm"] = ladder["r2"]
-    segments, deviations = block_figures.jump_tables(jumps)
+    segments, deviations, miss = block_figures.jump_tables(jumps)
     tables = {"v2_jump.segments": segments}
     tables.update(zip(filter_model.JUMP_TABLES, deviations, strict=True))
     amplifiers = (
@@ -134,6 +134,7 @@ def parameters(folder, environment_values):
         "v2_jump_area_low_mv_ns": jump_areas[0] * 1e12,
         "v2_jump_area_mid_mv_ns": jump_areas[len(jump_areas) // 2] * 1e12,
         "v2_jump_area_high_mv_ns": jump_areas[-1] * 1e12,
+        "v2_jump_level_miss_mv": miss * 1e3,
         "bswr_ron_ohm": max(bswr.values()),
         "bsw_ron_ohm": max(bsw.values()),
         "r1_kohm": ladder["r1"] / 1e3,

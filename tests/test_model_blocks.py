@@ -159,7 +159,8 @@ def test_a_rectangular_jump_gives_its_interval_means(height):
 def test_jump_tables_follow_the_level_in_both_directions():
     heights = {name: 0.1 * (float(name) - 0.9) for name in block_figures.JUMP_LEVELS}
     runs = {name: jump_run(float(name), height, width=10e-9) for name, height in heights.items()}
-    segments, tables = block_figures.jump_tables(runs)
+    segments, tables, miss = block_figures.jump_tables(runs)
+    assert miss == pytest.approx(0, abs=1e-9)
     assert segments.shape == (len(block_figures.JUMP_EDGES) - 1, 2)
     assert segments[0, 0] == 0 and segments[-1, 1] == pytest.approx(250e-9)
     first = tables[0]
@@ -169,13 +170,24 @@ def test_jump_tables_follow_the_level_in_both_directions():
     assert np.allclose(tables[-1][:, 1], 0.0, atol=1e-4)
 
 
+@pytest.mark.parametrize("low, high", [(0.319, 1.3), (0.5, 1.247)])
+def test_a_level_that_ota2_does_not_hold_is_taken_where_it_holds(low, high):
+    runs = {name: jump_run(float(name), 0.1 * (float(name) - 0.9)) for name in block_figures.JUMP_LEVELS}
+    runs["0.5"] = jump_run(low, -0.04)
+    runs["1.3"] = jump_run(high, 0.04)
+    segments, tables, miss = block_figures.jump_tables(runs)
+    assert miss == pytest.approx(max(0.5 - low, 1.3 - high), abs=1e-9)
+    assert tables[0][0, 0] == pytest.approx(low, abs=1e-9)
+    assert tables[0][-1, 0] == pytest.approx(high, abs=1e-9)
+
+
 def test_missing_or_garbled_jump_runs_fail():
     runs = {name: jump_run(float(name), 0.1) for name in block_figures.JUMP_LEVELS}
     del runs["1.3"]
     with pytest.raises(CharacterisationError, match="1.3"):
         block_figures.jump_tables(runs)
     runs["1.3"] = jump_run(1.0, 0.1)
-    with pytest.raises(CharacterisationError, match="settles at"):
+    with pytest.raises(CharacterisationError, match="do not rise"):
         block_figures.jump_tables(runs)
     short = jump_run(0.9, 0.1)
     with pytest.raises(CharacterisationError, match="outside"):

@@ -153,7 +153,8 @@ def jump_table(time, v2, clock_start=JUMP_CLOCK_START, edges_ns=JUMP_EDGES):
 
 
 def jump_tables(data_by_level):
-    """Tables of V2's deviation against its level, one per interval, from one run per level."""
+    """Tables of V2's deviation against its level, one per interval, from one run per level,
+    and the largest distance of a run's level from the one it was set to."""
     levels = []
     rows = []
     for name in JUMP_LEVELS:
@@ -161,10 +162,12 @@ def jump_tables(data_by_level):
             raise CharacterisationError(f"no jump transient at {name} V")
         data = data_by_level[name]
         level, means = jump_table(data["time"], data["v(v2)"])
-        if abs(level - float(name)) > 0.05:
-            raise CharacterisationError(f"V2 settles at {level:.3f} V in the run at {name} V")
         levels.append(level)
         rows.append(means)
+
+    # An ota2 that cannot hold V2 where the run sets it still gives the jump at the level where
+    # it does hold V2. Its static error there is the gain table's, and the miss is printed.
+    miss = max(abs(level - float(name)) for level, name in zip(levels, JUMP_LEVELS))
     levels = np.asarray(levels)
     if np.any(np.diff(levels) <= 0):
         raise CharacterisationError("V2's levels in the jump runs do not rise")
@@ -175,7 +178,7 @@ def jump_tables(data_by_level):
     tables = [np.column_stack((grid, np.interp(grid, levels, rows[:, index])))
               for index in range(rows.shape[1])]
     segments = np.column_stack((np.asarray(JUMP_EDGES[:-1]) * 1e-9, np.asarray(JUMP_EDGES[1:]) * 1e-9))
-    return segments, tables
+    return segments, tables, miss
 
 
 # SWITCHES AND PASSIVES
