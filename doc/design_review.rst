@@ -249,13 +249,16 @@ third review's open items were closed (C5, R14 to R16, C6).
      - blocks trust in the THD and SNDR rows
      - The tone bench runs 2000 clocks and fits DC, the tone and harmonics 2 to 5 to the held
        samples of the last 1600. The sources were hunted one change at a time
-       (doc/notes/tone-distortion.md), and ota2 got a class-AB output. The filter model drives the
-       ladder with V2's jump at each P2, taken from block runs of ota2 (doc/notes/model-thd-against-transistors.md).
+       (doc/notes/tone-distortion.md). ota2 got a class-AB sink and int1 12.5 uA instead of
+       10 uA. The filter model drives the ladder with V2's jump at each P2, taken from block runs
+       of ota2 (doc/notes/model-thd-against-transistors.md).
      - tone_thd (at most -60 dBc at every corner), the stretch rows tone_thd_stretch and
        tone_v2_thd_stretch, and agree_thd (the model's held THD within 3 dB of the chain's at
        tt), with tests/test_measure.py, tests/test_tone_post.py and tests/test_agree.py.
-       Schematic at tt (signoff sim): held THD -66.5 dBc as built and -74.3 dBc with the class-AB
-       sink. Agree bench at tt with IB1 still at 10 uA: -2.46 dB (chain -75.1, model -77.5 dBc).
+       Clean-clone CI run of 21f6a0a, int1 extracted: held THD -79.97 (tt), -72.92 (ss_cold),
+       -78.51 (ss_hot) and -73.24 dBc (ff_hot). Agree bench at tt: 2.45 dB (chain -79.97, model
+       -77.52 dBc). These figures lie at the floor that the modulator's noise sets on a
+       400-sample fit, about -74.5 dBc, so V2's stretch aim stays unjudged.
    * - R14
      - The bench converter's kit transmission gates barely conduct near VCM at ss_cold, so an
        ideal sine through rcout left held samples 16.2 mV off the fit there.
@@ -265,8 +268,9 @@ third review's open items were closed (C5, R14 to R16, C6).
        they leave on the 2 pF stays out of the DC level row (doc/notes/converter-switches.md).
        The README, the datasheet and the start-time note no longer blame V2's range.
      - converter_fit_residual (at most 0.5 mV at every corner) on the converter bench, and
-       tests/test_converter_post.py. Schematic, signoff sim at each corner: 0.008 to 0.023 mV,
-       and THD -94.8 to -104.0 dBc.
+       tests/test_converter_post.py. CI run of 21f6a0a, schematic: 0.006 to 0.017 mV, THD -88.8
+       to -99.8 dBc and a pedestal of -0.34 to -0.52 mV. The chain at ss_cold now gives a start
+       time of 51.7 us and 1.03 mV of fit residual.
    * - R15
      - configure() accepted tones that take V1 or V2 past their amplifier's 70 dB range, or xsy's
        boosted gate more than 1.98 V over a low V1, and some that saturate x2 or raise the range
@@ -292,8 +296,8 @@ third review's open items were closed (C5, R14 to R16, C6).
      - benches/int1_settle.sp holds int1 alone, with clkgen's edges through 200 ohm, IB1 from a
        current source, DL through the DAC's switch resistance, V2 through ota2's output
        resistance and V1 loaded by int2's input.
-     - int1_settling in signoff/int1.toml. Extracted int1 with IB1 at 10 uA: 58.8 (ss_cold) to 90.2 ns
-       (ss_hot) against 110 ns (signoff run of int1.toml at 7463efa).
+     - int1_settling in signoff/int1.toml, which ends SIGNOFF PASS. Extracted int1 with IB1 at
+       12.5 uA: 56.9 (tt) to 80.3 ns (ss_hot) against 110 ns (CI run of 21f6a0a).
 
 Change after review
 -------------------

@@ -28,45 +28,147 @@ in [`doc/logic.md`](doc/logic.md).
 
 Every chain bench simulates int1 from its extracted layout (capacitance-only extraction) and the
 other blocks from their schematics. The figures come from the clean-clone `.ci/run` of commit
-3b8b101 (SIGNOFF OPEN for both configurations, with only the rows in `signoff/pending` open). The
-column before it is the clean-clone run of c633f14, with the old single RC pole, and is kept for
-comparison. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
-ff_hot (1.98 V, 125 C), and the worst corner is given in parentheses.
+21f6a0a (SIGNOFF OPEN for duntone, with only the rows in `signoff/pending` open, and SIGNOFF PASS
+for int1). The column before it is the clean-clone run of 3b8b101, before the purity work: a
+converter of kit transmission gates, ota2 with a class-A sink and 10 uA into int1. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the
+worst corner is given in parentheses.
 
-| row | figure | limit | one pole (c633f14) | ladder (3b8b101) | status |
+| row | figure | limit | before (3b8b101) | now (21f6a0a) | status |
 |---|---|---|---|---|---|
-| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.469 % | 0.855 % | met |
-| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 0.893 % (ss_hot) | 1.513 % (ss_hot) | met |
-| dc_level | dc.err_pct | at most 1 % | 0.546 % (ff_hot) | 0.340 % (ff_hot) | met |
-| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.705 % (seed 6) | 0.392 % (seed 8) | met |
-| supply_current | idd.analog_ma | at most 0.9 mA | 0.434 mA | 0.434 mA | met |
-| int1_settling | settle.int1_ns | at most 110 ns | 90.8 ns (ss_hot) | 91.0 ns (ss_hot) | met, held open by int1.toml |
-| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 62.6 deg (ff_hot) | 62.6 deg (ff_hot) | met |
-| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 80.8 deg (ff_hot) | 81.7 deg (ff_hot) | met |
+| tone_amplitude | tone.amp_err_pct | at most 2 % | 0.855 % | 1.085 % | met |
+| tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 1.513 % (ss_hot) | 1.494 % (ss_hot) | met |
+| tone_thd | tone.thd_dbc | at most -60 dBc | | -72.92 dBc (ss_cold) | met |
+| tone_thd_stretch | tone.thd_dbc | at most -70 dBc (stretch) | | -72.92 dBc (ss_cold) | met |
+| tone_v2_thd_stretch | tone.v2_thd_dbc | at most -76 dBc (stretch) | | -73.53 dBc (ss_cold) | missed |
+| dc_level | dc.err_pct | at most 1 % | 0.340 % (ff_hot) | 0.589 % (ss_hot) | met |
+| dc_level_mismatch | dc.err_pct, 8 seeds at tt | at most 1 % | 0.392 % (seed 8) | 0.778 % (seed 4) | met |
+| supply_current | idd.analog_ma | at most 0.9 mA | 0.434 mA | 0.484 mA | met |
+| int1_settling | settle.int1_ns | at most 110 ns | 91.0 ns (ss_hot) | 81.5 ns (ss_hot) | met |
+| ota1_phase_margin | loop.ota1_pm_deg | at least 55 deg | 62.6 deg (ff_hot) | 65.5 deg (ff_hot) | met |
+| ota2_phase_margin | loop.ota2_pm_deg | at least 55 deg | 81.7 deg (ff_hot) | 88.5 deg (ff_hot) | met |
 | tone_bit_errors | tone.bit_errors | 0 | 0 | 0 | met |
-| clock_feedthrough | tone.clock_feedthrough_mv | at most 2 mV | 12.7 mV (ff_hot) | 1.87 mV (ff_hot) | met |
-| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.352 V (ss_hot) | 1.351 V (ss_hot) | met |
-| rcout_track_time_constants | rcout.track_taus | at least 6 | 4.60 (ss_hot) | 1.96 (ss_hot) | missed, pending |
-| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 28.0 dB (ff_hot) | 27.9 dB (ff_hot) | missed |
-| sndr | model.sndr_db | at least 52 dB | 65.7 dB (ff_hot) | 65.7 dB (ff_hot, model) | met |
-| sndr_stretch | model.sndr_db | at least 58 dB (stretch) | 65.7 dB (ff_hot) | 65.7 dB (ff_hot, model) | met |
-| thd | model.thd_dbc | at most -60 dBc | -83.7 dBc (ff_hot) | -83.7 dBc (ff_hot, model) | met |
-| model_agreement | agree.amp_diff_pct | at most 1 % | | 0.488 % (tt) | met |
-| flow_violations | flow.route_violations | 0 | 0 | 0 (flow) | met |
-| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | 194.79 ns, 0.843 ns | 196.23 ns, 0.810 ns | met |
-| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | 198.08 ns, 0.221 ns | 198.59 ns, 0.218 ns | met |
+| clock_feedthrough | tone.clock_feedthrough_mv | at most 2 mV | 1.87 mV (ff_hot) | 1.74 mV (ff_hot) | met |
+| int2_output_range | ota_gain.out_high_70db_v | at least 1.33 V | 1.351 V (ss_hot) | 1.351 V (ss_hot) | met |
+| converter_fit_residual | converter.residual_mv | at most 0.5 mV | | 0.017 mV (ss_hot) | met |
+| rcout_track_time_constants | rcout.track_taus | at least 6 | 1.96 (ss_hot) | 1.95 (ss_hot) | missed, pending |
+| ripple_rejection_stretch | ripple.rejection_db | at least 40 dB (stretch) | 27.9 dB (ff_hot) | 28.8 dB (ff_hot) | missed |
+| sndr | model.sndr_db | at least 52 dB | 65.7 dB (ff_hot) | 65.8 dB (ff_hot, model) | met |
+| sndr_stretch | model.sndr_db | at least 58 dB (stretch) | 65.7 dB (ff_hot) | 65.8 dB (ff_hot, model) | met |
+| thd | model.thd_dbc | at most -60 dBc | -83.7 dBc (ff_hot) | -80.9 dBc (ss_cold, model) | met |
+| model_agreement | agree.amp_diff_pct | at most 1 % | 0.488 % (tt) | 0.730 % (tt) | met |
+| agree_thd | agree.thd_diff_db | -3 to 3 dB | | 2.45 dB (tt) | met |
+| flow_violations | flow.route_violations | 0 | 0 (flow) | 0 (flow) | met |
+| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | 196.23 ns, 0.810 ns | 196.44 ns, 0.334 ns | met |
+| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | 198.59 ns, 0.218 ns | 198.69 ns, 0.126 ns | met |
 | rtl_bench | rtl.failures | 0 | 0 (RTL) | 0 (RTL) | met |
-| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm | 15.83 ppm (RTL) | met |
-| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % | 0.00075 % (RTL) | met |
-| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg | 0.00002 deg (RTL) | met |
-| rtl_reset | reset.unknown_outputs | 0 | 0 | 0 (Icarus) | met |
+| example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm (RTL) | 15.83 ppm (RTL) | met |
+| example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % (RTL) | 0.00075 % (RTL) | met |
+| example_phase | rtl.example_phase_err_deg | at most 1 deg | 0.00002 deg (RTL) | 0.00002 deg (RTL) | met |
+| rtl_reset | reset.unknown_outputs | 0 | 0 (Icarus) | 0 (Icarus) | met |
 
-The single RC pole (6.6 kohm, 10 pF) passed to OUT both the jump of V2 at each P2 and V2's own
-steps, which at the tone's steepest leave 3.2 mV peak to peak through that pole on their own.
-rcout is now a two-stage ladder, and the worst hold window reads 1.09 to 1.87 mV over the
-corners. Its slow mode, about 170 ns at tt, leaves the converter's held samples lower, so the
-tone amplitude error grew and the DC error, which read high, fell. The track budget of six time
-constants can not be met together with the feedthrough and stands open
+### Purity on transistors
+
+The tone bench runs 2000 clocks and fits DC, the tone and harmonics 2 to 5 at their known
+frequencies to the 400 samples that the converter holds in the last 1600 clocks. The same fit to
+V2 at the end of each P1 gives V2's THD. The model's figures are from its own bench, over a whole
+bitstream period after 4096 clocks.
+
+| corner | held THD, chain | HD2 | HD3 | SINAD, chain | V2 THD, chain | THD, model, held | THD, model, OUT |
+|---|---|---|---|---|---|---|---|
+| tt | -79.97 dBc | -82.89 | -89.12 | 57.55 dB | -77.12 dBc | -85.77 dBc | -83.67 dBc |
+| ss_cold | -72.92 dBc | -74.88 | -80.18 | 57.89 dB | -73.53 dBc | -81.92 dBc | -80.86 dBc |
+| ss_hot | -78.51 dBc | -80.87 | -88.29 | 58.38 dB | -75.86 dBc | -83.95 dBc | -82.40 dBc |
+| ff_hot | -73.24 dBc | -74.10 | -83.29 | 56.86 dB | -73.53 dBc | -89.69 dBc | -86.70 dBc |
+
+Before this work the chain held -62.5 dBc at tt, -60.3 dBc at ss_hot and -39.9 dBc at ss_cold
+(2400-clock runs of 507f2ab). Three things brought it down (`doc/notes/tone-distortion.md`):
+- The bench's converter got bootstrapped track and reset switches. Its kit transmission gates
+  barely conducted near VCM at ss_cold and cost about 4 dB at the other corners.
+- ota2's sink became class AB, its gate coupled to the first stage through 2 pF, so V2 recovers
+  from its jump at each P2 alike at every level.
+- The bias block gives int1 12.5 uA instead of 10 uA, which settles V1 at ss_hot and 1.62 V.
+
+The chain's figures lie at the floor of the 400-sample fit, about -74.5 dBc with the
+modulator's noise at 57.5 dB SINAD. The model shows the same floor on its own record: -70.8 to
+-78.5 dBc over 400-sample windows at tt, against -85.8 dBc over a whole period. A 2000-clock
+chain run therefore cannot resolve distortion below about -75 dBc, and V2's stretch aim of -76
+dBc is left unjudged rather than missed by the circuit. The agree bench runs its own 2000-clock
+chain and the model on the same bitstream at tt and holds their THD within 3 dB: chain -79.97
+dBc, model -77.52 dBc over the same window, 2.45 dB apart. Their harmonics differ one by one
+(HD2 -82.9 against -89.5 dBc, HD3 -89.1 against -81.0 dBc), so the row shows agreement at the
+floor and no more. The chain's figures are also somewhat pessimistic, because the chain benches
+run at trtol 15 and the default reltol, at which V2's HD2 in the biquad alone reads -68.6 dBc
+against -75.9 dBc at a reltol of 1e-4 (`doc/notes/model-thd-against-transistors.md`).
+
+The model drives the ladder with V2's jump at each P2, taken from block runs of ota2 with C_fb
+and rcout at each corner, besides the amplifier, switch and capacitor figures from block runs.
+It reads 65.8 to 66.1 dB SNDR over 0 to 100 kHz. Its kT/C noise is an estimate from a seeded
+generator sized by each switched capacitor, and amplifier noise is left out. At 0.54 of full
+scale, above the 0.415 that the configuration accepts at 9.95 kHz, the model bench still runs a
+tone to exercise the range flag, which stays low. The logic goes through the kit's stock
+OpenROAD flow on sky130hd at 4 MHz (`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or
+antenna violation.
+
+### Tone and converter
+
+The tone bench gives 0.7921 Vpp at the converter against a prediction of 0.8008 Vpp at tt, with
+0 bit errors against the integer model over 2000 bits. It fits the samples that the 2 pF
+capacitor holds, with the capacitor reset to VCM before each track. The mean of OUT over a
+bitstream period reads 0.7 to 1.1 % low at the four corners in the dc bench, because each reset
+draws charge through rcout (dc.avg_err_pct), and a sine fitted to OUT itself reads 1.7 to 2.1 %
+low (tone.out_amp_err_pct). Further tone figures, int1 extracted (CI run of 21f6a0a):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| start_us, reset to a tone within 1 % | 53.7 | 51.7 | 52.7 | 54.7 |
+| fit_residual_mv, largest held sample off the fit | 1.22 | 1.03 | 1.00 | 1.33 |
+| clock_feedthrough_mv, worst hold window | 1.36 | 1.29 | 1.12 | 1.74 |
+| clock_feedthrough_median_mv | 0.95 | 0.76 | 0.72 | 1.25 |
+
+The bench's first converter had kit transmission gates for its track and reset switches. At
+ss_cold they barely conducted between about 0.85 and 0.95 V, and the reset left the 2 pF
+anywhere from 0.79 to 1.01 V. That, and not V2's range, is why the held samples once left the
+fitted sine by up to 15.6 mV there and no start time was found. The converter now has
+bootstrapped switches (`benches/adc_load.spice`), and the converter bench holds it to 0.5 mV at
+every corner. Figures of the converter bench (ideal 0.8 Vpp sine through 50 ohm into rcout, 200
+held samples, rcout and the converter on the schematic, CI run of 21f6a0a):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| residual_mv, largest held sample off the fit | 0.006 | 0.016 | 0.017 | 0.013 |
+| thd_dbc, harmonics 2 to 5 of the held samples | -99.8 | -89.9 | -88.8 | -96.4 |
+| offset_mv, the pedestal that the switches leave | -0.44 | -0.34 | -0.38 | -0.52 |
+| track_error_mv, capacitor against OUT 5 ns before the hold | 0.079 | 0.142 | 0.199 | 0.067 |
+| gate_oxide_v, largest voltage across a switch's gate oxide | 1.68 | 1.55 | 1.56 | 1.77 |
+
+The switches are bsw's circuit, 1 um wide, with a 25 fF capacitor from the gate to the boost
+capacitor's bottom plate, which sets the gate about 0.7 VDDA above the input. With the full
+VDDA of bsw the gate oxide saw 2.09 V at ff_hot. At 4 um the charge they leave on the 2 pF moved
+the held level by -2.0 mV at tt, and one dc mismatch sample read 1.085 % (`doc/notes/converter-switches.md`).
+The bench's VREFP, VREFN and VCM have 100 ohm of source impedance. The figures above need no
+less, and the datasheet states it.
+
+In the idd bench the clock phases and the boosted gate of int1's integrating switch
+reach their working levels within the first clock after a 1 us supply ramp.
+
+![tone at tt](doc/tone.png)
+
+`doc/tone.png` is the tone bench at tt with int1 extracted, drawn from the CI run of 21f6a0a by
+`make datasheet`. The grey trace is V2, whose spikes at the start of each P2 come from the
+feedback units of int1 being connected to it. rcout's ladder keeps them off OUT.
+
+Figures that are not rows: the model bench reads int1's OTA at 75.7 dB of DC gain at VCM and
+24 to 33 V/us of slew at tt, and ota2 at 79.9 dB and 16.4 V/us. The bootstrapped switch's
+on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold (schematic block bench). The crossings of the corners
+(`doc/design_review.rst`) found rcout and int2's output range short, and nothing else. int2's
+range is now closed by ota2. The crossings were not rerun with the ladder.
+
+### Earlier changes
+
+rcout was once a single RC pole (6.6 kohm, 10 pF), which passed V2's jump at each P2 and its
+steps to OUT, 3.2 mV peak to peak at the tone's steepest. It is now a two-stage ladder whose slow
+mode, about 170 ns at tt, keeps the track budget of six time constants open
 (`doc/notes/clock-feedthrough-out.md`).
 
 The first drawing of int1 moved the dc level at tt from 0.19 % to 0.82 %, and three of the eight
@@ -79,74 +181,6 @@ mismatch samples went over 1 %. Three changes brought the extracted chain inside
   while the switch still conducts.
 - int2 got its own amplifier, ota2, with a mirror of sixteen times the area, because int2's
   offset reaches V2 through C_d. It also holds 70 dB up to 1.35 V and closes int2_output_range.
-
-The filter model (`model/`, a real-number SystemVerilog model run with the RTL in Icarus) takes
-its amplifier, switch and capacitor figures from block simulations at each corner and reads 65.7
-to 66.2 dB SNDR over 0 to 100 kHz and -84.1 to -83.7 dBc THD (model bench, CI run of 3b8b101).
-Its kT/C noise is an estimate from a seeded generator sized by each switched capacitor, and
-amplifier noise is left out. At 0.54 of full scale, above the 0.415 that the configuration now
-accepts at 9.95 kHz, its THD is -82.5 dBc and the range flag stays low. The agree bench runs its
-own chain tone and the model over the same 2000 clocks at tt and compares the amplitude and the
-held THD. The model now also drives the ladder with V2's jump at each P2, taken from block
-runs of ota2 with C_fb and rcout, and the model bench reads -80.8 dBc of THD at tt (model bench
-of ea79ab4). On THD the model did not agree with the transistors before ota2's class-AB sink:
-over the last 1600 of 2000 clocks at tt it held a tone with -75.3 dBc of THD against -66.5 dBc
-on the chain, 8.8 dB off where agree_thd allows 3 dB (agree bench of 9e01226, note "Filter model
-against the transistors on THD"). The logic goes through the kit's stock OpenROAD flow on sky130hd at 4 MHz
-(`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or antenna violation.
-
-The tone bench gives 0.7940 Vpp at the converter against a prediction of 0.8008 Vpp at tt, with
-0 bit errors against the integer model over 800 bits. It fits the samples that the 2 pF
-capacitor holds, with the capacitor reset to VCM before each track. The mean of OUT over a
-bitstream period reads 0.6 to 1.1 % low at the four corners, because each reset draws charge
-through rcout (dc.avg_err_pct), and a sine fitted to OUT itself reads 1.5 to 2.3 % low
-(tone.out_amp_err_pct). Further tone figures, int1 extracted (CI run of 3b8b101):
-
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| start_us, reset to a tone within 1 % | 53.7 | none | 52.7 | 54.7 |
-| fit_residual_mv, largest held sample off the fit | 1.22 | 15.6 | 0.91 | 1.15 |
-| clock_feedthrough_mv, worst hold window | 1.43 | 1.09 | 1.27 | 1.87 |
-| clock_feedthrough_median_mv | 1.11 | 0.86 | 0.92 | 1.50 |
-
-These tone figures were taken with the bench's first converter, whose track and reset switches
-were kit transmission gates. At ss_cold those gates barely conduct between about 0.85 and 0.95 V,
-and the reset left the 2 pF anywhere from 0.79 to 1.01 V. That, and not V2's range, is why the
-held samples left the fitted sine by up to 16 mV and no start time was given there. The same
-converter fed an ideal sine through rcout held samples up to 16.2 mV off the fit at ss_cold, against
-0.13 to 0.17 mV at the other corners. The converter now has bootstrapped track and reset switches
-(`benches/adc_load.spice`), and the converter bench holds it to 0.5 mV at every corner
-(converter_fit_residual). The chain's tone figures at ss_cold have not been rerun with it.
-Figures of the converter bench (ideal 0.8 Vpp sine through 50 ohm into rcout, 200 held samples,
-rcout and the converter on the schematic, `signoff sim signoff/duntone.toml converter` at each
-corner):
-
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| residual_mv, largest held sample off the fit | 0.023 | 0.008 | 0.008 | 0.014 |
-| thd_dbc, harmonics 2 to 5 of the held samples | -104.0 | -97.8 | -98.0 | -94.8 |
-| track_error_mv, capacitor against OUT 5 ns before the hold | 0.019 | 0.033 | 0.042 | 0.017 |
-| gate_oxide_v, largest voltage across a switch's gate oxide | 1.56 | 1.43 | 1.45 | 1.64 |
-
-The switches are bsw's circuit with a 25 fF capacitor from the gate to the boost capacitor's
-bottom plate, which sets the gate about 0.7 VDDA above the input. With the full VDDA of bsw, each
-track and each reset closes the switch over terminals up to 0.4 V apart, and the gate oxide saw
-2.09 V at ff_hot (`doc/notes/converter-switches.md`).
-
-In the idd bench the clock phases and the boosted gate of int1's integrating switch
-reach their working levels within the first clock after a 1 us supply ramp.
-
-![tone at tt](doc/tone.png)
-
-`doc/tone.png` is the tone bench at tt with int1 extracted, drawn from the CI run of 3b8b101 by
-`make datasheet`. The grey trace is V2, whose spikes at the start of each P2 come from the
-feedback units of int1 being connected to it. rcout's ladder keeps them off OUT.
-
-Figures that are not rows, from block benches on the schematic: the OTA has 73.2 to 76.0 dB of
-DC gain at VCM and draws 190 to 200 uA, and its slew rate (10 to 15 V/us) is below the plan's
-20 V/us. The bootstrapped switch's on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold.
-The crossings of the corners (`doc/design_review.rst`) found rcout and int2's output range short,
-and nothing else. int2's range is now closed by ota2. The crossings were not rerun with the ladder.
 
 ### int1 layout
 
@@ -186,10 +220,10 @@ int1's own sign-off (`signoff/int1.toml`) simulates the extracted int1 alone in
 | V1 | 330 fF for C_in2 and the wire |
 | VCM | 0.9 V through 100 ohm with the DAC's 5.4 pF of decoupling |
 
-`signoff run signoff/int1.toml` on this branch ends SIGNOFF PASS: settling reads 58.8 (ss_cold)
-to 90.2 ns (ss_hot) against 110 ns, where the chain reads 66.3 to 90.96 ns with int1 extracted
-(settle bench of duntone.toml, `signoff sim`). The testbench holds V2 at VCM, so V2's jump at
-each P2 is missing from it, and the two benches differ most at ss_cold (58.8 against 68.4 ns).
+`signoff run signoff/int1.toml` ends SIGNOFF PASS in the CI run of 21f6a0a: settling reads
+56.9 (tt) to 80.3 ns (ss_hot) against 110 ns, where the chain's settle bench reads 55.6 to
+81.5 ns with int1 extracted. The testbench holds V2 at VCM, so V2's jump at each P2 is missing
+from it, and the two benches differ most at ss_cold (65.7 against 58.3 ns).
 
 ### Sign-off cost
 

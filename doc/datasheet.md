@@ -192,8 +192,8 @@ Figures from the clean-clone CI sign-off run of 3b8b101: duntone verdict OPEN, i
 
 The measurements behind the rows are these:
 
-- Tone amplitude. The chain runs 800 clocks from reset, and a sine at the known tone frequency
-  is fitted to the held samples of the last 400. The prediction is the amplitude equation of the
+- Tone amplitude. The chain runs 2000 clocks from reset, and a sine at the known tone frequency
+  is fitted to the held samples of clocks 400 to 800. The prediction is the amplitude equation of the
   resonator times (VREFP - VREFN)/2, the nominal DC gain of 33/16 and the biquad's and RC pole's
   responses at the tone, which make 0.4 V of amplitude at the product setting.
 - Clock feedthrough. Each hold window of the last 400 clocks, less 20 ns at each end, is
@@ -212,7 +212,8 @@ The measurements behind the rows are these:
 - THD on transistors. DC, the tone and harmonics 2 to 5 are fitted by least squares at their
   known frequencies to the 400 samples that the converter holds in the last 1600 of the tone
   testbench's 2000 clocks. SINAD is the tone against everything else in those samples, 0 to
-  500 kHz, with no noise in the transient. V2 is read 3 ns before each P1 ends.
+  500 kHz, with no noise in the transient. V2 is read 3 ns before each P1 ends. The modulator's
+  noise projected onto the four harmonics sets a floor of about -74.5 dBc on a 400-sample fit.
 
 ### Noise
 
@@ -264,7 +265,10 @@ work behind them is this:
 - Supply ripple rejection misses its stretch row of 40 dB at every corner. The stretch row
   gates nothing.
 - THD of V2 at the end of P1 misses its stretch row of -76 dBc at some corners. The stretch row
-  gates nothing, and the held tone meets its own stretch row of -70 dBc. Part of V2's figure is
+  gates nothing, and the held tone meets its own stretch row of -70 dBc. Over the 1600 clocks of
+  the fit, the modulator's noise alone reads -71.5 to -81.9 dBc of V2's THD in the filter model,
+  against -83.9 dBc over a whole bitstream period, so a run of 2000 clocks can not judge this
+  row (Distortion of the held tone, section Floor of the window). Part of V2's figure is also
   the simulator's step error at the chain testbenches' tolerances (note "Filter model against
   the transistors on THD").
 - The reset preset takes V1 down to 0.625 V (integer model and the design equations), which

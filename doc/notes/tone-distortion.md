@@ -68,3 +68,37 @@ bootstrapped converter, 2000 clocks, harmonics fitted to the held samples of the
 - With both changes the agree bench's own chain read -75.1 dBc at tt, against -77.5 dBc in the
   model (with IB1 still at 10 uA). The figures at every corner with int1 extracted are those of
   the sign-off run in the README.
+
+## Sign-off figures
+With both changes, the clean-clone CI run of a127f4f (int1 extracted, bootstrapped converter
+switches 1 um wide) gave:
+
+| corner | held THD | HD2 | HD3 | SINAD | V2 THD | model THD, held, whole period |
+|---|---|---|---|---|---|---|
+| tt | -79.97 dBc | -82.89 | -89.12 | 57.55 dB | -77.12 dBc | -85.77 dBc |
+| ss_cold | -72.92 dBc | -74.88 | -80.18 | 57.89 dB | -73.53 dBc | -81.92 dBc |
+| ss_hot | -78.51 dBc | -80.87 | -88.29 | 58.38 dB | -75.86 dBc | -83.95 dBc |
+| ff_hot | -73.24 dBc | -74.10 | -83.29 | 56.86 dB | -73.53 dBc | -89.69 dBc |
+
+The held tone meets -60 dBc with 12.9 dB to spare at its worst corner, and the stretch aim of
+-70 dBc at every corner. V2 misses its stretch aim of -76 dBc at three corners.
+
+## Floor of the window
+The tone bench fits DC, the tone and four harmonics to the 400 samples held in the last 1600
+clocks. The modulator's noise is not periodic in that window, and its projection onto the four
+harmonic frequencies reads as THD. With noise of power P_n and a carrier of power P_c, each
+fitted component takes about 2 P_n / N of it, so four harmonics read
+
+    THD_floor = 10 log10(4 x 2 / N) - SINAD = -17.0 - 57.5 = -74.5 dBc   (N = 400)
+
+We checked this on the filter model's own record at tt (model bench of a127f4f): its held THD
+is -85.8 dBc over a whole bitstream period, but -70.8 to -78.5 dBc (median -74.0) over 400-sample
+windows of the same steady state. V2 read at the end of P1 gives -83.9 dBc over the whole period
+and -71.5 to -81.9 dBc (median -75.0) over 1600-clock windows. The chain's held THD of -72.9 to
+-80.0 dBc and V2's -73.5 to -77.1 dBc therefore sit at this floor, and a 2000-clock run cannot
+tell the circuit's distortion below about -75 dBc apart from the noise. The agree bench runs the
+same bitstream through the model and the chain, so the modulator's share of the floor is common
+to both. The model's kT/C estimate and the chain's step error are not, and the harmonics do not
+agree one by one (HD2 -82.9 dBc on the chain against -89.5 dBc in the model, HD3 -89.1 against
+-81.0 dBc). Telling the circuit's distortion below the floor needs a window of a whole bitstream
+period, 65536 clocks, which only the model can run.
