@@ -7,15 +7,13 @@ xmbp GATE DCBIT VDDA VDDA sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=
 xmbn GATE DCBIT VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78   $ drives the 0.2 pF of the switch gates
 
 * REFERENCE SWITCHES
-* The PMOS sits in its own well on VREFP, so its threshold does not follow VDDA. Neither device
-* conducts while GATE crosses from VREFP - |Vtp| to VREFN + Vtn, so no current flows between the
-* references at an edge.
+* The PMOS sits in its own well on VREFP, so its drive and threshold do not follow VDDA.
 xmp SW GATE VREFP VREFP sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58   $ 1.0 kohm at ss_cold and 0.6 kohm at ss_hot with 1.3 V of drive
-xmn SW GATE VREFN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.6 kohm at ss_cold and 1.0 kohm at ss_hot, the middle of the PMOS's range
+xmn SW GATE VREFN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.5 kohm at ss_cold and 0.9 kohm at ss_hot, in the middle of the PMOS's range
 
 * LADDER
 * Each stage is 2 Mohm and 10 pF. The first stage loads the second, so the modes are 0.38 and
-* 2.62 RC, about 7.6 and 52 us at tt.
+* 2.62 RC, about 7.9 and 54 us at tt with the resistors' own capacitance.
 xr1 SW MID VSS sky130_fd_pr__res_high_po w=0.35 l=2054   $ 2.0 Mohm at 30 C, drawn as a serpentine of the narrowest width for the least sidewall capacitance
 xr2 MID VDC VSS sky130_fd_pr__res_high_po w=0.35 l=2054
 
