@@ -99,7 +99,8 @@ period carries exactly k ones. The noise is a `.noise` run with DCBIT low, where
 the ladder, so it is an estimate for a clocked circuit.
 
 ## Figures
-Schematic, `signoff sim signoff/duntone.toml dcgen -j 2` of commit dfd8e7f. Expected figures are
+Schematic, `signoff sim signoff/duntone.toml dcgen -j 2` of commit dfd8e7f, repeated with the same
+figures after the comments of the netlist changed. Expected figures are
 from the equations above with the kit's corner values of R and C.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
@@ -139,5 +140,5 @@ times the budget at every corner, as the ideal ladder predicts, and dcgen_ripple
 
 ## Cost
 A run takes about 20 s on one core here, the kit's load included (`signoff sim` at tt alone:
-20 s). The twelve runs of a sign-off (four corners and 8 mismatch samples) took 143 s on two
-cores and 250 s of CPU, about 4.2 core-minutes. The bench's limit is 3 minutes a run.
+20 s). The twelve runs of a sign-off (four corners and 8 mismatch samples) took 118 s on two
+cores and 233 s of CPU, about 3.9 core-minutes. The bench's limit is 3 minutes a run.
