@@ -132,6 +132,12 @@ voltage in which neither switch conducts, from VREFP - |Vtp| to VREFN + Vtn, whi
 edge crosses in a time that differs between rising and falling. The worst, 0.28 mV at ss_hot,
 is 35 % of the budget.
 
+The bench's largest step is 25 ns, and the edges of SW fall between the sources' breakpoints.
+To check that the step does not move the level, we ran the first 60 us of the bench at tt and
+ss_hot with a largest step of 0.1 ns as well (copies of the bench's decks, not kept). The mean of
+SW over 80 periods of k = 512, which is the level in the steady state, read -0.134 and +0.287 mV
+from the ideal against -0.135 and +0.284 mV with the bench's step.
+
 The reference current reads 0.2 uA from the ladder at k = 512 plus about 0.33 uA of edge charge,
 an effective C_sw of about 0.1 pF.
 
