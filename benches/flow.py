@@ -8,8 +8,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
-REPORTS = WORK / "reports" / "sky130hd" / "resonator" / "base"
-LOGS = WORK / "logs" / "sky130hd" / "resonator" / "base"
+REPORTS = WORK / "reports" / "sky130hd" / "duntone_logic" / "base"
+LOGS = WORK / "logs" / "sky130hd" / "duntone_logic" / "base"
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
 
@@ -94,7 +94,7 @@ def run_flow(log_path):
     if run.returncode != 0:
         tail = pathlib.Path(log_path).read_text().splitlines()[-30:]
         raise ReportError(f"the flow stopped with code {run.returncode}:\n" + "\n".join(tail))
-    if not (WORK / "results" / "sky130hd" / "resonator" / "base" / "6_final.gds").is_file():
+    if not (WORK / "results" / "sky130hd" / "duntone_logic" / "base" / "6_final.gds").is_file():
         raise ReportError("the flow left no final GDS")
 
 

@@ -1,4 +1,4 @@
-// Counts unknown outputs of the resonator and its d_cosim wrapper from reset on.
+// Counts unknown outputs of the resonator, the logic and their d_cosim wrappers from reset on.
 
 `timescale 1ns / 1ps
 
@@ -8,7 +8,10 @@ module reset_tb;
   logic rst = 1'b0;
   logic cfg_data = 1'b0;
   logic cfg_enable = 1'b0;
+  logic cfg_target = 1'b0;
+  logic cmp = 1'b0;
   logic bit_out, overload, out_of_range, bitstream;
+  logic [6:0] logic_outputs, wrapper_outputs;
   logic checking = 1'b0;
   int   edges = 0;
   int   unknown = 0;
@@ -51,17 +54,47 @@ module reset_tb;
     .bitstream (bitstream)
   );
 
+  duntone_logic top (
+    .clk, .rst, .cfg_data, .cfg_enable, .cfg_target, .cmp,
+    .bit_out      (logic_outputs[6]),
+    .dc_bit       (logic_outputs[5]),
+    .strobe       (logic_outputs[4]),
+    .cmp_out      (logic_outputs[3]),
+    .cmp_first    (logic_outputs[2]),
+    .overload     (logic_outputs[1]),
+    .out_of_range (logic_outputs[0])
+  );
+
+  duntone_logic_cosim full_wrapper (
+    .controls ({clk, rst, cfg_data, cfg_enable, cfg_target, cmp}),
+    .results  (wrapper_outputs)
+  );
+
   always #125 clk = ~clk;
 
-  // Outputs are sampled at each rising edge and again 1 ns after it. The XOR reduction is
-  // unknown when any bit is x or z, and works where $isunknown of a concatenation does not.
+  // The XOR reduction is unknown when any bit is x or z, and works where $isunknown of a
+  // concatenation does not.
+  function automatic logic any_unknown();
+    return ^{bit_out, overload, out_of_range, bitstream, logic_outputs, wrapper_outputs} === 1'bx;
+  endfunction
+
+  // Outputs are sampled at each rising edge and again 1 ns after it.
   always @(posedge clk) begin
     if (checking) begin
-      if (^{bit_out, overload, out_of_range, bitstream} === 1'bx) unknown++;
+      if (any_unknown()) unknown++;
       #1;
-      if (^{bit_out, overload, out_of_range, bitstream} === 1'bx) unknown++;
+      if (any_unknown()) unknown++;
       edges++;
     end
+  end
+
+  // CMP changes half a period after each edge, as a comparator deciding after STROBE would.
+  int         decision_seed = 163;
+  logic [31:0] decision;
+
+  always @(negedge clk) begin
+    decision = $random(decision_seed);
+    cmp <= decision[0];
   end
 
   // The reset is asynchronous, so the outputs are also sampled 1 ns after it rises, before the
@@ -69,7 +102,7 @@ module reset_tb;
   initial begin
     #300 rst = 1'b1;
     #1;
-    if (^{bit_out, overload, out_of_range, bitstream} === 1'bx) unknown++;
+    if (any_unknown()) unknown++;
     checking = 1'b1;
     #499 rst = 1'b0;
 
@@ -81,6 +114,20 @@ module reset_tb;
     end
     @(negedge clk);
     cfg_enable = 1'b1;
+    repeat (2000) @(negedge clk);
+
+    // Write memory B with a STROBE phase of 2 and a pattern of unknown-free bits.
+    @(negedge clk);
+    cfg_target = 1'b1;
+    for (cycle = 0; cycle < 1026; cycle++) begin
+      @(negedge clk);
+      cfg_enable = 1'b0;
+      cfg_data = cycle == 0 || cycle[2] ^ cycle[5];
+    end
+    @(negedge clk);
+    cfg_enable = 1'b1;
+    @(negedge clk);
+    cfg_target = 1'b0;
     repeat (2000) @(negedge clk);
 
     // Release across an edge, with cfg_enable low so that the product tone runs from reset

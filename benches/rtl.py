@@ -11,9 +11,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from duntone import measure, resonator  # noqa: E402
+from duntone import measure, patterns, resonator  # noqa: E402
 
-SOURCES = [ROOT / "rtl" / "resonator.sv", ROOT / "benches" / "rtl_tb.sv"]
+SOURCES = [ROOT / "rtl" / name for name in ("resonator.sv", "duntone_logic.sv")] + [
+    ROOT / "benches" / "rtl_tb.sv"]
 EXAMPLE_CYCLES = 16384
 # The largest amplitude that configure() takes at 80 kHz, where x1's noise comes closest to the
 # range flag
@@ -28,23 +29,54 @@ def workdir():
 
 
 # STIMULUS
-# Every cycle carries a label, so that the checks below can find the cycles they look at.
+# Every cycle carries a label, so that the checks below can find the cycles they look at. A row
+# is (rst, cfg_data, cfg_enable, cfg_target, CMP, label). CMP is random on every cycle, so that
+# a sample taken on the wrong edge shows.
 
 NOISE = random.Random(163)
+DECISIONS = random.Random(1024)
+PATTERN_SEED = 4096
+READ_CYCLES = 2 * patterns.MEMORY_BITS
+# Fields of a trace row
+DC_BIT, STROBE, CMP_OUT, CMP_FIRST = 10, 11, 12, 13
+TRACE_FIELDS = 14
+
+
+def row(rst, data, enable, label, target=0):
+    return (rst, data, enable, target, DECISIONS.getrandbits(1), label)
 
 
 def idle(cycles, enable, label="", noisy=False):
     """Cycles with cfg_data at 0, or random where noisy, since it must not matter there."""
-    return [(0, NOISE.getrandbits(1) if noisy else 0, enable, label) for _ in range(cycles)]
+    return [row(0, NOISE.getrandbits(1) if noisy else 0, enable, label) for _ in range(cycles)]
 
 
 def reset(cycles, enable, label):
-    return [(1, NOISE.getrandbits(1), enable, label) for _ in range(cycles)]
+    return [row(1, NOISE.getrandbits(1), enable, label) for _ in range(cycles)]
 
 
 def shift_in(setting, label="shift"):
-    rows = [(0, bit, 0, label) for bit in setting.frame()]
-    return rows + [(0, 0, 1, label + "_load")]
+    rows = [row(0, bit, 0, label) for bit in setting.frame()]
+    return rows + [row(0, 0, 1, label + "_load")]
+
+
+def write_memory(bits, strobe_phase, label):
+    """Select memory B while cfg_enable is high, shift its frame, load, and select the loop again."""
+    rows = [row(0, 0, 1, label + "_select", target=1)]
+    rows += [row(0, bit, 0, label + "_shift", target=1) for bit in patterns.frame(bits, strobe_phase)]
+    rows += [row(0, 0, 1, label + "_load", target=1)]
+    return rows + [row(0, 0, 1, label + "_release")]
+
+
+def random_pattern():
+    source = random.Random(PATTERN_SEED)
+    return [source.getrandbits(1) for _ in range(patterns.MEMORY_BITS)]
+
+
+# Memory B writes: label, pattern, STROBE phase
+WRITES = (("zeros", patterns.pattern(0), 1), ("ones", patterns.pattern(1024), 2),
+          ("alternating", patterns.pattern(512), 3), ("random", random_pattern(), 0),
+          ("level_333", patterns.pattern(333), 2))
 
 
 def frame_word(setting):
@@ -79,7 +111,7 @@ def stimulus():
     rows += idle(2000, 1, "moved", noisy=True)
 
     # One low clock of cfg_enable, so the load takes the frame moved on by one bit.
-    rows += [(0, 1, 0, "glitch")]
+    rows += [row(0, 1, 0, "glitch")]
     rows += idle(200, 1, "glitched")
 
     for name, setting in bounds.items():
@@ -102,6 +134,16 @@ def stimulus():
     rows += reset(3, 0, "reset_low")
     rows += idle(resonator.RESET_STAGES, 0, "releasing", noisy=True)
     rows += idle(500, 0, "free_run")
+
+    # Memory B while the product tone runs. The last write is followed by a resonator frame,
+    # which must leave the pattern alone, and by a whole record from its load.
+    rows += shift_in(product, "digitise_shift")
+    for label, bits, strobe_phase in WRITES:
+        rows += write_memory(bits, strobe_phase, label)
+        rows += idle(READ_CYCLES, 1, label + "_read")
+    rows += idle(1, 0)
+    rows += shift_in(moved, "record_shift")
+    rows += idle(resonator.RECORD + 200, 1, "record")
     settings = {"product": product, "example": example, "moved": moved}
     return rows, settings, bounds
 
@@ -112,7 +154,7 @@ def simulate(rows, folder):
     stimulus_file = folder / "rtl_stimulus.txt"
     trace_file = folder / "rtl_trace.txt"
     binary = folder / "rtl_tb.vvp"
-    stimulus_file.write_text("".join(f"{r} {d} {e}\n" for r, d, e, _ in rows))
+    stimulus_file.write_text("".join(f"{r} {d} {e} {t} {c}\n" for r, d, e, t, c, _ in rows))
     if trace_file.exists():
         trace_file.unlink()
 
@@ -130,18 +172,35 @@ def simulate(rows, folder):
         if not all(word.lstrip("-").isdigit() for word in line.split()):
             raise RuntimeError(f"unknown value in the trace at cycle {number}: {line}")
         trace.append(tuple(int(word) for word in line.split()))
-    if len(trace) != len(rows) or any(len(row) != 10 for row in trace):
+    if len(trace) != len(rows) or any(len(fields) != TRACE_FIELDS for fields in trace):
         raise RuntimeError(f"trace holds {len(trace)} rows for {len(rows)} cycles")
     return trace
 
 
 def expected(rows):
+    """The loop sees cfg_enable held high while memory B is selected."""
     model = resonator.Resonator()
+    memory = patterns.Memory()
     states = []
-    for rst, data, enable, _ in rows:
-        model.clock(rst, data, enable)
-        states.append(model.state() + (model.shift, model.a2, model.frame))
+    for rst, data, enable, target, cmp, _ in rows:
+        model.clock(rst, data, enable or target)
+        memory.clock(rst, data, enable, target, cmp)
+        states.append(model.state() + (model.shift, model.a2, model.frame) + memory.state())
     return states
+
+
+def active_edges(rows):
+    """Edges on which the logic runs, counted from the last release of rst, after each cycle."""
+    counts, count, held = [], 0, 0
+    for rst, *_ in rows:
+        if rst:
+            count, held = 0, resonator.RESET_STAGES
+        elif held:
+            held -= 1
+        else:
+            count += 1
+        counts.append(count)
+    return counts
 
 
 # CHECKS
@@ -156,6 +215,7 @@ def main():
         return 1
     model = expected(rows)
     labels = [label for *_, label in rows]
+    decisions = [cmp for *_, cmp, _ in rows]
     failures = 0
 
     # Bit for bit, every cycle
@@ -193,7 +253,7 @@ def main():
     # Shifting with enable low leaves the working registers alone
     shifting = cycles("example_shift")
     reference = resonator.Resonator()
-    for rst, data, enable, _ in rows[:shifting[0]]:
+    for rst, data, enable, *_ in rows[:shifting[0]]:
         reference.clock(rst, data, enable)
     for index in shifting:
         reference.step()
@@ -295,6 +355,63 @@ def main():
           (1 << resonator.FRAME_BITS) - 1), "the loop steps and shifts on the third edge after rst falls")
     check(not any(trace[index][5] or trace[index][6] for index in free_run),
           "the free-running product tone raises no flag")
+
+    # MEMORY B
+    edges = active_edges(rows)
+    start = cycles("product")[0] + stages
+    preset = patterns.pattern(patterns.RESET_LEVEL)
+    running = range(start, cycles("product")[-1] + 1)
+    check(all(trace[index][DC_BIT] == preset[(index - start) % patterns.MEMORY_BITS]
+              for index in running), "reset leaves level 512 in memory B, read from bit 0")
+    check(all(trace[index][STROBE] == (edges[index] % patterns.PHASES == patterns.RESET_PHASE)
+              for index in running), "STROBE takes phase 0 from reset")
+
+    last_read = cycles("record")[999]
+    for label, bits, strobe_phase in WRITES:
+        load = cycles(label + "_load")[0]
+        end = cycles(label + "_read")[-1] if label != WRITES[-1][0] else last_read
+        check(all(trace[index][DC_BIT] == bits[(index - load) % patterns.MEMORY_BITS]
+                  for index in range(load, end + 1)),
+              f"memory B reads back the {label} pattern from bit 0 on the loading edge")
+        check(all(trace[index][STROBE] == (edges[index] % patterns.PHASES == strobe_phase)
+                  for index in range(load + 1, end + 1)),
+              f"STROBE takes phase {strobe_phase} from the {label} write")
+
+    # A memory B write leaves the loop running on its words and its frame alone
+    written = {index for label, *_ in WRITES
+               for part in ("_select", "_shift", "_load", "_release")
+               for index in cycles(label + part)}
+    reference = resonator.Resonator()
+    untouched = True
+    for index, (rst, data, enable, *_) in enumerate(rows):
+        if index in written:
+            reference.clock(0, 0, 1)
+            state = reference.state() + (reference.shift, reference.a2, reference.frame)
+            untouched &= trace[index][:10] == state and trace[index][9] == trace[index - 1][9]
+        else:
+            reference.clock(rst, data, enable)
+    check(untouched, "a memory B write leaves the bitstream, the loop and its frame alone")
+
+    # CMP is taken on the edge after STROBE rises and held until the next sample
+    taken = True
+    for index in range(cycles("digitise_shift")[0] + 1, len(trace)):
+        before, now = trace[index - 1], trace[index]
+        if before[STROBE]:
+            taken &= now[CMP_OUT] == decisions[index]
+        else:
+            taken &= now[CMP_OUT] == before[CMP_OUT] and now[CMP_FIRST] == before[CMP_FIRST]
+    check(taken, "cmp_out takes CMP on the edge after STROBE rises and holds it")
+
+    # The first sample of each record, from the resonator load on
+    load = cycles("record_shift_load")[0]
+    record = range(load + 1, cycles("record")[-1] + 1)
+    marks = [index for index in record if trace[index - 1][STROBE] and trace[index][CMP_FIRST]]
+    due = [index + 1 for index in range(load, record[-1])
+           if trace[index][STROBE] and (index - load) % resonator.RECORD < patterns.RECORD_MARK]
+    check(len(marks) == 2 and marks == due and marks[1] - marks[0] == resonator.RECORD,
+          f"cmp_first marks the STROBE on record clocks 0 to 3 of each record, at {marks}")
+    check(sum(trace[index][STROBE] for index in range(load + 1, load + 1 + resonator.RECORD))
+          == resonator.RECORD // patterns.PHASES, "a record holds 16384 samples")
 
     print(f"cycles = {len(trace)}")
     print(f"failures = {failures}")

@@ -1,4 +1,4 @@
-// Replays a stimulus file into the resonator and records its state after every CKL edge.
+// Replays a stimulus file into the logic and records its state after every CKL edge.
 
 `timescale 1ns / 1ps
 
@@ -8,17 +8,20 @@ module rtl_tb;
   logic rst = 1'b1;
   logic cfg_data = 1'b0;
   logic cfg_enable = 1'b0;
-  logic bit_out, overload, out_of_range;
+  logic cfg_target = 1'b0;
+  logic cmp = 1'b0;
+  logic bit_out, dc_bit, strobe, cmp_out, cmp_first, overload, out_of_range;
 
-  resonator dut (
-    .clk, .rst, .cfg_data, .cfg_enable, .bit_out, .overload, .out_of_range
+  duntone_logic dut (
+    .clk, .rst, .cfg_data, .cfg_enable, .cfg_target, .cmp, .bit_out, .dc_bit, .strobe, .cmp_out,
+    .cmp_first, .overload, .out_of_range
   );
 
   always #125 clk = ~clk;
 
   string stimulus_path, trace_path;
   int stimulus, trace, fields, cycles;
-  int rst_in, data_in, enable_in;
+  int rst_in, data_in, enable_in, target_in, cmp_in;
 
   initial begin
     if (!$value$plusargs("stimulus=%s", stimulus_path)
@@ -36,8 +39,8 @@ module rtl_tb;
     // Inputs change on the falling edge, half a period from the sampling edge.
     cycles = 0;
     while (!$feof(stimulus)) begin
-      fields = $fscanf(stimulus, "%d %d %d\n", rst_in, data_in, enable_in);
-      if (fields != 3) begin
+      fields = $fscanf(stimulus, "%d %d %d %d %d\n", rst_in, data_in, enable_in, target_in, cmp_in);
+      if (fields != 5) begin
         if (fields > 0) begin
           $display("error: garbled stimulus line %0d", cycles + 1);
           $fatal(1);
@@ -48,10 +51,13 @@ module rtl_tb;
       rst = rst_in[0];
       cfg_data = data_in[0];
       cfg_enable = enable_in[0];
+      cfg_target = target_in[0];
+      cmp = cmp_in[0];
       @(posedge clk);
       #1;
-      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", bit_out, dut.x1, dut.x2, dut.e1,
-              dut.e2, overload, out_of_range, dut.shift, dut.a2, dut.frame);
+      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", bit_out,
+              dut.core.x1, dut.core.x2, dut.core.e1, dut.core.e2, overload, out_of_range,
+              dut.core.shift, dut.core.a2, dut.core.frame, dc_bit, strobe, cmp_out, cmp_first);
       cycles++;
     end
     $fclose(trace);

@@ -1,13 +1,13 @@
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
-export DESIGN_NAME = resonator
+export DESIGN_NAME = duntone_logic
 export PLATFORM    = sky130hd
 
 # Slang reads the RTL because the stock Verilog reader stops at the typed function clip()
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/resonator.sv
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/resonator.sv $(PROJECT_DIR)/rtl/duntone_logic.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_DIR)/resonator.sdc
+export SDC_FILE           = $(FLOW_DIR)/duntone_logic.sdc
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -15,3 +15,16 @@ foreach corner $::env(CORNERS) {
       -fields {slew cap input net fanout} -digits 3 >> $corner_report
   }
 }
+
+# STROBE DELAY
+# STROBE's earliest and latest arrival after CKL at each corner, kept apart from the corner
+# report, whose sections are read as the flow's figures.
+set strobe_report $::env(REPORTS_DIR)/6_strobe.rpt
+close [open $strobe_report w]
+
+foreach corner $::env(CORNERS) {
+  foreach delay {min max} {
+    report_checks -corner $corner -path_delay $delay -to [get_ports strobe] \
+      -format full_clock_expanded -digits 3 >> $strobe_report
+  }
+}

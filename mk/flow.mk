@@ -1,7 +1,7 @@
 # STOCK OPENROAD FLOW OF THE LOGIC
 
-FLOW_GDS    := build/flow/results/sky130hd/resonator/base/6_final.gds
-FLOW_INPUTS := rtl/resonator.sv scripts/flow.sh flow/config.mk flow/resonator.sdc flow/corners.tcl
+FLOW_GDS    := build/flow/results/sky130hd/duntone_logic/base/6_final.gds
+FLOW_INPUTS := rtl/resonator.sv rtl/duntone_logic.sv scripts/flow.sh flow/config.mk flow/duntone_logic.sdc flow/corners.tcl
 
 .PHONY: flow
 

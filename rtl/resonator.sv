@@ -12,7 +12,8 @@ module resonator #(
   input  logic cfg_enable,
   output logic bit_out,       // high for the +2 level
   output logic overload,
-  output logic out_of_range
+  output logic out_of_range,
+  output logic core_reset     // rst after the synchroniser, for the logic beside the loop
 );
 
   // WORD FORMATS
@@ -35,7 +36,6 @@ module resonator #(
   // rst sets both stages at once and its release reaches the loop two CKL edges later, so every
   // register below leaves reset on the same edge wherever rst falls against CKL.
   logic [1:0] reset_stages;
-  logic       core_reset;
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst)

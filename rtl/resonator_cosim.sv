@@ -1,4 +1,4 @@
-// Resonator with fixed presets, for d_cosim in ngspice.
+// Logic with fixed presets and the bitstream alone, for d_cosim in the chain benches.
 
 module resonator_cosim #(
   parameter int PRESET = 0    // 0 product tone, 1 published example
@@ -11,7 +11,7 @@ module resonator_cosim #(
   localparam logic        [31:0] A2    = PRESET == 1 ? 32'd20698650 : 32'd67128367;
   localparam logic signed [35:0] X2    = PRESET == 1 ? 36'sd3373224365 : 36'sd4295460216;
 
-  resonator #(
+  duntone_logic #(
     .SHIFT_PRESET (SHIFT),
     .A2_PRESET    (A2),
     .X1_PRESET    (36'sd0),
@@ -21,7 +21,13 @@ module resonator_cosim #(
     .rst          (controls[1]),
     .cfg_data     (1'b0),
     .cfg_enable   (1'b0),
+    .cfg_target   (1'b0),
+    .cmp          (1'b0),
     .bit_out      (bitstream),
+    .dc_bit       (),
+    .strobe       (),
+    .cmp_out      (),
+    .cmp_first    (),
     .overload     (),
     .out_of_range ()
   );

@@ -7,7 +7,7 @@ import zlib
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "flow" / "results" / "sky130hd" / "resonator" / "base" / "6_final.gds"
+GDS = ROOT / "build" / "flow" / "results" / "sky130hd" / "duntone_logic" / "base" / "6_final.gds"
 PNG = ROOT / "doc" / "flow.png"
 
 # sky130 GDS layer/datatype, colour and dither pattern, bottom to top

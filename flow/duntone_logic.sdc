@@ -10,6 +10,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks ckl]
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
 set_input_delay $budget -clock ckl $inputs
+# CMP settles within 100 ns of STROBE, which rises just after the edge before the one that
+# takes it, so half a period is allowed on its latest arrival.
+set_input_delay -max [expr {0.5 * $period}] -clock ckl [get_ports cmp]
 set_output_delay $budget -clock ckl [all_outputs]
 set_load 0.01 [all_outputs]
 

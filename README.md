@@ -242,6 +242,10 @@ their span (`doc/notes/chain-run-time.md`).
   4 MHz at OUT under 2 mV peak to peak. OUT's 20 pF supplies the converter's kick, and the
   ladder refills it within the track, though more slowly than the six time constants of the
   plan (`doc/notes/clock-feedthrough-out.md`).
+- The logic's top also holds memory B, a ring of 1024 flip-flops that moves on every clock, so
+  a write through cfg_data only replaces the bit fed back into it. cfg_target sends a frame to
+  memory B or to the resonator and holds the other's enable high. STROBE comes from a divider
+  that only reset clears, and cmp_first marks the first sample of each 65536-clock record.
 
 The capacitor sizes, the nominal gains and the predicted amplitude are in
 `python/duntone/design.py`. `doc/design_review.rst` keeps the faults found in the plan and what
@@ -259,7 +263,8 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
 | rcout | circuits/rcout.spice | V2 OUT VSS (MID inside) |
 | chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
-| resonator | rtl/resonator.sv, rtl/resonator_cosim.sv, rtl/resonator_logic.spice | d_cosim: VDDD VSS CKL RST BIT; ports and frame in doc/logic.md |
+| logic | rtl/resonator.sv, rtl/duntone_logic.sv | CKL RST cfg_data cfg_enable cfg_target CMP BIT DCBIT STROBE cmp_out cmp_first overload out_of_range; ports and frames in doc/logic.md |
+| logic in d_cosim | rtl/resonator_cosim.sv with rtl/resonator_logic.spice, rtl/duntone_logic_cosim.sv with rtl/duntone_logic.spice | VDDD VSS CKL RST BIT for the chain benches, and every port |
 
 ## Running it
 
@@ -282,7 +287,7 @@ layout, runs the tests, runs `signoff run` on each configuration in `signoff/` a
 
 | target | what it does |
 |---|---|
-| make build | the Verilator model for d_cosim (build/cosim), the kit buffer with junction areas (build/kit) and int1's layout |
+| make build | the Verilator models for d_cosim (build/cosim, build/cosim_logic), the kit buffer with junction areas (build/kit) and int1's layout |
 | make layout | int1's GDS (build/layout) and its netlist without wire loads for LVS (build/lvs) |
 | make test | pytest: the integer model, the measurements and the design's nominal figures |
 | make tone | the tone bench at one corner (CORNER=tt by default) and its plot |
