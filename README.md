@@ -93,7 +93,13 @@ of ea79ab4). On THD the model did not agree with the transistors before ota2's c
 over the last 1600 of 2000 clocks at tt it held a tone with -75.3 dBc of THD against -66.5 dBc
 on the chain, 8.8 dB off where agree_thd allows 3 dB (agree bench of 9e01226, note "Filter model
 against the transistors on THD"). The logic goes through the kit's stock OpenROAD flow on sky130hd at 4 MHz
-(`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or antenna violation.
+(`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or antenna violation. With memory B
+it holds 1345 flip-flops on a die of 391 x 391 um (68,075 um2 of cells), against 289 x 289 um
+(35,533 um2) for the resonator alone. Run one after the other on this machine with other work on
+it, the flow took 838 s and 22.2 core-minutes on its two threads, against 680 s and 17.9
+core-minutes without memory B (flow bench of d1db3a6 and of 21f6a0a), and its slowest steps are
+detailed routing (405 s), synthesis (179 s) and global routing (134 s). It leaves 124.8 and
+0.371 ns of setup and hold slack at the slow corner and 124.95 and 0.120 ns at the fast one.
 
 The tone bench gives 0.7940 Vpp at the converter against a prediction of 0.8008 Vpp at tt, with
 0 bit errors against the integer model over 800 bits. It fits the samples that the 2 pF
@@ -208,7 +214,7 @@ The longest run of each bench, with eight runs sharing the eight cores:
 | tone (800 clocks, logic in d_cosim) | 4 | 445 s | 50 min |
 | agree (its own 800-clock chain and the model, tt) | 1 | 363 s | 50 min |
 | dc (600 clocks), with 8 mismatch samples | 12 | 345 s | 45 min |
-| flow (stock OpenROAD flow, two threads) | 1 | 463 s | 52 min |
+| flow (stock OpenROAD flow, two threads), before memory B | 1 | 463 s | 64 min |
 | ripple (80 us) | 4 | 152 s | 15 min |
 | loop | 4, and 4 more for the planted Miller fault | 77 s | 10 min |
 | settle, chain and int1.toml | 8 | 60 s | 10 min |

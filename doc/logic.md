@@ -54,10 +54,11 @@ model's first bit. Memory B, the STROBE divider, the record counter and the capt
 take the same synchronised reset as the loop, so they leave reset on the loop's first step.
 
 The flow times the release from the second stage to the loop's registers as recovery and
-removal checks, and rst itself is a false path. The removal check now sets the flow's worst hold
-slack, 0.334 ns at the slow corner and 0.126 ns at the fast one (flow bench at 698db5b, routed,
-5 % derate), against 0.810 and 0.218 ns without the synchroniser (CI run of 3b8b101). Recovery
-leaves 246 ns at the slow corner.
+removal checks, and rst itself is a false path. With memory B the synchronised reset reaches
+1345 flip-flops. Its removal check sets the worst hold slack at the slow corner, 0.371 ns, and
+leaves 0.151 ns at the fast one, where a memory B shift path sets the worst, 0.120 ns (flow
+bench of d1db3a6, routed, 5 % derate). Recovery leaves 243.2 ns at the slow corner. Before
+memory B the removal check set 0.334 and 0.126 ns (flow bench at 698db5b).
 
 ## Configuration frame
 
@@ -148,7 +149,7 @@ Writing memory B:
    DCBIT shows pattern bit 0 after that edge and bit n after n more edges.
 4. Lower cfg_target while cfg_enable is high.
 
-A write takes 1028 clocks. The tone runs on through it, and the record counter below is not
+The shift and the load take 1027 clocks. The tone runs on through them, and the record counter below is not
 touched.
 
 ## STROBE and the comparator's samples
@@ -158,13 +159,16 @@ loop's first step after reset, which is edge 1. STROBE rises on each edge whose 
 equals the STROBE phase and falls on the next edge. The divider is cleared only by reset, so
 neither a memory B write nor a resonator load moves STROBE against the converter's sampling
 clock. The phase must be chosen so that STROBE rises on the edge of CKL on which the converter
-takes its sample. STROBE then follows the sample by its own flip-flop's clock-to-output delay,
+takes its sample. STROBE then follows the sample by the logic's clock-to-output delay,
 and the comparator's kick lands after the converter's switch has opened, provided that the
-converter opens it faster than the logic raises STROBE.
+converter opens it faster than the logic raises STROBE. STROBE leaves the logic 2.44 to 2.75 ns
+after CKL at the slow corner and 0.91 to 1.00 ns after it at the fast one (flow bench of
+d1db3a6, routed, 5 % derate, 10 fF on the port).
 
 The comparator decides within 100 ns of STROBE's rise. On the next rising edge, on which STROBE
 falls, cmp_out takes CMP and then holds it for four clocks, until the next sample. The flow
-allows CMP to arrive up to 125 ns after the edge that raises STROBE.
+allows CMP to arrive up to 125 ns after the edge that raises STROBE, and this input delay now
+sets the worst setup slack, 124.8 ns at the slow corner.
 
 The record is the resonator's period of 65536 clocks. A 16-bit record counter is cleared with
 the loop by reset and by each resonator load, and counts every later edge, so it reads n while
@@ -173,9 +177,10 @@ the loop holds x1(n), modulo 65536. A record holds 16384 samples.
 cmp_first is raised together with cmp_out for the sample whose STROBE rose on the edge that set
 the record counter to 0, 1, 2 or 3. That is exactly one sample a record, taken on record clock
 p, where p is the STROBE phase less the divider's count at the last load, modulo 4. cmp_first
-is then held with that sample until the next. After reset the divider and the record counter
-start together, so the first sample is taken on record clock p itself. With phase 0 this falls
-in reset, and the first record after reset carries no marker.
+is then held with that sample until the next. After reset with cfg_enable low the divider and
+the record counter start together, so p is the STROBE phase itself. With phase 0 the first
+sample would fall in reset, and the first record after reset carries no marker. With cfg_enable
+high through reset the loop reloads on its first step, which restarts the record one edge later.
 
 ## Configuration limits
 
