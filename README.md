@@ -108,7 +108,8 @@ generator sized by each switched capacitor, and amplifier noise is left out. At 
 scale, above the 0.415 that the configuration accepts at 9.95 kHz, the model bench still runs a
 tone to exercise the range flag, which stays low. The logic goes through the kit's stock
 OpenROAD flow on sky130hd at 4 MHz (`scripts/flow.sh`, `doc/flow.png`) with no detailed-route or
-antenna violation.
+antenna violation. With memory B it holds 1345 flip-flops on a die of 391 x 391 um (68,075 um2
+of cells), against 289 x 289 um (35,533 um2) for the resonator alone.
 
 ### Tone and converter
 
@@ -242,7 +243,7 @@ The longest run of each bench, with eight runs sharing the eight cores:
 | tone (800 clocks, logic in d_cosim) | 4 | 445 s | 50 min |
 | agree (its own 800-clock chain and the model, tt) | 1 | 363 s | 50 min |
 | dc (600 clocks), with 8 mismatch samples | 12 | 345 s | 45 min |
-| flow (stock OpenROAD flow, two threads) | 1 | 463 s | 52 min |
+| flow (stock OpenROAD flow, two threads), before memory B | 1 | 463 s | 64 min |
 | ripple (80 us) | 4 | 152 s | 15 min |
 | loop | 4, and 4 more for the planted Miller fault | 77 s | 10 min |
 | settle, chain and int1.toml | 8 | 60 s | 10 min |
@@ -276,6 +277,10 @@ their span (`doc/notes/chain-run-time.md`).
   4 MHz at OUT under 2 mV peak to peak. OUT's 20 pF supplies the converter's kick, and the
   ladder refills it within the track, though more slowly than the six time constants of the
   plan (`doc/notes/clock-feedthrough-out.md`).
+- The logic's top also holds memory B, a ring of 1024 flip-flops that moves on every clock, so
+  a write through cfg_data only replaces the bit fed back into it. cfg_target sends a frame to
+  memory B or to the resonator and holds the other's enable high. STROBE comes from a divider
+  that only reset clears, and cmp_first marks the first sample of each 65536-clock record.
 
 The capacitor sizes, the nominal gains and the predicted amplitude are in
 `python/duntone/design.py`. `doc/design_review.rst` keeps the faults found in the plan and what
@@ -294,7 +299,8 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | rcout | circuits/rcout.spice | V2 OUT VSS (MID inside) |
 | dcgen | circuits/dcgen.spice | VDDA VSS DCBIT VREFP VREFN VDC |
 | chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
-| resonator | rtl/resonator.sv, rtl/resonator_cosim.sv, rtl/resonator_logic.spice | d_cosim: VDDD VSS CKL RST BIT; ports and frame in doc/logic.md |
+| logic | rtl/resonator.sv, rtl/duntone_logic.sv | CKL RST cfg_data cfg_enable cfg_target CMP BIT DCBIT STROBE cmp_out cmp_first overload out_of_range; ports and frames in doc/logic.md |
+| logic in d_cosim | rtl/resonator_cosim.sv with rtl/resonator_logic.spice, rtl/duntone_logic_cosim.sv with rtl/duntone_logic.spice | VDDD VSS CKL RST BIT for the chain benches, and every port |
 
 ## Running it
 
@@ -317,7 +323,7 @@ layout, runs the tests, runs `signoff run` on each configuration in `signoff/` a
 
 | target | what it does |
 |---|---|
-| make build | the Verilator model for d_cosim (build/cosim), the kit buffer with junction areas (build/kit) and int1's layout |
+| make build | the Verilator models for d_cosim (build/cosim, build/cosim_logic), the kit buffer with junction areas (build/kit) and int1's layout |
 | make layout | int1's GDS (build/layout) and its netlist without wire loads for LVS (build/lvs) |
 | make test | pytest: the integer model, the measurements and the design's nominal figures |
 | make tone | the tone bench at one corner (CORNER=tt by default) and its plot |
