@@ -8,7 +8,7 @@ import numpy as np
 from duntone import design, records
 
 LEVELS = (0.5, 0.7, 0.9, 1.1, 1.3)
-SEARCH_CYCLES = 16
+SEARCH_CYCLES = 12
 TEST_OVERDRIVES = (0.3e-3, -0.3e-3, 0.3e-3, -0.4, 0.3e-3, 0.4, -0.3e-3, -0.3e-3, 0.3e-3)
 DECISION_LIMIT = 100e-9
 STROBE_WINDOW = (1e-9, 20e-9)  # STROBE after the converter's sample
@@ -90,14 +90,15 @@ def level_figures(data, level, vdd):
     hysteresis = max(abs(test[after] - test[before]) for after, before in HYSTERESIS_PAIRS) * 2
 
     # KICKS
-    # AIN against its copy without the comparator at the converter's next sample, and VDC
-    # against its source when the comparator next samples it
+    # AIN against its copy without the comparator at the converter's next sample, and the change
+    # of VDC from one sample of the comparator to the next. VDC's settled offset is its last
+    # offset carried on by its drift over the source's R C.
     following = samples[SEARCH_CYCLES + 1:cycles + 1]
     ain_error = np.interp(following, time, data["v(ain)"] - data["v(ainref)"])
     ain_kick = np.abs(ain_error).max()
     ain_decision = max(abs(ain_error[first] - ain_error[second]) for first, second in OPPOSITE_PAIRS)
     vdc_error = np.interp(strobes[SEARCH_CYCLES:], time, data["v(vdc)"] - data["v(vdc_source)"])
-    vdc_kick = np.abs(vdc_error).max()
+    vdc_kick = np.abs(np.diff(vdc_error)).max()
     vdc_drift = (vdc_error[-1] - vdc_error[0]) / (vdc_error.size - 1)
 
     # CURRENT
@@ -114,7 +115,7 @@ def level_figures(data, level, vdd):
         "ain_kick_mv": ain_kick * 1e3,
         "ain_kick_decision_mv": ain_decision * 1e3,
         "vdc_kick_mv": vdc_kick * 1e3,
-        "vdc_settled_mv": vdc_drift * LADDER_CYCLES * 1e3,
+        "vdc_settled_mv": (vdc_error[-1] + vdc_drift * LADDER_CYCLES) * 1e3,
         "current_ua": current * 1e6,
         "strobe_ns": lags.max() * 1e9,
     }

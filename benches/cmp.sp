@@ -13,19 +13,20 @@ option numdgt=9
 * One run a level: the trip search and the test pattern about it
 foreach level 0.5 0.7 0.9 1.1 1.3
   alter vbase dc = $level
-  tran 0.5n 26.8u 0 20n
-  wrdata cmp_$level.txt v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track) v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
+  tran 0.5n 22.8u 0 20n
+  wrdata cmp_{$level}.txt v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track) v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
   destroy all
 end
 
 * SAMPLED NOISE
 * Tracking at the middle level, the noise that each pair of islands holds when the switches open
 alter vbase dc = 0.9
+save all
 op
-noise v(xcmp.a,xcmp.c) vcm dec 10 1 1e11
+noise v(xcmp.a,xcmp.c) vbase dec 10 1 1e11
 print onoise_total > cmp_noise_ac.txt
 destroy all
-noise v(xcmp.b,xcmp.d) vcm dec 10 1 1e11
+noise v(xcmp.b,xcmp.d) vbase dec 10 1 1e11
 print onoise_total > cmp_noise_bd.txt
 .endc
 .end

@@ -33,20 +33,20 @@ xstrobe strobe_in 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
 cwstrobe strobe 0 20f
 
 * TRIP SEARCH
-* est is the AIN at which the comparator trips. After each of the first 16 decisions it moves
-* against CMP by a step that shrinks by 0.6 a decision, from 16 mV, so it reaches 40 mV either
-* way and ends within some 20 uV of the trip point. The test pattern then steps AIN about est.
-vbase base 0 0.9
+* est is the AIN at which the comparator trips. After each of the first 12 decisions it moves
+* against CMP by a step that shrinks by 0.55 a decision, from 16 mV, so it reaches 35 mV either
+* way and ends within some 30 uV of the trip point. The test pattern then steps AIN about est.
+vbase base 0 dc 0.9 ac 1
 rest est base 1e12
 cest est 0 1p
-vamp amp 0 pwl(0 0 1.7895u 0 1.7905u 0.016 1.8395u 0.016 1.8405u 0 2.7895u 0 2.7905u 0.0096 2.8395u 0.0096 2.8405u 0 3.7895u 0 3.7905u 0.00576 3.8395u 0.00576 3.8405u 0 4.7895u 0 4.7905u 0.003456 4.8395u 0.003456 4.8405u 0 5.7895u 0 5.7905u 0.0020736 5.8395u 0.0020736 5.8405u 0 6.7895u 0 6.7905u 0.00124416 6.8395u 0.00124416 6.8405u 0 7.7895u 0 7.7905u 0.000746496 7.8395u 0.000746496 7.8405u 0 8.7895u 0 8.7905u 0.000447898 8.8395u 0.000447898 8.8405u 0 9.7895u 0 9.7905u 0.000268739 9.8395u 0.000268739 9.8405u 0 10.7895u 0 10.7905u 0.000161243 10.8395u 0.000161243 10.8405u 0 11.7895u 0 11.7905u 9.67459e-05 11.8395u 9.67459e-05 11.8405u 0 12.7895u 0 12.7905u 5.80475e-05 12.8395u 5.80475e-05 12.8405u 0 13.7895u 0 13.7905u 3.48285e-05 13.8395u 3.48285e-05 13.8405u 0 14.7895u 0 14.7905u 2.08971e-05 14.8395u 2.08971e-05 14.8405u 0 15.7895u 0 15.7905u 1.25383e-05 15.8395u 1.25383e-05 15.8405u 0 16.7895u 0 16.7905u 7.52296e-06 16.8395u 7.52296e-06 16.8405u 0)
+vamp amp 0 pwl(0 0 1.7895u 0 1.7905u 0.016 1.8395u 0.016 1.8405u 0 2.7895u 0 2.7905u 0.0088 2.8395u 0.0088 2.8405u 0 3.7895u 0 3.7905u 0.00484 3.8395u 0.00484 3.8405u 0 4.7895u 0 4.7905u 0.002662 4.8395u 0.002662 4.8405u 0 5.7895u 0 5.7905u 0.0014641 5.8395u 0.0014641 5.8405u 0 6.7895u 0 6.7905u 0.000805255 6.8395u 0.000805255 6.8405u 0 7.7895u 0 7.7905u 0.00044289 7.8395u 0.00044289 7.8405u 0 8.7895u 0 8.7905u 0.00024359 8.8395u 0.00024359 8.8405u 0 9.7895u 0 9.7905u 0.000133974 9.8395u 0.000133974 9.8405u 0 10.7895u 0 10.7905u 7.36859e-05 10.8395u 7.36859e-05 10.8405u 0 11.7895u 0 11.7905u 4.05272e-05 11.8395u 4.05272e-05 11.8405u 0 12.7895u 0 12.7905u 2.229e-05 12.8395u 2.229e-05 12.8405u 0)
 best 0 est i=2e-5*v(amp)*(1 - 2*u(v(cmp) - {vdd/2}))
 
 * TEST PATTERN
 * +0.3 mV, -0.3 mV, +0.3 mV, -0.4 V, +0.3 mV, +0.4 V, -0.3 mV, -0.3 mV, +0.3 mV about the trip
-* point, one a sample from the 17th. AIN is held within 0.05 to 1.5 V, so the opposite
+* point, one a sample from the 13th. AIN is held within 0.05 to 1.5 V, so the opposite
 * overdrive is 0.2 V at the 1.3 V level.
-vtest test 0 pwl(0 0 16.8895u 0 16.8915u 0.0003 17.8895u 0.0003 17.8915u -0.0003 18.8895u -0.0003 18.8915u 0.0003 19.8895u 0.0003 19.8915u -0.4 20.8895u -0.4 20.8915u 0.0003 21.8895u 0.0003 21.8915u 0.4 22.8895u 0.4 22.8915u -0.0003 23.8895u -0.0003 23.8915u -0.0003 24.8895u -0.0003 24.8915u 0.0003)
+vtest test 0 pwl(0 0 12.8895u 0 12.8915u 0.0003 13.8895u 0.0003 13.8915u -0.0003 14.8895u -0.0003 14.8915u 0.0003 15.8895u 0.0003 15.8915u -0.4 16.8895u -0.4 16.8915u 0.0003 17.8895u 0.0003 17.8915u 0.4 18.8895u 0.4 18.8915u -0.0003 19.8895u -0.0003 19.8915u -0.0003 20.8895u -0.0003 20.8915u 0.0003)
 bain ain_source 0 v=max(0.05, min(1.5, v(est) + v(test)))
 
 * AIN
@@ -72,4 +72,6 @@ cwcmp cmp 0 20f
 
 .save v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track)
 .save v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
-.options reltol=1e-4
+* At reltol 1e-4 the islands' difference scattered by 1 to 2 mV from one decision to the next
+* with the time steps, several times the 0.15 mV that a test decision gives them.
+.options reltol=1e-5

@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.8
 STEP = 2e-9
-STOP = 26.8e-6
+STOP = 22.8e-6
 FIRST = 1.69e-6
-CYCLES = 27
-SEARCH = 16
+CYCLES = 23
+SEARCH = 12
 TEST = (1, 0, 1, 0, 1, 1, 0, 0, 1)
 LEVELS = (0.5, 0.7, 0.9, 1.1, 1.3)
 NAMES = ("time", "v(ain)", "v(ainref)", "v(vdc)", "v(vdc_source)", "v(est)", "v(strobe)", "v(cmp)",
@@ -107,9 +107,9 @@ def noise(folder, ac=3e-4, bd=4e-4):
         (Path(folder) / f"cmp_noise_{name}.txt").write_text(f"onoise_total = {value:.6e}\n")
 
 
-def bench(folder, **per_level):
+def bench(folder, per_level=None):
     for level in LEVELS:
-        record(folder, level, **per_level.get(level, {}))
+        record(folder, level, **(per_level or {}).get(level, {}))
     noise(folder)
 
 
@@ -138,7 +138,7 @@ def test_clean_run(tmp_path):
 
 
 def test_trip_points(tmp_path):
-    bench(tmp_path, **{0.5: {"trip_mv": -1.0}, 0.9: {"trip_mv": 2.0}, 1.3: {"trip_mv": 3.5}})
+    bench(tmp_path, {0.5: {"trip_mv": -1.0}, 0.9: {"trip_mv": 2.0}, 1.3: {"trip_mv": 3.5}})
     result = figures(tmp_path)
     assert result["offset_mv"] == pytest.approx(2.0, abs=1e-4)
     assert result["trip_0v5_mv"] == pytest.approx(-1.0, abs=1e-4)
@@ -146,48 +146,48 @@ def test_trip_points(tmp_path):
 
 
 def test_negative_offset_reads_as_its_size(tmp_path):
-    bench(tmp_path, **{0.9: {"trip_mv": -4.0}})
+    bench(tmp_path, {0.9: {"trip_mv": -4.0}})
     assert figures(tmp_path)["offset_mv"] == pytest.approx(4.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, second", [(30e-9, 18e-9), (18e-9, 30e-9)])
 def test_slowest_decision_in_both_orders(tmp_path, first, second):
-    bench(tmp_path, **{0.5: {"delays": {1: first}}, 1.3: {"delays": {3: second}}})
+    bench(tmp_path, {0.5: {"delays": {1: first}}, 1.3: {"delays": {3: second}}})
     assert figures(tmp_path)["decision_ns"] == pytest.approx(30, abs=0.01)
 
 
 def test_wrong_decision_is_counted(tmp_path):
-    bench(tmp_path, **{0.7: {"wrong": (4,)}, 1.1: {"wrong": (1, 6)}})
+    bench(tmp_path, {0.7: {"wrong": (4,)}, 1.1: {"wrong": (1, 6)}})
     assert figures(tmp_path)["wrong_decisions"] == 3
 
 
 def test_late_decision_is_counted(tmp_path):
-    bench(tmp_path, **{0.9: {"delays": {2: 120e-9}}})
+    bench(tmp_path, {0.9: {"delays": {2: 120e-9}}})
     result = figures(tmp_path)
     assert result["wrong_decisions"] == 1
 
 
 @pytest.mark.parametrize("after_low, after_high", [(0.1, 0.04), (0.04, 0.1)])
 def test_hysteresis_in_both_orders(tmp_path, after_low, after_high):
-    bench(tmp_path, **{0.9: {"spread_mv": {4: after_low, 6: after_high}}})
+    bench(tmp_path, {0.9: {"spread_mv": {4: after_low, 6: after_high}}})
     assert figures(tmp_path)["hysteresis_mv"] == pytest.approx(0.2, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, second", [(0.03, -0.08), (-0.08, 0.03)])
 def test_ain_kick_in_both_orders(tmp_path, first, second):
-    bench(tmp_path, **{0.5: {"ain_kicks": {2: first}}, 1.1: {"ain_kicks": {7: second}}})
+    bench(tmp_path, {0.5: {"ain_kicks": {2: first}}, 1.1: {"ain_kicks": {7: second}}})
     assert figures(tmp_path)["ain_kick_mv"] == pytest.approx(0.08, abs=1e-5)
 
 
 @pytest.mark.parametrize("first, second", [(0.02, -0.15), (-0.15, 0.02)])
 def test_vdc_kick_in_both_orders(tmp_path, first, second):
-    bench(tmp_path, **{0.7: {"vdc_kicks": {0: first}}, 0.9: {"vdc_kicks": {5: second}}})
+    bench(tmp_path, {0.7: {"vdc_kicks": {0: first}}, 0.9: {"vdc_kicks": {5: second}}})
     assert figures(tmp_path)["vdc_kick_mv"] == pytest.approx(0.15, abs=1e-5)
 
 
 @pytest.mark.parametrize("first, second", [(25.0, 40.0), (40.0, 25.0)])
 def test_current_in_both_orders(tmp_path, first, second):
-    bench(tmp_path, **{0.5: {"current_ua": first}, 1.3: {"current_ua": second}})
+    bench(tmp_path, {0.5: {"current_ua": first}, 1.3: {"current_ua": second}})
     assert figures(tmp_path)["current_ua"] == pytest.approx(40, abs=0.01)
 
 
@@ -206,7 +206,7 @@ def test_missing_level_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    bench(tmp_path, **{0.7: {"drop": ("v(xcmp.latch)",)}})
+    bench(tmp_path, {0.7: {"drop": ("v(xcmp.latch)",)}})
     with pytest.raises(RuntimeError, match="no v\\(xcmp.latch\\)"):
         figures(tmp_path)
 
@@ -225,19 +225,19 @@ def test_short_record_fails(tmp_path):
     bench(tmp_path)
     path = tmp_path / "cmp_1.3.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:9000]) + "\n")
+    path.write_text("\n".join(lines[:7000]) + "\n")
     with pytest.raises(RuntimeError, match="decisions"):
         figures(tmp_path)
 
 
 def test_strobe_before_sample_fails(tmp_path):
-    bench(tmp_path, **{0.9: {"strobe_lag": -3e-9}})
+    bench(tmp_path, {0.9: {"strobe_lag": -3e-9}})
     with pytest.raises(RuntimeError, match="STROBE"):
         figures(tmp_path)
 
 
 def test_search_without_trip_fails(tmp_path):
-    bench(tmp_path, **{0.5: {"search": [1] * SEARCH}})
+    bench(tmp_path, {0.5: {"search": [1] * SEARCH}})
     with pytest.raises(RuntimeError, match="no trip point"):
         figures(tmp_path)
 
@@ -257,7 +257,7 @@ def test_unparsed_noise_fails(tmp_path):
 
 
 def test_decision_dependent_kick(tmp_path):
-    bench(tmp_path, **{0.9: {"ain_kicks": {1: 0.04}}})
+    bench(tmp_path, {0.9: {"ain_kicks": {1: 0.04}}})
     result = figures(tmp_path)
     assert result["ain_kick_decision_mv"] == pytest.approx(0.04, abs=1e-5)
     assert result["ain_kick_mv"] == pytest.approx(0.04, abs=1e-5)

@@ -1,0 +1,103 @@
+# Comparator
+
+cmp decides whether VCM + (AIN - VCM)/2 stands above VDC, once at each STROBE. Each side has two
+equal capacitor islands. A tracks AIN and B tracks VCM, while C and D both track VDC, each
+through a `bswr` switch whose boost is lifted from VCM. At STROBE the switches open and a second
+`bswr` on each side joins its two islands, so the P side holds VCM + (AIN - VCM)/2 and the N side
+holds VDC. The bottom plates of all four islands sit on one node, step, which is held at VSS while
+the inputs track and is then lifted through a small capacitor, so that both sides rise alike into
+the common mode of the NMOS pair of a StrongARM latch. The latch fires, an SR latch holds its
+decision until the next STROBE, and CMP is high when the P side is above the N side, that is when
+AIN is above VCM + 2 (VDC - VCM).
+
+The islands float from the end of one track to the start of the next. VDC therefore gets back in
+each cycle what it gave, and AIN gives only the change between samples and half of A's distance
+from VCM. No boost capacitor takes its charge from AIN or VDC.
+
+| port | direction | use |
+|---|---|---|
+| VDDA, VSS | supply | 1.62 to 1.98 V |
+| IB3 | input | 10 uA sunk, from a PMOS output of the bias block |
+| VCM | input | B's level, and the boost reference of all six switches |
+| AIN | input | the signal, sampled at STROBE's rising edge |
+| VDC | input | the DC generator's level |
+| STROBE | input | fclk/4 from the logic, a few ns after the converter's sample, high for about 250 ns |
+| CMP | output | full-swing logic level at VDDA, valid from about 10 ns after STROBE to the next STROBE |
+
+## Timing
+
+Three delay stages of about 1 to 4 ns each make the internal phases from STROBE:
+
+| phase | rises | falls |
+|---|---|---|
+| trk (input switches, step clamp) | falls with STROBE | two delays after STROBE falls |
+| join | one delay after STROBE | one delay after STROBE falls |
+| step drive | two delays after STROBE | with STROBE |
+| latch | three delays after STROBE | with STROBE |
+
+The join is complete before step rises, because a joined node at up to 1.1 V keeps the join
+switch well on, and the latch fires only after both. On the way back the latch resets and step
+falls before the islands part and reconnect to their inputs.
+
+## Design equations
+
+Ratio. With equal islands of capacitance C (unit plus wiring, switches and gates), joining gives
+
+    V_P = VCM + (AIN - VCM) * C_A / (C_A + C_B) = VCM + (AIN - VCM) / 2
+
+The unit MIM has a mismatch of 0.4 % (sigma), so the ratio is 1/2 within 0.14 % and the trip
+point at AIN = 0.5 or 1.3 V moves by 1.1 mV (sigma), referred to AIN. The offset row is taken at
+0.9 V, where the ratio does not enter.
+
+Common mode after the step. The step node carries the four islands in series with their own
+parasitics p (about 10 to 25 fF each) and its wire, 45 to 90 fF in all, and is driven by the
+20 fF of xcx:
+
+    dS = VDDA * C_X / (C_X + C_S),   lift = dS * C / (C + p)
+
+which gives 0.27 to 0.5 V of lift at 1.62 V. The islands also fall by the charge that their
+switches leave on opening. An offset between the sides comes only from the two sides' shares of
+the step, (1 - k) times their parasitic mismatch, against some 5 mV of input if a 0.3 V lift
+were taken through a separate coupling capacitor on each island.
+
+Charge from the inputs. A takes (C + p)(AIN - VCM)/2 from AIN in each cycle, 22 fC at
+AIN = 1.3 V. That is 1.1 mV on OUT's 20 pF when A reconnects, about 260 ns after STROBE, and it
+decays with 1.8 kohm and 20 pF (36 ns) long before the converter's next sample. As a mean current
+it is a load of 1/(fs (C + p)/2), about 18 Mohm to VCM, which leaves 40 uV across the 1.8 kohm
+of the testbench at the ends of the range (111 uV across rcout's 5 kohm), the same at every
+sample and linear in AIN. C and D return to VDC with their own charge, so VDC sees only what the
+latch's kickback leaves on them when they reconnect.
+
+Latch time constant. The regenerating pair (xm3 to xm6) sees about 10 fF on each output, which
+gives tau = C/(gm_n + gm_p) near 0.1 ns at tt. The decision is set by the integration of the
+input pair on dp and dn from the 40 uA tail, a few ns, and the slowest decision comes at ss_cold.
+
+Noise. Each island holds kT/C of the switch's noise, 193 uV for 110 fF at 300 K. V_P - V_N is
+half the sum of (A - C) and (B - D), and AIN enters at half gain, so the sampled noise referred
+to AIN is sqrt(n_AC^2 + n_BD^2), 386 uV from kT/C. The latch's own noise adds to this and is
+not in the estimate.
+
+Offset. The input pair has 36 um2 a side, 0.65 mV (sigma) from the OTA's 0.5 mV at 60 um2. Its
+gates load the islands when the pair conducts, about 100 fF against 110 fF, which raises the
+island-referred offset by some 1.6 times, and AIN enters at half gain, so the offset is about
+2.1 mV (sigma) at AIN. The gate area is where the product of the pair's mismatch and that loading
+is least for 100 fF islands.
+
+## Testbench
+
+`benches/cmp.sp` drives AIN through 1.8 kohm and 20 pF with the bench's converter on it, VDC
+through 2 Mohm and 20 pF, IB3 as 10 uA with 5 Mohm and 110 fF, and STROBE through the kit's
+`buf_2` from a 200 ohm source, 4 to 5 ns after the converter's sample. CMP drives a second
+`buf_2`. A second AIN network with its own converter and no comparator is the reference for the
+kick.
+
+The trip point is found in the same run. A bench integrator holds the AIN value, and after each
+of the first 16 decisions it steps against CMP by 16 mV times 0.6 to the power of the decision's
+index. It reaches 40 mV either way, and a wrong step near the end is made good by the later ones,
+so it ends within about 20 uV of the trip point. AIN then takes +0.3 mV, -0.3 mV, +0.3 mV, -0.4 V,
++0.3 mV, +0.4 V, -0.3 mV, -0.3 mV and +0.3 mV about that point, one a sample, held within 0.05 to
+1.5 V. The deck runs the five levels one after another, and then a `.noise` at 0.9 V with the
+switches tracking. `benches/cmp_offset.sp` is the same run at 0.9 V alone, for the mismatch
+samples.
+
+## Results
