@@ -56,7 +56,10 @@ def level_figures(data, level, vdd):
     fires = np.array([fires[fires > strobe][0] for strobe in strobes])
 
     # TRIP POINT
+    # Against AIN = VCM + 2 (VDC - VCM) with VDC as the comparator sees it at the first test
     trip = np.interp(samples[SEARCH_CYCLES], time, data["v(est)"])
+    vdc = np.interp(strobes[SEARCH_CYCLES], time, data["v(vdc)"])
+    ideal = design.VCM + 2 * (vdc - design.VCM)
     search = np.interp(strobes[:SEARCH_CYCLES] + DECISION_LIMIT, time, data["v(cmp)"]) > half
     if search.all() or not search.any():
         raise records.MeasurementError(f"level {level_name(level)}: no trip point within the search")
@@ -108,7 +111,7 @@ def level_figures(data, level, vdd):
     current = -np.trapezoid(data["i(vddc)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
     return {
-        "trip_mv": (trip - level) * 1e3,
+        "trip_mv": (trip - ideal) * 1e3,
         "wrong": wrong,
         "decision_ns": max(delays) * 1e9,
         "hysteresis_mv": hysteresis * 1e3,

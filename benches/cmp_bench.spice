@@ -65,6 +65,15 @@ bvdc vdc_source 0 v={vcm} + (v(base) - {vcm})/2
 rvdc vdc_source vdc 2meg
 cvdc vdc 0 20p
 
+* VDC START
+* The first cycles after the operating point move up to 28 fC between VDC and the comparator's
+* islands, 1.4 mV at ss_cold, which the ladder would take some 40 us to return. Until 3.5 us,
+* after the second decision, VDC is also held through 5 kohm, as the DC generator's wait after a
+* new pattern would settle it.
+svdc vdc_source vdc hold 0 hold_switch
+vhold hold 0 pwl(0 1 3.5u 1 3.51u 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=5k roff=1e15
+
 * DEVICE UNDER TEST
 xcmp vddc 0 ib3 vcm ain vdc strobe cmp cmp
 xload cmp 0 0 vddd vddd cmp_load sky130_fd_sc_hd__buf_2   $ the logic's input
