@@ -258,6 +258,7 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | int1 | circuits/int1.spice, layout/int1.tcl | VDDA VSS IB1 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DL V2 V1 |
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
 | rcout | circuits/rcout.spice | V2 OUT VSS (MID inside) |
+| cmp | circuits/cmp.spice | VDDA VSS IB3 VCM AIN VDC STROBE CMP (IB3 not yet in bias) |
 | chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
 | resonator | rtl/resonator.sv, rtl/resonator_cosim.sv, rtl/resonator_logic.spice | d_cosim: VDDD VSS CKL RST BIT; ports and frame in doc/logic.md |
 

@@ -61,12 +61,12 @@ the step, (1 - k) times their parasitic mismatch, against some 5 mV of input if 
 were taken through a separate coupling capacitor on each island.
 
 Charge from the inputs. A takes (C + p)(AIN - VCM)/2 from AIN in each cycle, 22 fC at
-AIN = 1.3 V. That is 1.1 mV on OUT's 20 pF when A reconnects, about 260 ns after STROBE, and it
-decays with 1.8 kohm and 20 pF (36 ns) long before the converter's next sample. As a mean current
-it is a load of 1/(fs (C + p)/2), about 18 Mohm to VCM, which leaves 40 uV across the 1.8 kohm
-of the testbench at the ends of the range (111 uV across rcout's 5 kohm), the same at every
-sample and linear in AIN. C and D return to VDC with their own charge, so VDC sees only what the
-latch's kickback leaves on them when they reconnect.
+AIN = 1.3 V. That is 1.1 mV on OUT's 20 pF when A reconnects, about 260 ns after STROBE. Behind
+1.8 kohm it decays with 36 ns and is gone long before the converter's next sample, 740 ns later.
+rcout's slow mode of about 170 ns would leave 1.1 mV times exp(-740/170), some 14 uV, which the
+testbench does not model. The kick is linear in AIN and the same whatever the decision. C and D return to VDC with their
+own charge, so VDC sees only what the latch's kickback and the switches leave on them when they
+reconnect.
 
 Latch time constant. The regenerating pair (xm3 to xm6) sees about 10 fF on each output, which
 gives tau = C/(gm_n + gm_p) near 0.1 ns at tt. The decision is set by the integration of the
@@ -101,3 +101,60 @@ switches tracking. `benches/cmp_offset.sp` is the same run at 0.9 V alone, for t
 samples.
 
 ## Results
+
+Schematic, `signoff sim signoff/duntone.toml cmp --corner C` at each corner on commit bbc4c9d.
+Every run held the 45 test decisions right. The trip points are AIN-referred against
+VCM + 2 (VDC - VCM), with VDC as the comparator saw it, and include the 0.3 to 0.6 mV by which
+the converter's own switch pulls AIN down in the 3.5 ns between its sample and STROBE.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| wrong_decisions | 0 | 0 | 0 | 0 | 0 |
+| decision_ns | 32.7 | 45.0 | 32.8 | 26.6 | 100 |
+| hysteresis_mv | 0.228 | 0.083 | 0.100 | 0.074 | 0.3 |
+| ain_kick_mv | 0.0001 | 0.0002 | 0.0003 | 0.0024 | 0.05 |
+| ain_kick_decision_mv | 0.0001 | 0.0001 | 0.0001 | 0.0003 | |
+| vdc_kick_mv | 0.0031 | 0.0025 | 0.0084 | 0.0077 | 0.1 |
+| vdc_settled_mv, estimate | 0.17 | 0.15 | -0.47 | -0.44 | |
+| current_ua | 11.40 | 11.17 | 11.43 | 16.06 | 60 |
+| strobe_ns, STROBE after the sample | 3.47 | 3.62 | 3.57 | 3.41 | |
+| trip at 0.5 V, mV | 3.56 | 1.63 | 2.60 | 4.12 | |
+| trip at 0.7 V, mV | 2.10 | 0.50 | 1.46 | 2.31 | |
+| trip at 0.9 V (offset_mv), mV | 1.66 | 0.51 | 1.15 | 1.96 | |
+| trip at 1.1 V, mV | 1.79 | 0.47 | 1.11 | 2.24 | |
+| trip at 1.3 V, mV | 1.57 | -0.07 | 0.43 | 2.49 | |
+| level_err_mv | 1.90 | 1.12 | 1.45 | 2.16 | |
+| noise_uv, estimate | 326 | 248 | 353 | 405 | |
+| wall time of the run | 4 min 34 s | 4 min 31 s | 4 min 15 s | 4 min 12 s | |
+
+Expected against simulated:
+
+| quantity | expected | simulated |
+|---|---|---|
+| ratio, trip shift at 0.5 and 1.3 V from the one at 0.9 V | 1.1 mV (sigma, mismatch only) | 1.9 mV at 0.5 V at tt, nominal |
+| common mode before the latch fires, above VDC | 0.27 to 0.5 V of lift, less 20 to 40 mV | 0.22 V at tt (0.9 V), 0.21 V at ss_cold (0.5 V) |
+| AIN kick at the next sample | none behind 1.8 kohm and 20 pF | 0.1 to 2.4 uV |
+| decision time | a few ns | 27 to 45 ns |
+| sampled noise, AIN-referred | 386 uV at 300 K | 326 uV at tt |
+
+The ratio holds at 0.7 to 1.3 V, but the trip at 0.5 V stands some 2 mV above the others at
+every corner. At 0.5 V, A and B are 0.4 V apart when the islands are sampled, and the gate
+capacitance of the input devices, held off with x at VDDA, depends on the gate voltage, so the
+two islands are no longer equal. The lift is smaller than expected because the input devices'
+gates and the switches add more to each island than the 10 to 25 fF assumed. The decision is
+slower than the latch's time constant suggests because the islands follow the pair's sources
+down as the pair turns on, from 1.12 to 0.66 V within 6 ns at 0.9 V and tt, so the pair
+integrates with little overdrive. The noise is lower than expected because the islands are larger than the unit alone.
+
+vdc_settled_mv is VDC's offset at the last test decision carried on by its drift over the
+ladder's 40 us. At 125 C it reads -0.44 to -0.47 mV, which the DC generator's level budget of
+0.8 mV must carry. At tt and ss_cold the drift is still the release of the bench's start-up hold,
+so those figures are not a settled value.
+
+## IB3 and the bias block
+
+cmp sinks 10 uA at IB3 into a 4/1 NMOS diode, as the OTAs take IB1 and IB2. The bias block must
+add a fourth PMOS output on pgate, 96/4 as xmp2 (10 uA from the bench's 10 uA IREF), its drain to
+a new port IB3, and a wire load of about 50 fF as Cwib1 and Cwib2. Its budget of IB/IREF within
+5 % then covers IB3 too. The testbench stands in for it with 10 uA, 5 Mohm and 110 fF from the
+comparator's supply.
