@@ -75,15 +75,15 @@ xjn VDDA VSS join VCM C D bswr
 * the switches' charge and the pair's gates land alike on both sides. All four bottom plates sit
 * on step, so an island follows the step by its capacitor against its few fF of wiring, switches
 * and gates, and the two sides' shares differ by a fraction of a percent of the step.
-xca A step sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92   $ one unit, offset and kT/C against the charge that A takes from AIN a cycle
-xcb B step sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcc C step sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcd D step sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xca A step sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ about 200 fF, so the pair's gates can be large enough for the offset
+xcb B step sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcc C step sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcd D step sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * STEP
 * step is held at VSS while the inputs track and floats from STROBE on. Its driver then lifts it
 * through xcx by 0.2 to 0.3 VDDA, which brings the islands into the pair's common mode.
-xcx step stepdrive sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ about 20 fF against 45 to 90 fF of islands in series, gates and wire
+xcx step stepdrive sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ about 38 fF, scaled with the islands
 xmclamp step trk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds step at VSS while the inputs track
 
 * BIAS
@@ -95,10 +95,10 @@ xmt tail IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 * Each side's input device is split over its two islands, so that A and B (and C and D) carry the
 * same gate.
 xm0 x latch tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ fires the latch
-xm1a dp A x VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 36 um2 a side, where its gate capacitance matches the islands' and the offset is least
-xm1b dp B x VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2a dn C x VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2b dn D x VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1a dp A x VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 72 um2 a side, where its gate capacitance matches the islands' and the offset is least
+xm1b dp B x VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2a dn C x VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2b dn D x VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm3 outn outp dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ regeneration, after the pair's gain
 xm4 outp outn dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 outn outp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
