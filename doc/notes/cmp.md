@@ -41,17 +41,18 @@ falls before the islands part and reconnect to their inputs.
 
 ## Design equations
 
-Ratio. With equal islands of capacitance C (unit plus wiring, switches and gates), joining gives
+Ratio. With equal islands of capacitance C (MIM plus wiring, switches and gates), joining gives
 
     V_P = VCM + (AIN - VCM) * C_A / (C_A + C_B) = VCM + (AIN - VCM) / 2
 
-The unit MIM has a mismatch of 0.4 % (sigma), so the ratio is 1/2 within 0.14 % and the trip
-point at AIN = 0.5 or 1.3 V moves by 1.1 mV (sigma), referred to AIN. The offset row is taken at
+Each island's MIM (9.8 by 9.8 um, about 200 fF) has a mismatch of 0.29 % (sigma), so the ratio
+is 1/2 within 0.10 % and the trip point at AIN = 0.5 or 1.3 V moves by 0.8 mV (sigma), referred
+to AIN. The offset row is taken at
 0.9 V, where the ratio does not enter.
 
 Common mode after the step. The step node carries the four islands in series with their own
-parasitics p (about 10 to 25 fF each) and its wire, 45 to 90 fF in all, and is driven by the
-20 fF of xcx:
+parasitics p (about 20 to 50 fF each) and its wire, 90 to 180 fF in all, and is driven by the
+38 fF of xcx:
 
     dS = VDDA * C_X / (C_X + C_S),   lift = dS * C / (C + p)
 
@@ -60,10 +61,10 @@ switches leave on opening. An offset between the sides comes only from the two s
 the step, (1 - k) times their parasitic mismatch, against some 5 mV of input if a 0.3 V lift
 were taken through a separate coupling capacitor on each island.
 
-Charge from the inputs. A takes (C + p)(AIN - VCM)/2 from AIN in each cycle, 22 fC at
-AIN = 1.3 V. That is 1.1 mV on OUT's 20 pF when A reconnects, about 260 ns after STROBE. Behind
+Charge from the inputs. A takes (C + p)(AIN - VCM)/2 from AIN in each cycle, 45 fC at
+AIN = 1.3 V. That is 2.2 mV on OUT's 20 pF when A reconnects, about 260 ns after STROBE. Behind
 1.8 kohm it decays with 36 ns and is gone long before the converter's next sample, 740 ns later.
-rcout's slow mode of about 170 ns would leave 1.1 mV times exp(-740/170), some 14 uV, which the
+rcout's slow mode of about 170 ns would leave 2.2 mV times exp(-740/170), some 28 uV, which the
 testbench does not model. The kick is linear in AIN and the same whatever the decision. C and D return to VDC with their
 own charge, so VDC sees only what the latch's kickback and the switches leave on them when they
 reconnect.
@@ -72,16 +73,16 @@ Latch time constant. The regenerating pair (xm3 to xm6) sees about 10 fF on each
 gives tau = C/(gm_n + gm_p) near 0.1 ns at tt. The decision is set by the integration of the
 input pair on dp and dn from the 40 uA tail, a few ns, and the slowest decision comes at ss_cold.
 
-Noise. Each island holds kT/C of the switch's noise, 193 uV for 110 fF at 300 K. V_P - V_N is
+Noise. Each island holds kT/C of the switch's noise, 136 uV for 225 fF at 300 K. V_P - V_N is
 half the sum of (A - C) and (B - D), and AIN enters at half gain, so the sampled noise referred
-to AIN is sqrt(n_AC^2 + n_BD^2), 386 uV from kT/C. The latch's own noise adds to this and is
+to AIN is sqrt(n_AC^2 + n_BD^2), 271 uV from kT/C. The latch's own noise adds to this and is
 not in the estimate.
 
-Offset. The input pair has 36 um2 a side, 0.65 mV (sigma) from the OTA's 0.5 mV at 60 um2. Its
-gates load the islands when the pair conducts, about 100 fF against 110 fF, which raises the
-island-referred offset by some 1.6 times, and AIN enters at half gain, so the offset is about
-2.1 mV (sigma) at AIN. The gate area is where the product of the pair's mismatch and that loading
-is least for 100 fF islands.
+Offset. The input pair has 72 um2 a side, 0.46 mV (sigma) from the OTA's 0.5 mV at 60 um2. Its
+gates load the islands when the pair conducts, about 200 fF against 200 fF, which doubles the
+island-referred offset, and AIN enters at half gain, so the offset is about 1.8 mV (sigma) at
+AIN. The gate area is where the product of the pair's mismatch and that loading is least for the
+islands' size, so the offset falls only as the islands grow.
 
 ## Testbench
 
@@ -102,54 +103,62 @@ samples.
 
 ## Results
 
-Schematic, `signoff sim signoff/duntone.toml cmp --corner C` at each corner on commit bbc4c9d.
-Every run held the 45 test decisions right. The trip points are AIN-referred against
-VCM + 2 (VDC - VCM), with VDC as the comparator saw it, and include the 0.3 to 0.6 mV by which
-the converter's own switch pulls AIN down in the 3.5 ns between its sample and STROBE.
+Schematic, `signoff sim signoff/duntone.toml cmp --corner C` at each corner on commit da8d5d3,
+and `signoff sim signoff/duntone.toml cmp_offset --corner tt` for the eight mismatch samples with
+the same circuit. Every corner held all 45 test decisions right. The trip points are referred to
+AIN against VCM + 2 (VDC - VCM), with VDC as the comparator saw it. They include the 0.03 to
+0.6 mV by which the converter's own switch pulls AIN down in the 3.5 ns between its sample and
+STROBE.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | wrong_decisions | 0 | 0 | 0 | 0 | 0 |
-| decision_ns | 32.7 | 45.0 | 32.8 | 26.6 | 100 |
-| hysteresis_mv | 0.228 | 0.083 | 0.100 | 0.074 | 0.3 |
-| ain_kick_mv | 0.0001 | 0.0002 | 0.0003 | 0.0024 | 0.05 |
-| ain_kick_decision_mv | 0.0001 | 0.0001 | 0.0001 | 0.0003 | |
-| vdc_kick_mv | 0.0031 | 0.0025 | 0.0084 | 0.0077 | 0.1 |
-| vdc_settled_mv, estimate | 0.17 | 0.15 | -0.47 | -0.44 | |
-| current_ua | 11.40 | 11.17 | 11.43 | 16.06 | 60 |
+| decision_ns | 34.8 | 45.6 | 36.4 | 28.7 | 100 |
+| hysteresis_mv | 0.115 | 0.085 | 0.080 | 0.066 | 0.3 |
+| ain_kick_mv | 0.0001 | 0.0011 | 0.0003 | 0.0033 | 0.05 |
+| ain_kick_decision_mv | 0.0001 | 0.0002 | 0.0002 | 0.0004 | |
+| vdc_kick_mv | 0.0029 | 0.0024 | 0.0084 | 0.0076 | 0.1 |
+| vdc_settled_mv, estimate | 0.17 | 0.14 | -0.47 | -0.43 | |
+| current_ua | 11.57 | 11.36 | 11.64 | 16.09 | 60 |
 | strobe_ns, STROBE after the sample | 3.47 | 3.62 | 3.57 | 3.41 | |
-| trip at 0.5 V, mV | 3.56 | 1.63 | 2.60 | 4.12 | |
-| trip at 0.7 V, mV | 2.10 | 0.50 | 1.46 | 2.31 | |
-| trip at 0.9 V (offset_mv), mV | 1.66 | 0.51 | 1.15 | 1.96 | |
-| trip at 1.1 V, mV | 1.79 | 0.47 | 1.11 | 2.24 | |
-| trip at 1.3 V, mV | 1.57 | -0.07 | 0.43 | 2.49 | |
-| level_err_mv | 1.90 | 1.12 | 1.45 | 2.16 | |
-| noise_uv, estimate | 326 | 248 | 353 | 405 | |
-| wall time of the run | 4 min 34 s | 4 min 31 s | 4 min 15 s | 4 min 12 s | |
+| trip at 0.5 V, mV | 3.49 | 2.23 | 2.72 | 3.73 | |
+| trip at 0.7 V, mV | 1.66 | 0.73 | 1.22 | 1.76 | |
+| trip at 0.9 V (offset_mv), mV | 1.22 | 0.38 | 0.89 | 1.33 | |
+| trip at 1.1 V, mV | 1.52 | 0.66 | 1.04 | 1.74 | |
+| trip at 1.3 V, mV | 2.24 | 1.43 | 1.48 | 2.53 | |
+| level_err_mv | 2.27 | 1.85 | 1.84 | 2.41 | |
+| noise_uv, estimate | 241 | 185 | 261 | 300 | |
+| wall time of the run | 3 min 44 s | 3 min 59 s | 4 min 10 s | 4 min 12 s | |
+
+Over the eight mismatch samples at tt the trip at 0.9 V reads -3.05 to +3.37 mV (sigma 2.0 mV),
+against 5 mV. The eight samples took 3 min 50 s on two cores.
 
 Expected against simulated:
 
 | quantity | expected | simulated |
 |---|---|---|
-| ratio, trip shift at 0.5 and 1.3 V from the one at 0.9 V | 1.1 mV (sigma, mismatch only) | 1.9 mV at 0.5 V at tt, nominal |
-| common mode before the latch fires, above VDC | 0.27 to 0.5 V of lift, less 20 to 40 mV | 0.22 V at tt (0.9 V), 0.21 V at ss_cold (0.5 V) |
-| AIN kick at the next sample | none behind 1.8 kohm and 20 pF | 0.1 to 2.4 uV |
-| decision time | a few ns | 27 to 45 ns |
-| sampled noise, AIN-referred | 386 uV at 300 K | 326 uV at tt |
+| ratio, trip shift at 0.5 and 1.3 V from the one at 0.9 V | 0.8 mV (sigma, mismatch only) | 1.0 to 2.4 mV, nominal, at every corner |
+| common mode before the latch fires, above VDC | 0.27 to 0.5 V of lift, less 20 to 40 mV | 0.23 V at tt (0.9 V), 0.22 V at ss_cold (0.5 V) |
+| AIN kick at the next sample | none behind 1.8 kohm and 20 pF | 0.1 to 3.3 uV |
+| decision time | a few ns | 29 to 46 ns |
+| sampled noise, AIN-referred | 271 uV at 300 K | 241 uV at tt |
+| offset over the mismatch samples | 1.8 mV (sigma) | 2.0 mV (sigma) |
 
-The ratio holds at 0.7 to 1.3 V, but the trip at 0.5 V stands some 2 mV above the others at
-every corner. At 0.5 V, A and B are 0.4 V apart when the islands are sampled, and the gate
-capacitance of the input devices, held off with x at VDDA, depends on the gate voltage, so the
-two islands are no longer equal. The lift is smaller than expected because the input devices'
-gates and the switches add more to each island than the 10 to 25 fF assumed. The decision is
-slower than the latch's time constant suggests because the islands follow the pair's sources
-down as the pair turns on, from 1.12 to 0.66 V within 6 ns at 0.9 V and tt, so the pair
-integrates with little overdrive. The noise is lower than expected because the islands are larger than the unit alone.
+The trip stands 1.0 to 2.4 mV higher at 0.5 and 1.3 V than at 0.9 V at every corner, a bow
+that the digitiser reads as distortion of the same size. At the ends A and B are 0.4 V apart
+when they are sampled, and the gate capacitance of the input devices, held off with x at VDDA,
+depends on the gate voltage, so the two islands are no longer equal. The lift is smaller than
+expected because the input devices' gates and the switches add more to each island than
+assumed. The decision is slower than the latch's time constant suggests because the islands
+follow the pair's sources down as the pair turns on, from 1.13 to 0.65 V within 6 ns at 0.9 V
+and tt, so the pair integrates with little overdrive. The noise is lower than expected because
+the islands carry more than their MIM.
 
 vdc_settled_mv is VDC's offset at the last test decision carried on by its drift over the
-ladder's 40 us. At 125 C it reads -0.44 to -0.47 mV, which the DC generator's level budget of
-0.8 mV must carry. At tt and ss_cold the drift is still the release of the bench's start-up hold,
-so those figures are not a settled value.
+ladder's 40 us. At 125 C it reads -0.43 to -0.47 mV, which the DC generator's level budget of
+0.8 mV must carry. At tt and ss_cold the drift is still the release of the testbench's start-up
+hold, so those figures are not a settled value. The first design, with 110 fF islands
+(`doc/notes/cmp-offset-mismatch.md`), read the same settled offsets within 0.02 mV.
 
 ## IB3 and the bias block
 
