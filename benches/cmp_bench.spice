@@ -25,7 +25,7 @@ vresetb resetb_source 0 pulse({vdd} 0 2.0365u 2n 2n 146n 1u)
 rresetb resetb_source resetb 50
 
 * STROBE
-* From the logic through the kit's buffer, 4 to 5 ns after the converter's sample, 250 ns high
+* From the logic through the kit's buffer, 3.5 ns after the converter's sample, 250 ns high
 vstrobe strobe_source 0 pulse(0 {vddd} 1.6925u 0.5n 0.5n 249.5n 1u)
 rstrobe strobe_source strobe_in 200
 cstrobe strobe_in 0 10f

@@ -22,7 +22,7 @@ from VCM. No boost capacitor takes its charge from AIN or VDC.
 | AIN | input | the signal, sampled at STROBE's rising edge |
 | VDC | input | the DC generator's level |
 | STROBE | input | fclk/4 from the logic, a few ns after the converter's sample, high for about 250 ns |
-| CMP | output | full-swing logic level at VDDA, valid from about 10 ns after STROBE to the next STROBE |
+| CMP | output | full-swing logic level at VDDA, valid from 50 ns after STROBE to the next STROBE |
 
 ## Timing
 
@@ -47,8 +47,7 @@ Ratio. With equal islands of capacitance C (MIM plus wiring, switches and gates)
 
 Each island's MIM (9.8 by 9.8 um, about 200 fF) has a mismatch of 0.29 % (sigma), so the ratio
 is 1/2 within 0.10 % and the trip point at AIN = 0.5 or 1.3 V moves by 0.8 mV (sigma), referred
-to AIN. The offset row is taken at
-0.9 V, where the ratio does not enter.
+to AIN. The offset row is taken at 0.9 V, where the ratio does not enter.
 
 Common mode after the step. The step node carries the four islands in series with their own
 parasitics p (about 20 to 50 fF each) and its wire, 90 to 180 fF in all, and is driven by the
@@ -58,16 +57,16 @@ parasitics p (about 20 to 50 fF each) and its wire, 90 to 180 fF in all, and is 
 
 which gives 0.27 to 0.5 V of lift at 1.62 V. The islands also fall by the charge that their
 switches leave on opening. An offset between the sides comes only from the two sides' shares of
-the step, (1 - k) times their parasitic mismatch, against some 5 mV of input if a 0.3 V lift
+the step, (1 - k) times their parasitic mismatch, against several mV at AIN if a 0.3 V lift
 were taken through a separate coupling capacitor on each island.
 
 Charge from the inputs. A takes (C + p)(AIN - VCM)/2 from AIN in each cycle, 45 fC at
 AIN = 1.3 V. That is 2.2 mV on OUT's 20 pF when A reconnects, about 260 ns after STROBE. Behind
 1.8 kohm it decays with 36 ns and is gone long before the converter's next sample, 740 ns later.
 rcout's slow mode of about 170 ns would leave 2.2 mV times exp(-740/170), some 28 uV, which the
-testbench does not model. The kick is linear in AIN and the same whatever the decision. C and D return to VDC with their
-own charge, so VDC sees only what the latch's kickback and the switches leave on them when they
-reconnect.
+testbench does not model. The kick is linear in AIN and the same whatever the decision. C and D
+return to VDC with their own charge, so VDC sees only what the latch's kickback and the switches
+leave on them when they reconnect.
 
 Latch time constant. The regenerating pair (xm3 to xm6) sees about 10 fF on each output, which
 gives tau = C/(gm_n + gm_p) near 0.1 ns at tt. The decision is set by the integration of the
@@ -88,18 +87,20 @@ islands' size, so the offset falls only as the islands grow.
 
 `benches/cmp.sp` drives AIN through 1.8 kohm and 20 pF with the bench's converter on it, VDC
 through 2 Mohm and 20 pF, IB3 as 10 uA with 5 Mohm and 110 fF, and STROBE through the kit's
-`buf_2` from a 200 ohm source, 4 to 5 ns after the converter's sample. CMP drives a second
+`buf_2` from a 200 ohm source, 3.4 to 3.6 ns after the converter's sample. CMP drives a second
 `buf_2`. A second AIN network with its own converter and no comparator is the reference for the
 kick.
 
 The trip point is found in the same run. A bench integrator holds the AIN value, and after each
-of the first 16 decisions it steps against CMP by 16 mV times 0.6 to the power of the decision's
-index. It reaches 40 mV either way, and a wrong step near the end is made good by the later ones,
-so it ends within about 20 uV of the trip point. AIN then takes +0.3 mV, -0.3 mV, +0.3 mV, -0.4 V,
+of the first 12 decisions it steps against CMP by 16 mV times 0.55 to the power of the decision's
+index. It reaches 35 mV either way, and a wrong step near the end is made good by the later ones,
+so it ends within about 30 uV of the trip point. AIN then takes +0.3 mV, -0.3 mV, +0.3 mV, -0.4 V,
 +0.3 mV, +0.4 V, -0.3 mV, -0.3 mV and +0.3 mV about that point, one a sample, held within 0.05 to
 1.5 V. The deck runs the five levels one after another, and then a `.noise` at 0.9 V with the
 switches tracking. `benches/cmp_offset.sp` is the same run at 0.9 V alone, for the mismatch
-samples.
+samples. VDC is also held through 5 kohm until the second decision, because the first cycles after
+the operating point move up to 28 fC between VDC and the islands, which the 2 Mohm source would
+take some 40 us to return. The deck runs at reltol 1e-5 (`doc/notes/cmp-time-step-scatter.md`).
 
 ## Results
 
