@@ -82,7 +82,7 @@ xcd D step sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * STEP
 * step is held at VSS while the inputs track and floats from STROBE on. Its driver then lifts it
-* through xcx by 0.2 to 0.3 VDDA, which brings the islands into the pair's common mode.
+* through xcx, and the islands rise by about 0.22 V into the pair's common mode.
 xcx step stepdrive sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ about 38 fF, scaled with the islands
 xmclamp step trk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds step at VSS while the inputs track
 
