@@ -299,6 +299,64 @@ third review's open items were closed (C5, R14 to R16, C6).
      - int1_settling in signoff/int1.toml, which ends SIGNOFF PASS. Extracted int1 with IB1 at
        12.5 uA: 56.9 (tt) to 80.3 ns (ss_hot) against 110 ns (CI run of 21f6a0a).
 
+Fifth review
+------------
+
+The plan of the DC level generator, the comparator and the digitiser was reviewed before they were
+built (R17 to R21). The blocks now exist on the schematic. The digitiser's model and the
+comparator on the tone bench do not, so R20 is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A complementary preamplifier has no working common mode at ss, 1.62 V and -40 C.
+     - blocks the comparator
+     - circuits/cmp.spice samples AIN and VDC on capacitor islands through bswr switches and
+       lifts their bottom plates into the common mode of one NMOS pair, which drives a
+       StrongARM latch and a NOR latch (doc/notes/cmp.md).
+     - cmp_decisions, cmp_decision_time and cmp_hysteresis on the cmp bench at every corner,
+       with AIN at 0.5 to 1.3 V, and cmp_offset_mismatch over 8 samples at tt
+       (tests/test_cmp_post.py). Schematic: 0 wrong decisions, 28.7 to 45.6 ns, offset -3.05 to
+       3.37 mV.
+   * - R18
+     - The ladder settles and filters more slowly than the plan said.
+     - blocks the dcgen rows
+     - Evenly spread patterns (python/duntone/patterns.py), two stages of 2 Mohm and 10 pF, a
+       wait from the slow time constant, and levels from k = 256 to 768.
+     - dcgen_level, dcgen_level_mismatch, dcgen_ripple and dcgen_ref_current on the dcgen bench
+       (tests/test_dcgen_post.py, tests/test_patterns.py). The ripple is not met next to mid
+       scale (doc/notes/dcgen-ripple-mid-scale.md) and stands in signoff/pending.
+   * - R19
+     - The levels do not cover the tone.
+     - blocks the digitiser
+     - AIN's deviation from VCM is sampled at half gain by two equal islands, one on AIN and one
+       on VCM, so k = 256 to 768 cover AIN from 0.5 to 1.3 V.
+     - The cmp bench, whose trip points at AIN 0.5 to 1.3 V follow VCM + 2 (VDC - VCM), and
+       tests/test_digitise.py, which digitises a known tone through the same thresholds.
+   * - R20
+     - A digitiser record per level cannot run on transistors.
+     - blocks CI
+     - The whole digitiser is to run in the model, and about 100 decisions at one level inside
+       the long tone run.
+     - Not covered yet. python/duntone/digitise.py holds the procedure and its fit; the model's
+       dcgen and cmp modules, the digitise bench and tone.cmp_errors are still to be built
+       (digitiser in signoff/pending).
+   * - R21
+     - A decision-dependent kick lands in the converter's sample.
+     - blocks the purity budget
+     - STROBE at a programmable phase of CKL, a few ns after the converter's sample, and an AIN
+       island that tracks without a reset.
+     - The rtl bench checks STROBE's phase and the capture, and the flow reports STROBE's delay
+       from CKL. cmp_ain_kick (at most 0.05 mV at the next converter sample) and cmp_vdc_kick on
+       the cmp bench: 0.0001 to 0.0033 mV and 0.0024 to 0.0084 mV on the schematic.
+
 Change after review
 -------------------
 
