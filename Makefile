@@ -22,15 +22,11 @@ tone: build
 	signoff sim $(SIGNOFF_CONFIG) tone --corner $(CORNER)
 	PYTHONPATH=python $(PYTHON) scripts/plot_tone.py build/signoff/duntone.sim.tone/spec/tone/$(CORNER)/tone.txt doc/tone.png "tone bench at $(CORNER)"
 
-# Four runs at a time. With seven or eight, the runs on this machine slowed each other to a third
-# of their speed, so they finished no sooner and cost two to three times the core time.
-SIGNOFF_JOBS ?= 4
-
 signoff: build
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
+	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
 

@@ -255,7 +255,7 @@ third review's open items were closed (C5, R14 to R16, C6).
      - tone_thd (at most -60 dBc at every corner), the stretch rows tone_thd_stretch and
        tone_v2_thd_stretch, and agree_thd (the model's held THD within 3 dB of the chain's at
        tt), with tests/test_measure.py, tests/test_tone_post.py and tests/test_agree.py.
-       Clean-clone CI run of 21f6a0a, int1 extracted: held THD -79.97 (tt), -72.92 (ss_cold),
+       Clean-clone CI run of bd05442, int1 extracted: held THD -79.97 (tt), -72.92 (ss_cold),
        -78.51 (ss_hot) and -73.24 dBc (ff_hot). Agree bench at tt: 2.45 dB (chain -79.97, model
        -77.52 dBc). These figures lie at the floor that the modulator's noise sets on a
        400-sample fit, about -74.5 dBc, so V2's stretch aim stays unjudged.
@@ -268,7 +268,7 @@ third review's open items were closed (C5, R14 to R16, C6).
        they leave on the 2 pF stays out of the DC level row (doc/notes/converter-switches.md).
        The README, the datasheet and the start-time note no longer blame V2's range.
      - converter_fit_residual (at most 0.5 mV at every corner) on the converter bench, and
-       tests/test_converter_post.py. CI run of 21f6a0a, schematic: 0.006 to 0.017 mV, THD -88.8
+       tests/test_converter_post.py. CI run of bd05442, schematic: 0.006 to 0.017 mV, THD -88.8
        to -99.8 dBc and a pedestal of -0.34 to -0.52 mV. The chain at ss_cold now gives a start
        time of 51.7 us and 1.03 mV of fit residual.
    * - R15
@@ -297,7 +297,7 @@ third review's open items were closed (C5, R14 to R16, C6).
        current source, DL through the DAC's switch resistance, V2 through ota2's output
        resistance and V1 loaded by int2's input.
      - int1_settling in signoff/int1.toml, which ends SIGNOFF PASS. Extracted int1 with IB1 at
-       12.5 uA: 56.9 (tt) to 80.3 ns (ss_hot) against 110 ns (CI run of 21f6a0a).
+       12.5 uA: 56.9 (tt) to 80.3 ns (ss_hot) against 110 ns (CI run of bd05442).
 
 Fifth review
 ------------
@@ -323,8 +323,8 @@ comparator on the tone bench do not, so R20 is not covered yet.
        StrongARM latch and a NOR latch (doc/notes/cmp.md).
      - cmp_decisions, cmp_decision_time and cmp_hysteresis on the cmp bench at every corner,
        with AIN at 0.5 to 1.3 V, and cmp_offset_mismatch over 8 samples at tt
-       (tests/test_cmp_post.py). Schematic: 0 wrong decisions, 28.7 to 45.6 ns, offset -3.05 to
-       3.37 mV.
+       (tests/test_cmp_post.py). Schematic: 0 wrong decisions, 28.7 to 45.6 ns, offset 1.06 to
+       3.37 mV in magnitude.
    * - R18
      - The ladder settles and filters more slowly than the plan said.
      - blocks the dcgen rows

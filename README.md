@@ -17,10 +17,23 @@ temperature without trim.
  │ delta, a1 shift, a2 mux│     └─────┘      │ OTA, CDS │◄───┤  OTA   │    │ R, C  │     sampling C
  └───────────────────────┘    VREFP VREFN    └──────────┘ V2 └────────┘    └───────┘
  IREF ──► bias ──► IB1, IB2        VCM = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V (bench)
+
+ logic: memory B ──DCBIT──► dcgen ──VDC──►┌─────┐
+        STROBE ──────────────────────────►│ cmp ├──CMP──► logic: cmp_out, cmp_first
+        AIN (OUT, or the ADC's own input) ►└─────┘
 ```
 
+For self-test of the converter's input, the same core can digitise a periodic signal. Memory B
+holds a one-bit pattern whose mean sets a DC level, dcgen averages it into VDC, and the comparator
+decides at each STROBE whether AIN lies above VCM + 2 (VDC - VCM). Counting the decisions at
+each of many levels gives every sample of the record. dcgen, cmp and the logic are built and
+signed off as blocks. The bias block has no IB3 yet, and the digitiser's model and the chain
+with the comparator on OUT are not built (`signoff/pending`).
+
 The datasheet, with the pins, the programming sequence and the electrical characteristics of a
-sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). The logic's ports, configuration frame
+sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). Its characteristics are still those of an earlier run, because
+`scripts/datasheet.py` refuses a report with rows that it does not show, and the rows of dcgen
+and cmp have no datasheet rows yet. The logic's ports, configuration frame
 and flags, its reset and the largest amplitude the configuration accepts at each frequency are
 in [`doc/logic.md`](doc/logic.md).
 
@@ -28,13 +41,13 @@ in [`doc/logic.md`](doc/logic.md).
 
 Every chain bench simulates int1 from its extracted layout (capacitance-only extraction) and the
 other blocks from their schematics. The figures come from the clean-clone `.ci/run` of commit
-21f6a0a (SIGNOFF OPEN for duntone, with only the rows in `signoff/pending` open, and SIGNOFF PASS
+bd05442 (SIGNOFF OPEN for duntone, with only the rows in `signoff/pending` open, and SIGNOFF PASS
 for int1). The column before it is the clean-clone run of 3b8b101, before the purity work: a
 converter of kit transmission gates, ota2 with a class-A sink and 10 uA into int1. Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the
-worst corner is given in parentheses.
+worst corner is given in parentheses. The rows of dcgen and cmp are in their own section below.
 
-| row | figure | limit | before (3b8b101) | now (21f6a0a) | status |
+| row | figure | limit | before (3b8b101) | now (bd05442) | status |
 |---|---|---|---|---|---|
 | tone_amplitude | tone.amp_err_pct | at most 2 % | 0.855 % | 1.085 % | met |
 | tone_amplitude_corners | tone.amp_err_pct | at most 2 % | 1.513 % (ss_hot) | 1.494 % (ss_hot) | met |
@@ -59,8 +72,8 @@ worst corner is given in parentheses.
 | model_agreement | agree.amp_diff_pct | at most 1 % | 0.488 % (tt) | 0.730 % (tt) | met |
 | agree_thd | agree.thd_diff_db | -3 to 3 dB | | 2.45 dB (tt) | met |
 | flow_violations | flow.route_violations | 0 | 0 (flow) | 0 (flow) | met |
-| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | 196.23 ns, 0.810 ns | 196.44 ns, 0.334 ns | met |
-| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | 198.59 ns, 0.218 ns | 198.69 ns, 0.126 ns | met |
+| flow_setup_slow, flow_hold_slow | flow slacks, ss_100C_1v60, 5 % derate | at least 0 | 196.23 ns, 0.810 ns | 124.83 ns, 0.371 ns (with memory B) | met |
+| flow_setup_fast, flow_hold_fast | flow slacks, ff_n40C_1v95, 5 % derate | at least 0 | 198.59 ns, 0.218 ns | 124.95 ns, 0.120 ns (with memory B) | met |
 | rtl_bench | rtl.failures | 0 | 0 (RTL) | 0 (RTL) | met |
 | example_frequency | rtl.example_freq_err_ppm | at most 20 ppm | 15.83 ppm (RTL) | 15.83 ppm (RTL) | met |
 | example_amplitude | rtl.example_amp_err_pct | at most 1 % | 0.00075 % (RTL) | 0.00075 % (RTL) | met |
@@ -118,7 +131,7 @@ The tone bench gives 0.7921 Vpp at the converter against a prediction of 0.8008 
 capacitor holds, with the capacitor reset to VCM before each track. The mean of OUT over a
 bitstream period reads 0.7 to 1.1 % low at the four corners in the dc bench, because each reset
 draws charge through rcout (dc.avg_err_pct), and a sine fitted to OUT itself reads 1.7 to 2.1 %
-low (tone.out_amp_err_pct). Further tone figures, int1 extracted (CI run of 21f6a0a):
+low (tone.out_amp_err_pct). Further tone figures, int1 extracted (CI run of bd05442):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -133,7 +146,7 @@ anywhere from 0.79 to 1.01 V. That, and not V2's range, is why the held samples 
 fitted sine by up to 15.6 mV there and no start time was found. The converter now has
 bootstrapped switches (`benches/adc_load.spice`), and the converter bench holds it to 0.5 mV at
 every corner. Figures of the converter bench (ideal 0.8 Vpp sine through 50 ohm into rcout, 200
-held samples, rcout and the converter on the schematic, CI run of 21f6a0a):
+held samples, rcout and the converter on the schematic, CI run of bd05442):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -155,7 +168,7 @@ reach their working levels within the first clock after a 1 us supply ramp.
 
 ![tone at tt](doc/tone.png)
 
-`doc/tone.png` is the tone bench at tt with int1 extracted, drawn from the CI run of 21f6a0a by
+`doc/tone.png` is the tone bench at tt with int1 extracted, drawn from the CI run of bd05442 by
 `make datasheet`. The grey trace is V2, whose spikes at the start of each P2 come from the
 feedback units of int1 being connected to it. rcout's ladder keeps them off OUT.
 
@@ -164,6 +177,37 @@ Figures that are not rows: the model bench reads int1's OTA at 75.7 dB of DC gai
 on-resistance varies 1.18:1 over 0.5 to 1.35 V at ss_cold (schematic block bench). The crossings of the corners
 (`doc/design_review.rst`) found rcout and int2's output range short, and nothing else. int2's
 range is now closed by ota2. The crossings were not rerun with the ladder.
+
+### DC level generator and comparator
+
+Both blocks are built on the schematic and run in their own benches, not yet in the chain.
+dcgen's reference-switched inverter drives two stages of 2 Mohm and 10 pF. Its bench feeds the
+patterns as a source through 500 ohm and waits on the ladder's slow mode. The comparator's bench
+finds the trip point at each AIN level with 12 decisions and then decides at 0.3 mV of overdrive
+about it, with AIN behind 1.8 kohm and 20 pF and the bench's converter on it. Figures of the CI
+run of bd05442, schematic:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| dcgen level error at k = 256, 512 and 768, mV | at most 0.8 | 0.135 | 0.198 | 0.281 | 0.176 |
+| dcgen ripple, worst of k = 256, 511, 512 and 768, mV | at most 0.4 | 1.28 | 1.04 | 0.94 | 1.58 |
+| dcgen settling to 0.4 mV from k = 256 to 768, us |  | 386 | 463 | 505 | 320 |
+| dcgen mean current from VREFP and VREFN, uA | under 1 | 0.528 | 0.524 | 0.549 | 0.532 |
+| dcgen VDC noise, 1 Hz to 1 MHz, `.noise` estimate, uV |  | 20.1 | 16.8 | 21.9 | 24.7 |
+| cmp wrong decisions at 0.3 mV | 0 | 0 | 0 | 0 | 0 |
+| cmp slowest decision, ns | at most 100 | 34.8 | 45.6 | 36.4 | 28.7 |
+| cmp hysteresis, mV | under 0.3 | 0.115 | 0.0845 | 0.0802 | 0.0663 |
+| cmp AIN kick at the next sample, mV | at most 0.05 | 0.0001 | 0.0011 | 0.0003 | 0.0033 |
+| cmp VDC kick, mV | at most 0.1 | 0.0029 | 0.0024 | 0.0084 | 0.0076 |
+| cmp current with IB3, uA | at most 60 | 11.6 | 11.4 | 11.6 | 16.1 |
+| cmp AIN-referred noise, `.noise` estimate, uV |  | 241 | 185 | 261 | 300 |
+
+The ripple row is missed next to mid scale. A pattern of k = 511 ones keeps its error at
+fclk/1024, which the ladder barely filters, while k = 256, 512 and 768 read 0.015 to 0.076 mV
+(`doc/notes/dcgen-ripple-mid-scale.md`). Three to four times the RC, or patterns with a
+second-order error, would be needed. The comparator's offset over eight mismatch samples at tt
+is 1.06 to 3.37 mV in magnitude, against 5 mV. Its switches take their boost from VCM, and their gate oxide at ff with
+AIN at 0.5 V was not simulated (about 2.2 V by estimate, against 1.98 V).
 
 ### Earlier changes
 
@@ -221,35 +265,43 @@ int1's own sign-off (`signoff/int1.toml`) simulates the extracted int1 alone in
 | V1 | 330 fF for C_in2 and the wire |
 | VCM | 0.9 V through 100 ohm with the DAC's 5.4 pF of decoupling |
 
-`signoff run signoff/int1.toml` ends SIGNOFF PASS in the CI run of 21f6a0a: settling reads
+`signoff run signoff/int1.toml` ends SIGNOFF PASS in the CI run of bd05442: settling reads
 56.9 (tt) to 80.3 ns (ss_hot) against 110 ns, where the chain's settle bench reads 55.6 to
 81.5 ns with int1 extracted. The testbench holds V2 at VCM, so V2's jump at each P2 is missing
 from it, and the two benches differ most at ss_cold (65.7 against 58.3 ns).
 
 ### Sign-off cost
 
-A clean-clone `bash .ci/run` of commit 3b8b101 on this machine (eight cores, empty HOME, with a
-copy of the shared lock beside it and little else running) took 24.8 minutes and 141 core-minutes
-(user and system time of all its processes) and exited 0 with both configurations OPEN. That is
-within the 240 core-minutes on this machine, but machines of our kind differ by up to about 2.8
-times in speed, and a slower one would need some 395 core-minutes, more than two cores give in
-2 hours. The 17 chain runs that the locked rows ask for (four tone, twelve dc and the agree
-bench's own chain) take some 90 of them. A looser vntol or a longer maximum step did not shorten
-a dc run (55 against 54 to 60 s over 100 clocks at tt), because the switch edges set the step.
-The longest run of each bench, with eight runs sharing the eight cores:
+A clean-clone `bash .ci/run` of commit bd05442 on this machine (eight cores, empty HOME, with a
+copy of the shared lock beside it and little else running) took 78.5 minutes and 281.6
+core-minutes (user and system time of all its processes) and exited 0 (SIGNOFF OPEN for duntone, SIGNOFF PASS for int1). It ran the sign-off four
+runs at a time, which did not pay (`doc/notes/chain-run-time.md`), and `make signoff` is back on
+signoff's default of one run a core. The run of a127f4f, at eight runs at a time and without
+dcgen, cmp and memory B, took 49.1 minutes and 239.4 core-minutes. Either way the sign-off is at
+or over the 240 core-minutes, and a machine of our kind 2.8 times slower would need about
+twice the two cores' 240 (ci_budget in `signoff/pending`). The 17 chain runs that the locked
+rows ask for (four tone, twelve dc and the agree bench's own chain) take some 150 of them. The
+longest run of each bench, in the run of bd05442:
 
 | bench | runs | longest run | limit |
 |---|---|---|---|
-| tone (800 clocks, logic in d_cosim) | 4 | 445 s | 50 min |
-| agree (its own 800-clock chain and the model, tt) | 1 | 363 s | 50 min |
-| dc (600 clocks), with 8 mismatch samples | 12 | 345 s | 45 min |
-| flow (stock OpenROAD flow, two threads), before memory B | 1 | 463 s | 64 min |
-| ripple (80 us) | 4 | 152 s | 15 min |
-| loop | 4, and 4 more for the planted Miller fault | 77 s | 10 min |
-| settle, chain and int1.toml | 8 | 60 s | 10 min |
-| model (block figures and the Icarus record) | 4, and 4 more for the planted fault | 42 s | 4 min |
-| idd | 1 | 37 s | 10 min |
-| rcout, ota_gain | 8 | 2 s | 5 min |
+| tone (2000 clocks, logic in d_cosim) | 4 | 1254 s | 125 min |
+| agree (its own 2000-clock chain and the model, tt) | 1 | 1159 s | 125 min |
+| flow (stock OpenROAD flow, two threads, with memory B) | 1 | 639 s | 64 min |
+| dc (600 clocks), with 8 mismatch samples | 12 | 455 s | 45 min |
+| cmp (five AIN levels) | 4 | 212 s | 26 min |
+| ripple (80 us) | 4 | 205 s | 20 min |
+| model (block figures and two Icarus records) | 4 | 190 s | 15 min |
+| loop | 4 | 108 s | 10 min |
+| settle | 8 | 88 s | 10 min |
+| idd | 1 | 56 s | 10 min |
+| cmp_offset, 8 mismatch samples | 8 | 44 s | 6 min |
+| dcgen, with 8 mismatch samples | 12 | 20 s | 3 min |
+| converter | 4 | 14 s | 3 min |
+| rtl | 1 | 9 s | none |
+| ota_gain | 4 | 3 s | 5 min |
+| reset | 1 | 3 s | none |
+| rcout | 4 | 1 s | 5 min |
 
 Any XSPICE instance makes ngspice drop trtol to 1 for the whole circuit, which had tripled the
 time points of the benches with the logic. `set xtrtol=15` and `trtol=15` put every chain bench

@@ -45,3 +45,29 @@ held level read 1.313630 V at trtol 3, 1.313294 V at 7 and 1.313269 V at 15.
   72.97 degrees at tt), and the settle bench's from 0.2 ns to 0.5 ns (62.51 to 62.09 ns at tt).
 - Device bypass and a looser reltol were rejected, because they moved the dc level by more
   than 0.05 % of its span.
+
+# Runs at a time
+
+## Symptom
+The clean-clone CI run of a127f4f, with signoff's default of one run a core on eight cores, cost
+239 core-minutes in 49 minutes. A 5 us slice of the ripple deck at tt took 26 s of analysis
+beside a sign-off run and 9.0 to 10.3 s on an idle machine. A first reading credited the
+difference to rcout's 500 capacitor instances, but plates of the same area ran no faster once
+the machine was idle.
+
+## Attempt
+The same slice, started n times at once beside one tone run, looked as if the machine gave the
+throughput of about four cores:
+
+| runs at once | analysis time of each | wall time |
+|---|---|---|
+| 1 | 10.3 s | 13.5 s |
+| 2 | 9.9 to 10.3 s | 13.4 s |
+| 4 | 12.8 to 15.5 s | 18.5 s |
+| 6 | 28.2 to 35.0 s | 38.3 s |
+
+The CI run of bd05442 therefore ran the sign-off four runs at a time. Whole runs did not speed
+up: the four tone runs took 1132 to 1254 s against 1032 to 1223 s at eight, and the dc runs up to
+455 s against 394 s. That run cost 281.6 core-minutes in 78.5 minutes with dcgen, cmp and
+memory B added. The short slice had mostly measured its neighbours, and `make signoff` went back
+to signoff's default, which finishes sooner for the same core time.
