@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from duntone import chain, design, resonator
+from duntone import chain, design, memory_write, resonator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATE = 50e6
@@ -31,7 +31,7 @@ def write(path, columns):
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
 
 
-def tone_record(folder, amplitude, droop=0.0):
+def tone_record(folder, amplitude, droop=0.0, logic=None):
     time = np.arange(0, STOP, 1 / RATE)
     tone = 0.9 + amplitude * np.sin(2 * math.pi * design.F0 * time + 0.4)
     phase = (time - 1.1885e-6) % 1e-6
@@ -43,15 +43,38 @@ def tone_record(folder, amplitude, droop=0.0):
         if np.isnan(adc[index]):
             adc[index] = 0.9 if phase[index] > 0.85e-6 else adc[index - 1]
     # BIT carries model bit k from 20 ns into P2 of clock 5 + k, and P1 is high late in each clock.
-    bits = chain.model_bits(2005)
-    index = np.floor((time - 20e-9) / 250e-9).astype(int) - 5
+    # The logic's enable is high from reset, as in the bench.
+    bits = chain.model_bits(2005, enable=1)
+    clock = np.floor((time - 20e-9) / 250e-9).astype(int)
+    index = clock - 5
     bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * 1.8
     offset = time % 250e-9
     p1 = 1.8 * np.clip(np.minimum(offset - 110e-9, 250e-9 - offset) / 40e-9, 0.0, 1.0)
-    write(os.path.join(folder, "tone.txt"), {"time": time, "v(out)": tone - droop,
-                                            "v(adc)": adc, "v(track)": track,
-                                            "v(xdut.v2)": tone, "v(xdut.bit)": bit,
-                                            "v(xdut.p1)": p1})
+    columns = {"time": time, "v(out)": tone - droop, "v(adc)": adc, "v(track)": track,
+               "v(xdut.v2)": tone, "v(xdut.bit)": bit, "v(xdut.p1)": p1}
+    columns.update(logic_columns(time, clock, tone - droop, **(logic or {})))
+    write(os.path.join(folder, "tone.txt"), columns)
+
+
+def logic_columns(time, clock, ain, vdc=0.95, gain=0.5, flip_dcbit=None, invert=False):
+    """DCBIT, STROBE and cmp_out of the logic's model after each edge from 20 ns on, and a
+    comparator that decides AIN against VCM + (VDC - VCM)/gain at each STROBE."""
+    outputs = np.array(memory_write.model_outputs(memory_write.sequence(), 2010))
+    if flip_dcbit is not None:
+        outputs[flip_dcbit, 0] ^= 1
+    decided = np.zeros(len(outputs) + 1, dtype=int)
+    for edge in range(1, len(outputs)):
+        decided[edge + 1] = decided[edge]
+        if outputs[edge - 1, 1]:
+            instant = edge * 250e-9 + 20e-9
+            above = np.interp(instant, time, ain) > 0.9 + (vdc - 0.9) / gain
+            decided[edge + 1] = int(above) ^ int(invert)
+    after = np.clip(clock - 1, 0, len(outputs) - 1)
+    valid = clock >= 1
+    return {"v(vcm)": np.full(time.size, 0.9), "v(vdc)": np.full(time.size, vdc),
+            "v(dcbit)": np.where(valid, outputs[after, 0], 0) * 1.8,
+            "v(strobe)": np.where(valid, outputs[after, 1], 0) * 1.8,
+            "v(cmp_out)": np.where(valid, decided[np.clip(clock, 0, None)], 0) * 1.8}
 
 
 def test_tone_reads_the_held_samples(tmp_path):
@@ -66,6 +89,42 @@ def test_tone_catches_half_the_amplitude(tmp_path):
     predicted = design.predicted_amplitude(1.0)
     tone_record(tmp_path, predicted / 2)
     assert figures("tone.py", tmp_path)["amp_err_pct"] == pytest.approx(50, abs=0.1)
+
+
+def test_tone_reads_memory_b_strobe_and_the_comparator(tmp_path):
+    tone_record(tmp_path, 0.4)
+    result = figures("tone.py", tmp_path)
+    assert result["dcbit_errors"] == 0
+    assert result["strobe_errors"] == 0
+    assert result["cmp_errors"] == 0
+    assert result["cmp_judged"] > 400
+    assert result["cmp_closest_mv"] >= 10
+
+
+def test_tone_counts_a_memory_b_bit_read_wrong(tmp_path):
+    tone_record(tmp_path, 0.4, logic={"flip_dcbit": 1500})
+    assert figures("tone.py", tmp_path)["dcbit_errors"] == 1
+
+
+def test_tone_counts_inverted_decisions(tmp_path):
+    tone_record(tmp_path, 0.4, logic={"invert": True})
+    result = figures("tone.py", tmp_path)
+    assert result["cmp_errors"] == result["cmp_judged"]
+
+
+def test_tone_catches_a_comparator_at_unit_gain(tmp_path):
+    # Unit gain trips at AIN = 0.95 V in place of 1.0 V, so samples between them decide wrong.
+    tone_record(tmp_path, 0.4, logic={"gain": 1.0})
+    result = figures("tone.py", tmp_path)
+    assert 5 < result["cmp_errors"] < result["cmp_judged"] / 4
+
+
+def test_comparator_errors_refuses_a_guard_of_zero():
+    time = np.linspace(0, 1e-6, 11)
+    flat = np.zeros(11)
+    with pytest.raises(chain.MeasurementError):
+        chain.comparator_errors(time, flat, flat, flat, flat, (np.zeros(2), np.zeros(2)),
+                                (np.zeros(2), np.zeros(2)), 1.8, 0.0)
 
 
 def test_tone_fails_without_its_record(tmp_path):

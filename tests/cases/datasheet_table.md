@@ -13,6 +13,9 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Clock feedthrough at OUT, median hold window | 4 MHz ripple while the converter holds | 4.2 (ss_cold) | 5 | 6.5 (ff_hot) | mVpp | aim: at most 2 mVpp | aim not met | tone bench, int1 extracted, rest schematic |
 | Clock feedthrough at OUT, worst hold window | 4 MHz ripple while the converter holds | 9.5 (ss_hot) | 11.7 | 12.7 (ff_hot) | mVpp | at most 2 mVpp | missed | tone bench, int1 extracted, rest schematic |
 | Bit errors against the integer model | 2000 bits after reset | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
+| Memory B read back against the logic model | written while the tone starts, 2000 clocks | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
+| STROBE against the logic model | 2000 clocks | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
+| Comparator on OUT, wrong decisions | OUT 10 mV or more from the threshold at level 576 | 0 (every corner) | 0 | 0 (every corner) | decisions | at most 0 decisions | met | tone bench, int1 extracted, rest schematic |
 | THD of the held tone, harmonics 2 to 5 | held samples of the last 1600 of 2000 clocks | -79.8 (ss_cold) | -66.5 | -59.4 (ss_hot) | dBc | at most -60 dBc, stretch at most -70 dBc | missed, stretch missed | tone bench, int1 extracted, rest schematic |
 | SINAD of the held samples, 0 to 500 kHz | held samples of the last 1600 of 2000 clocks | 55.7 (ss_hot) | 57.1 | 58 (ss_cold) | dB | – | no limit | tone bench, int1 extracted, rest schematic |
 | THD of V2 at the end of P1 | last 1600 of 2000 clocks | -74.5 (ss_cold) | -70.7 | -59.5 (ss_hot) | dBc | stretch at most -76 dBc | stretch missed | tone bench, int1 extracted, rest schematic |
@@ -48,6 +51,29 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | int2 output range at 70 dB gain, upper end | – | 1.35 (ss_hot) | 1.59 | 1.74 (ff_hot) | V | at least 1.33 V | met | ota_gain bench, schematic |
 | Bench converter, largest held sample off the fit | ideal sine through 50 ohm into rcout | 0.008 (ss_cold) | 0.023 | 0.023 (tt) | mV | at most 0.5 mV | met | converter bench, schematic |
 
+#### DC level generator
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Level error at k = 256, 512 and 768 | pattern fed from a bench source | 0.1352 (tt) | 0.1352 | 0.2813 (ss_hot) | mV | at most 0.8 mV | met | dcgen bench, schematic |
+| Level error with mismatch | 8 fixed-seed samples at tt, typ is their median | 0.1146 (sample 1) | 0.1397 | 0.1508 (sample 7) | mV | at most 0.8 mV | met | dcgen bench, schematic |
+| Ripple at VDC, worst level run | – | 0.9401 (ss_hot) | 1.282 | 1.583 (ff_hot) | mVpp | at most 0.4 mVpp | missed | dcgen bench, schematic |
+| Settling from k = 256 to 768 within 0.4 mV | – | 319.7 (ff_hot) | 385.7 | 504.6 (ss_hot) | us | – | no limit | dcgen bench, schematic |
+| Mean current from the references | – | 0.5243 (ss_cold) | 0.5282 | 0.5489 (ss_hot) | uA | at most 1 uA | met | dcgen bench, schematic |
+
+#### Comparator
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Wrong decisions at 0.3 mV of overdrive | AIN at 0.5 to 1.3 V, overdrive referred to AIN | 0 (every corner) | 0 | 0 (every corner) | decisions | at most 0 decisions | met | cmp bench, schematic |
+| Decision time after STROBE | – | 28.75 (ff_hot) | 34.82 | 45.57 (ss_cold) | ns | at most 100 ns | met | cmp bench, schematic |
+| Hysteresis after 0.4 V of opposite overdrive | – | 0.0663 (ff_hot) | 0.1153 | 0.1153 (tt) | mV | at most 0.3 mV | met | cmp bench, schematic |
+| AIN disturbed at the next converter sample | – | 0.0001 (tt) | 0.0001 | 0.0033 (ff_hot) | mV | at most 0.05 mV | met | cmp bench, schematic |
+| VDC disturbed | – | 0.0024 (ss_cold) | 0.0029 | 0.0084 (ss_hot) | mV | at most 0.1 mV | met | cmp bench, schematic |
+| Supply current | with 10 uA at IB3 | 11.36 (ss_cold) | 11.57 | 16.09 (ff_hot) | uA | at most 60 uA | met | cmp bench, schematic |
+| Input noise, AIN-referred (estimate) | sampled kT/C from .noise while tracking | 205 (ss_cold) | 241.4 | 262 (ss_hot) | uV rms | – | no limit | cmp bench, schematic |
+| Offset, AIN-referred, with mismatch | 8 fixed-seed samples at tt, typ is their median | 1.06 (sample 1) | 2.127 | 3.373 (sample 2) | mV | at most 5 mV | met | cmp_offset bench, schematic |
+
 #### Logic
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
@@ -81,6 +107,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 - Model against transistors, held THD: not measured (report: there is no [[bench]] named agree yet).
 - Supply ripple rejection: 28 (ff_hot) to 34.3 dB (ss_hot) against stretch at least 40 dB (ripple bench, int1 extracted, rest schematic).
 - Time constants of rcout in one 500 ns track: 4.6 (ss_hot) to 7.86 (ff_hot) against at least 6 (rcout bench, schematic).
+- Ripple at VDC, worst level run: 0.9401 (ss_hot) to 1.583 mVpp (ff_hot) against at most 0.4 mVpp (dcgen bench, schematic).
 - int1 settling in int1's own sign-off: 90.8 ns (ss_hot), held open (report: bias, clkgen, dac, int2, rcout has no layout yet; met on the schematic) (settle bench, int1 extracted, rest schematic).
 
 <!-- end characteristics -->
