@@ -6,7 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from duntone import chain, design, memory_write, resonator
+from duntone import chain, design, resonator
+from test_tone_post import logic_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATE = 50e6
@@ -56,27 +57,6 @@ def tone_record(folder, amplitude, droop=0.0, logic=None):
     write(os.path.join(folder, "tone.txt"), columns)
 
 
-def logic_columns(time, clock, ain, vdc=0.95, gain=0.5, flip_dcbit=None, invert=False):
-    """DCBIT, STROBE and cmp_out of the logic's model after each edge from 20 ns on, and a
-    comparator that decides AIN against VCM + (VDC - VCM)/gain at each STROBE."""
-    outputs = np.array(memory_write.model_outputs(memory_write.sequence(), 2010))
-    if flip_dcbit is not None:
-        outputs[flip_dcbit, 0] ^= 1
-    decided = np.zeros(len(outputs) + 1, dtype=int)
-    for edge in range(1, len(outputs)):
-        decided[edge + 1] = decided[edge]
-        if outputs[edge - 1, 1]:
-            instant = edge * 250e-9 + 20e-9
-            above = np.interp(instant, time, ain) > 0.9 + (vdc - 0.9) / gain
-            decided[edge + 1] = int(above) ^ int(invert)
-    after = np.clip(clock - 1, 0, len(outputs) - 1)
-    valid = clock >= 1
-    return {"v(vcm)": np.full(time.size, 0.9), "v(vdc)": np.full(time.size, vdc),
-            "v(dcbit)": np.where(valid, outputs[after, 0], 0) * 1.8,
-            "v(strobe)": np.where(valid, outputs[after, 1], 0) * 1.8,
-            "v(cmp_out)": np.where(valid, decided[np.clip(clock, 0, None)], 0) * 1.8}
-
-
 def test_tone_reads_the_held_samples(tmp_path):
     predicted = design.predicted_amplitude(resonator.setting_amplitude(resonator.product_setting()))
     tone_record(tmp_path, predicted * 1.01)
@@ -89,42 +69,6 @@ def test_tone_catches_half_the_amplitude(tmp_path):
     predicted = design.predicted_amplitude(1.0)
     tone_record(tmp_path, predicted / 2)
     assert figures("tone.py", tmp_path)["amp_err_pct"] == pytest.approx(50, abs=0.1)
-
-
-def test_tone_reads_memory_b_strobe_and_the_comparator(tmp_path):
-    tone_record(tmp_path, 0.4)
-    result = figures("tone.py", tmp_path)
-    assert result["dcbit_errors"] == 0
-    assert result["strobe_errors"] == 0
-    assert result["cmp_errors"] == 0
-    assert result["cmp_judged"] > 400
-    assert result["cmp_closest_mv"] >= 10
-
-
-def test_tone_counts_a_memory_b_bit_read_wrong(tmp_path):
-    tone_record(tmp_path, 0.4, logic={"flip_dcbit": 1500})
-    assert figures("tone.py", tmp_path)["dcbit_errors"] == 1
-
-
-def test_tone_counts_inverted_decisions(tmp_path):
-    tone_record(tmp_path, 0.4, logic={"invert": True})
-    result = figures("tone.py", tmp_path)
-    assert result["cmp_errors"] == result["cmp_judged"]
-
-
-def test_tone_catches_a_comparator_at_unit_gain(tmp_path):
-    # Unit gain trips at AIN = 0.95 V in place of 1.0 V, so samples between them decide wrong.
-    tone_record(tmp_path, 0.4, logic={"gain": 1.0})
-    result = figures("tone.py", tmp_path)
-    assert 5 < result["cmp_errors"] < result["cmp_judged"] / 4
-
-
-def test_comparator_errors_refuses_a_guard_of_zero():
-    time = np.linspace(0, 1e-6, 11)
-    flat = np.zeros(11)
-    with pytest.raises(chain.MeasurementError):
-        chain.comparator_errors(time, flat, flat, flat, flat, (np.zeros(2), np.zeros(2)),
-                                (np.zeros(2), np.zeros(2)), 1.8, 0.0)
 
 
 def test_tone_fails_without_its_record(tmp_path):

@@ -340,7 +340,7 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 
 | block | file | ports |
 |---|---|---|
-| bias | circuits/bias.spice | VDDA VSS IREF IB1 IB2 |
+| bias | circuits/bias.spice | VDDA VSS IREF IB1 IB2 IB3 |
 | clkgen | circuits/clkgen.spice | VDDA VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKL |
 | bsw, bsw_small | circuits/bsw.spice, circuits/bsw_small.spice | VDDA VSS CK A B |
 | bswr | circuits/bswr.spice | VDDA VSS CK R A B |
@@ -350,10 +350,10 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
 | rcout | circuits/rcout.spice | V2 OUT VSS (MID inside) |
 | dcgen | circuits/dcgen.spice | VDDA VSS DCBIT VREFP VREFN VDC |
-| cmp | circuits/cmp.spice | VDDA VSS IB3 VCM AIN VDC STROBE CMP (IB3 not yet in bias) |
-| chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
+| cmp | circuits/cmp.spice | VDDA VSS IB3 VCM AIN VDC STROBE CMP |
+| chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT IB3 |
 | logic | rtl/resonator.sv, rtl/duntone_logic.sv | CKL RST cfg_data cfg_enable cfg_target CMP BIT DCBIT STROBE cmp_out cmp_first overload out_of_range; ports and frames in doc/logic.md |
-| logic in d_cosim | rtl/resonator_cosim.sv with rtl/resonator_logic.spice, rtl/duntone_logic_cosim.sv with rtl/duntone_logic.spice | VDDD VSS CKL RST BIT for the chain benches, and every port |
+| logic in d_cosim | rtl/duntone_logic_cosim.sv with rtl/duntone_logic.spice | every port |
 
 ## Running it
 
