@@ -4,7 +4,7 @@ from duntone import patterns
 RESET_CLOCK = 4               # reset is released in this clock, as in the chain benches
 TARGET_CLOCK = 8              # cfg_target rises in this clock
 LEVEL = 576                   # VDC 0.95 V, so the comparator trips at AIN = 1.0 V inside the tone
-STROBE_PHASE = 1              # STROBE rises 61.5 ns after the bench converter's sample
+STROBE_PHASE = 2              # STROBE rises 311.5 ns after the bench converter's sample
 CHANGE = 188.5e-9             # into each clock, the instant at which the reset is released too
 CLOCK = 250e-9
 EDGE = 2e-9
