@@ -1,6 +1,8 @@
 // Reads the block parameters that the model bench wrote, one "name value [value]" line each.
 
-module param_file;
+module param_file #(
+  parameter int INDEX = -1    // reads +params<INDEX>= where there are several files
+);
 
   localparam int MAX_LINES = 1024;
 
@@ -14,12 +16,16 @@ module param_file;
   // LOADING
   // A line that does not parse stops the run, so a garbled file never runs on defaults.
   initial begin
-    string path, line, name, rest, word1, word2, word3, word4;
+    string path, line, name, rest, word1, word2, word3, word4, option;
     int handle, fields, words, number;
     real a, b;
 
-    if (!$value$plusargs("params=%s", path)) begin
-      $display("error: +params= is needed");
+    if (INDEX < 0)
+      option = "params=%s";
+    else
+      $swrite(option, "params%0d=%%s", INDEX);
+    if (!$value$plusargs(option, path)) begin
+      $display("error: +%s is needed", option.substr(0, option.len() - 3));
       $fatal(1);
     end
     handle = $fopen(path, "r");

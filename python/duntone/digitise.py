@@ -13,7 +13,8 @@ LAST_LEVEL = 768               # to VREFN + 3 span / 4
 AIN_GAIN = 0.5                 # AIN's deviation from VCM as the comparator samples it
 
 # RECORD
-SAMPLE_RATE = design.FCLK / 4  # one decision a STROBE
+STROBE_CLOCKS = 4
+SAMPLE_RATE = design.FCLK / STROBE_CLOCKS  # one decision a STROBE
 RECORD_SAMPLES = 65536 // 4    # a bitstream period, between two cmp_first markers
 WINDOW = 1024                  # decisions counted at each level
 
@@ -47,6 +48,37 @@ def levels(count, first=FIRST_LEVEL, stride=1):
     if first < FIRST_LEVEL or last > LAST_LEVEL:
         raise DigitiseError(f"levels {first} to {last} leave the range {FIRST_LEVEL} to {LAST_LEVEL}")
     return [first + index * stride for index in range(count)]
+
+
+def covering(low, high, margin, vrefp, vrefn, vcm):
+    """The consecutive levels whose thresholds reach from margin below low to margin above high.
+
+    The levels may run past the range in use, because a tone that spans the references needs
+    thresholds beyond them to hold the comparator's offset.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and low < high and margin >= 0):
+        raise DigitiseError(f"no level set covers {low!r} to {high!r} with a margin of {margin!r}")
+    step = threshold(1, vrefp, vrefn, vcm) - threshold(0, vrefp, vrefn, vcm)
+    first = math.floor((low - margin - threshold(0, vrefp, vrefn, vcm)) / step + 1e-9)
+    last = math.ceil((high + margin - threshold(0, vrefp, vrefn, vcm)) / step - 1e-9)
+    if first < 0 or last > PATTERN_BITS:
+        raise DigitiseError(f"levels {first} to {last} leave the patterns 0 to {PATTERN_BITS}")
+    return list(range(first, last + 1))
+
+
+def settle_clocks(step_v, slow_tau, fast_tau, band, clock=1 / design.FCLK):
+    """Clocks that the test program waits after a step of step_v in VDC, in whole STROBE periods.
+
+    A step leaves slow / (slow - fast) of its size in the ladder's slow mode, so VDC is within
+    band once that part has decayed to band.
+    """
+    if not (0 < fast_tau < slow_tau and band > 0 and clock > 0 and math.isfinite(step_v)):
+        raise DigitiseError("the wait needs a slow mode above a fast one, and a positive band and clock")
+    left = abs(step_v) * slow_tau / (slow_tau - fast_tau)
+    if left <= band:
+        return 0
+    clocks = math.ceil(slow_tau * math.log(left / band) / clock)
+    return -(-clocks // STROBE_CLOCKS) * STROBE_CLOCKS
 
 
 def counts(decisions):

@@ -74,18 +74,18 @@ def no_jump(low=0.0, high=1.8):
     return tables
 
 
-def write_params(path, scalars, tables):
-    missing = [name for name in SCALARS if name not in scalars]
-    missing += [name for name in TABLES if name not in tables]
+def write_params(path, scalars, tables, scalar_names=SCALARS, table_names=TABLES):
+    missing = [name for name in scalar_names if name not in scalars]
+    missing += [name for name in table_names if name not in tables]
     if missing:
         raise ModelError(f"parameters missing: {', '.join(missing)}")
     lines = []
-    for name in SCALARS:
+    for name in scalar_names:
         value = float(scalars[name])
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
         lines.append(f"{name} {value:.12e}")
-    for name in TABLES:
+    for name in table_names:
         rows = np.asarray(tables[name], dtype=float)
         if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
             raise ModelError(f"table {name} must hold two or more finite rows of two numbers")
@@ -93,7 +93,7 @@ def write_params(path, scalars, tables):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
+def read_params(path, scalar_names=SCALARS, table_names=TABLES):
     """Scalars and tables of a parameter file, checked as the model checks them."""
     scalars = {}
     tables = {}
@@ -109,16 +109,16 @@ def read_params(path):
             values = [float(word) for word in words[1:]]
         except ValueError:
             raise ModelError(f"{path} line {number} is garbled: {line!r}") from None
-        if len(values) == 1 and words[0] in SCALARS and words[0] not in scalars:
+        if len(values) == 1 and words[0] in scalar_names and words[0] not in scalars:
             scalars[words[0]] = values[0]
-        elif len(values) == 2 and words[0] in TABLES:
+        elif len(values) == 2 and words[0] in table_names:
             tables.setdefault(words[0], []).append(tuple(values))
         else:
             raise ModelError(f"{path} line {number} is unknown or repeated: {line!r}")
         if not all(math.isfinite(value) for value in values):
             raise ModelError(f"{path} line {number} is not finite")
-    missing = [name for name in SCALARS if name not in scalars]
-    missing += [name for name in TABLES if len(tables.get(name, [])) < 2]
+    missing = [name for name in scalar_names if name not in scalars]
+    missing += [name for name in table_names if len(tables.get(name, [])) < 2]
     if missing:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
     return scalars, tables
