@@ -42,7 +42,10 @@ COVER_MARGIN = 12e-3
 SETTLE_BAND = 0.125
 
 # BREAKDOWN PASSES
-PASSES = ("full", "no_bow", "no_level_error", "neither")
+# Each leaves out some of the blocks' errors: the trip points' dependence on AIN (held at their
+# middle value), the level errors (no edge charge), and in the last also the comparator's
+# noise and hysteresis, which leaves the ladder's ripple and settling.
+PASSES = ("full", "no_bow", "no_level_error", "neither", "ladder_only")
 
 
 # BLOCK FIGURES
@@ -135,11 +138,14 @@ def recorded_period(product):
 def pass_parameters(scalars, trips, name):
     values = dict(scalars)
     table = list(trips)
-    if name in ("no_bow", "neither"):
+    if name in ("no_bow", "neither", "ladder_only"):
         middle = float(np.interp(design.VCM, [level for level, _ in trips], [error for _, error in trips]))
         table = [(level, middle) for level, _ in trips]
-    if name in ("no_level_error", "neither"):
+    if name in ("no_level_error", "neither", "ladder_only"):
         values["dcgen.edge_step_v"] = 0.0
+    if name == "ladder_only":
+        values["noise_scale"] = 0.0
+        values["cmp.hysteresis_v"] = 0.0
     return values, {"cmp.trip": table}
 
 
