@@ -153,10 +153,10 @@ def main():
     started = time.time()
     cpu_start = os.times()
     try:
-        values = environment = model.environment()
+        environment = model.environment()
         folder = pathlib.Path(environment["SIGNOFF_DIR"])
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        header, netlist = values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]
+        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
 
         # BLOCK SIMULATIONS
         model.simulate_blocks(folder / "blocks", header, netlist)
