@@ -20,6 +20,7 @@ module param_file #(
     int handle, fields, words, number;
     real a, b;
 
+    // $swrite, because Icarus 13 crashes while elaborating $sformatf in a conditional expression
     if (INDEX < 0)
       option = "params=%s";
     else
