@@ -159,6 +159,11 @@ Block figures of the same runs:
 | hysteresis at 0.9 V (mV) | 0.032 | 0.021 | 0.068 | 0.060 |
 | noise, AIN-referred, estimate (uV rms) | 241 | 185 | 261 | 300 |
 
+The trimmed comparator deck reads the cmp bench's trip points within 0.05 mV at every corner,
+the scatter that the time steps leave at reltol 1e-5. Its hysteresis at 0.9 V is 0.02 to 0.07
+mV, against the cmp bench's worst of 0.07 to 0.12 mV over the five levels. Both are far below
+the level step and the trip bow.
+
 The model's levels at the strobes differ from the bench's means by up to 0.03 mV. They are VDC
 at one phase of the pattern, which carries the ripple's value there (about 0.02 mV at k = 256
 and 768), and what the shortest wait leaves of the last step.
