@@ -11,7 +11,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from duntone import block_figures, design, digitise, digitiser_model, filter_model, patterns, records, resonator  # noqa: E402
+from duntone import block_figures, design, digitise, digitiser_model, filter_model  # noqa: E402
+from duntone import patterns, records, resonator  # noqa: E402
 from duntone.block_figures import CharacterisationError  # noqa: E402
 from duntone.filter_model import ModelError  # noqa: E402
 
@@ -168,7 +169,8 @@ def main():
         params = folder / "model_params.txt"
         filter_model.write_params(params, scalars, tables)
         binary = filter_model.build(folder)
-        product = filter_model.run(binary, params, folder / "product.txt", model.SETTLE_CLOCKS + design.RECORD)
+        product = filter_model.run(binary, params, folder / "product.txt",
+                                   model.SETTLE_CLOCKS + design.RECORD)
         ain = recorded_period(product)
 
         # DCGEN AND CMP PARAMETERS
@@ -186,8 +188,9 @@ def main():
                 "cmp.ain_gain": digitise.AIN_GAIN, "cmp.hysteresis_v": hysteresis, "cmp.noise_v": noise}
 
         # LEVELS AND WAITS
-        level_set = digitise.covering(TONE_LOW, TONE_HIGH, COVER_MARGIN, design.VREFP, design.VREFN, design.VCM)
-        step = digitise.dc_level(1, design.VREFP, design.VREFN) - digitise.dc_level(0, design.VREFP, design.VREFN)
+        level_set = digitise.covering(TONE_LOW, TONE_HIGH, COVER_MARGIN, design.VREFP, design.VREFN,
+                                      design.VCM)
+        step = (design.VREFP - design.VREFN) / digitise.PATTERN_BITS
         waits = []
         previous = patterns.RESET_LEVEL
         for level in level_set:
@@ -208,7 +211,8 @@ def main():
         results = {name: digitiser_model.figures(decisions, level_set, window, design.VREFP, design.VREFN,
                                                  design.VCM)
                    for name, (decisions, _) in zip(PASSES, runs)}
-        quantised = digitise.tone(digitise.digitise(window, level_set, design.VREFP, design.VREFN, design.VCM))
+        quantised = digitise.tone(digitise.digitise(window, level_set, design.VREFP, design.VREFN,
+                                                    design.VCM))
         summary = runs[0][1]
     except (CharacterisationError, ModelError, ValueError, OSError, KeyError,
             subprocess.SubprocessError) as error:
@@ -259,7 +263,8 @@ def main():
         print(f"trip_{f'{level:.1f}'.replace('.', 'v')}_mv = {error * 1e3:.4f}")
     print(f"hysteresis_mv = {hysteresis * 1e3:.4f}")
     print(f"noise_uv = {noise * 1e6:.2f}")
-    print(f"model_amp_vpp = {2 * filter_model.tone_figures(product['sample'][-design.RECORD:])['amplitude_v']:.6f}")
+    whole = filter_model.tone_figures(product["sample"][-design.RECORD:])
+    print(f"model_amp_vpp = {2 * whole['amplitude_v']:.6f}")
     for name in ("ota1_gain_db", "ota2_gain_db"):
         print(f"{name} = {figures[name]:.4g}")
     cpu = os.times()

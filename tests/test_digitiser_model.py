@@ -135,8 +135,9 @@ def test_the_edge_step_refuses_a_level_error_that_is_not_a_number():
 # TEST PROGRAM
 
 def test_the_levels_cover_the_references_with_their_margin():
-    assert digitise.covering(0.5, 1.3, 12e-3, design.VREFP, design.VREFN, design.VCM) == list(range(248, 777))
-    assert digitise.covering(0.5, 1.3, 0.0, design.VREFP, design.VREFN, design.VCM) == list(range(256, 769))
+    references = (design.VREFP, design.VREFN, design.VCM)
+    assert digitise.covering(0.5, 1.3, 12e-3, *references) == list(range(248, 777))
+    assert digitise.covering(0.5, 1.3, 0.0, *references) == list(range(256, 769))
     with pytest.raises(DigitiseError):
         digitise.covering(1.3, 0.5, 0.0, design.VREFP, design.VREFN, design.VCM)
     with pytest.raises(DigitiseError):
@@ -184,7 +185,8 @@ def test_the_ladder_module_follows_a_step_from_reset(binary, tmp_path, edge_step
     wait = 402                     # the window starts on a STROBE
     window = 256
     first = params(tmp_path / "a.txt", edge_step=edge_step, taus=taus)
-    runs = digitiser_model.run(binary, [first, first], tmp_path, sine(size=2048), [300], [wait], window=window)
+    runs = digitiser_model.run(binary, [first, first], tmp_path, sine(size=2048), [300], [wait],
+                               window=window)
     summary = runs[0][1]
 
     # Reset's pattern while the new one is written, then the new one from its bit 0
@@ -284,7 +286,8 @@ def test_a_bow_sets_the_thd_against_the_reference_in_either_order(harmonic, abov
     # 0.433 mV (-59.1 dBc).
     ain = sine(harmonics=((2, harmonic, math.pi / 2), (3, 0.039e-3, 0.2)))
     bow = lambda v: 1.6e-3 * ((v - design.VCM) / 0.39) ** 2   # noqa: E731
-    result = digitiser_model.figures(decisions(ain, bow), LEVELS, ain, design.VREFP, design.VREFN, design.VCM)
+    result = digitiser_model.figures(decisions(ain, bow), LEVELS, ain, design.VREFP, design.VREFN,
+                                     design.VCM)
     if above:
         assert result["hd2_dbc"] == pytest.approx(-53.8, abs=0.6)
         assert result["thd_dbc"] > result["ref_thd_dbc"]

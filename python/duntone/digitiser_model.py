@@ -36,7 +36,8 @@ def ladder_constants(frequency, vdc, mid, source):
     vdc = np.asarray(vdc, dtype=complex)
     mid = np.asarray(mid, dtype=complex)
     source = np.asarray(source, dtype=complex)
-    if frequency.ndim != 1 or frequency.size < 8 or any(a.shape != frequency.shape for a in (vdc, mid, source)):
+    if frequency.ndim != 1 or frequency.size < 8 \
+            or any(values.shape != frequency.shape for values in (vdc, mid, source)):
         raise ModelError("the ladder's response is missing or too short")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(vdc)) and np.all(np.isfinite(mid))
             and np.all(np.isfinite(source))) or np.any(vdc == 0) or np.any(mid == 0):
@@ -174,7 +175,8 @@ def run(binary, params, folder, ain, level_set, waits, window=digitise.WINDOW,
                   f"+patterns={folder / 'patterns.txt'}", f"+decisions={folder / 'decisions.txt'}",
                   f"+summary={folder / 'summary.txt'}", f"+window={window}"]
     result = subprocess.run(arguments, capture_output=True, text=True, timeout=timeout)
-    if result.returncode != 0 or f"levels = {len(level_set)}" not in result.stdout or "error" in result.stdout:
+    if result.returncode != 0 or f"levels = {len(level_set)}" not in result.stdout \
+            or "error" in result.stdout:
         raise ModelError("the digitiser run failed:\n" + result.stdout + result.stderr)
     decisions = read_decisions(folder / "decisions.txt", len(params), level_set, window)
     summaries = read_summary(folder / "summary.txt", len(params), level_set)
@@ -211,7 +213,8 @@ def read_summary(path, passes, level_set):
     expected_pass = np.tile(np.arange(passes), len(level_set))
     expected_level = np.repeat(np.asarray(level_set, dtype=float), passes)
     if rows.shape != (passes * len(level_set), 6) or not np.all(np.isfinite(rows)) \
-            or not np.array_equal(rows[:, 0], expected_pass) or not np.array_equal(rows[:, 1], expected_level):
+            or not np.array_equal(rows[:, 0], expected_pass) \
+            or not np.array_equal(rows[:, 1], expected_level):
         raise ModelError(f"{path} does not hold six figures at each pass and level of the set")
     return [{"wait": rows[index::passes, 2].astype(int), "mean": rows[index::passes, 3],
              "low": rows[index::passes, 4], "high": rows[index::passes, 5]} for index in range(passes)]
