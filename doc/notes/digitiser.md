@@ -124,7 +124,8 @@ ideal levels, which is the floor of the window and the level step.
 
 Model, with parameters from schematic block runs. `signoff sim signoff/duntone.toml digitise
 --corner C --out DIR` on commit 8256e7c (ss_cold, ss_hot) and 2dd7666 (tt, ff_hot), whose bench
-differs only in a variable's name. tt gave the same figures on 13e31af.
+differs only in a variable's name. tt gave the same figures on 13e31af, and tt and ss_hot again
+on 5ca41fb.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
