@@ -151,7 +151,7 @@ class Run:
         return value
 
     def source(self, bench, places, root="duntone"):
-        if bench == "model":
+        if bench in ("model", "digitise"):
             return "model"
         if bench in LOGIC_BENCHES:
             return LOGIC_BENCHES[bench]
@@ -273,6 +273,14 @@ GROUPS = (
             conditions="sampled kT/C from .noise while tracking"),
         Row("Offset, AIN-referred, with mismatch", "cmp_offset", "offset_mv", "mV",
             spec="cmp_offset_mismatch", conditions="8 fixed-seed samples at tt, typ is their median"),
+    )),
+    ("Digitiser", (
+        Row("Digitised amplitude against OUT's own fit", "digitise", "amp_err_pct", "%",
+            spec="digitise_amplitude", conditions="levels 248 to 776, 1024 samples"),
+        Row("THD of the digitised window", "digitise", "thd_dbc", "dBc",
+            conditions="levels 248 to 776, 1024 samples"),
+        Row("THD of OUT over the same samples", "digitise", "ref_thd_dbc", "dBc"),
+        Row("Digitised THD less OUT's, magnitude", "digitise", "thd_diff_db", "dB", spec="digitise_thd"),
     )),
     ("Logic", (
         Row("RTL against the integer model, failing cycles", "rtl", "failures", "",

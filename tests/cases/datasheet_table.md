@@ -74,6 +74,15 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Input noise, AIN-referred (estimate) | sampled kT/C from .noise while tracking | 205 (ss_cold) | 241.4 | 262 (ss_hot) | uV rms | – | no limit | cmp bench, schematic |
 | Offset, AIN-referred, with mismatch | 8 fixed-seed samples at tt, typ is their median | 1.06 (sample 1) | 2.127 | 3.373 (sample 2) | mV | at most 5 mV | met | cmp_offset bench, schematic |
 
+#### Digitiser
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Digitised amplitude against OUT's own fit | levels 248 to 776, 1024 samples | 0.095 (ss_cold) | 0.133 | 0.133 (tt) | % | at most 0.3 % | met | digitise bench, model |
+| THD of the digitised window | levels 248 to 776, 1024 samples | -58.41 (ss_hot) | -53.37 | -52.21 (ff_hot) | dBc | – | no limit | digitise bench, model |
+| THD of OUT over the same samples | – | -78.59 (ff_hot) | -77.97 | -76.83 (ss_cold) | dBc | – | no limit | digitise bench, model |
+| Digitised THD less OUT's, magnitude | – | 19.28 (ss_hot) | 24.59 | 26.37 (ff_hot) | dB | at most 3 dB | missed | digitise bench, model |
+
 #### Logic
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
@@ -108,6 +117,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 - Supply ripple rejection: 28 (ff_hot) to 34.3 dB (ss_hot) against stretch at least 40 dB (ripple bench, int1 extracted, rest schematic).
 - Time constants of rcout in one 500 ns track: 4.6 (ss_hot) to 7.86 (ff_hot) against at least 6 (rcout bench, schematic).
 - Ripple at VDC, worst level run: 0.9401 (ss_hot) to 1.583 mVpp (ff_hot) against at most 0.4 mVpp (dcgen bench, schematic).
+- Digitised THD less OUT's, magnitude: 19.28 (ss_hot) to 26.37 dB (ff_hot) against at most 3 dB (digitise bench, model).
 - int1 settling in int1's own sign-off: 90.8 ns (ss_hot), held open (report: bias, clkgen, dac, int2, rcout has no layout yet; met on the schematic) (settle bench, int1 extracted, rest schematic).
 
 <!-- end characteristics -->
