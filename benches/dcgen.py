@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from duntone import records
+from duntone import patterns, records
 
 BIT = 250e-9
 GRID_START = -125e-9  # bit 0 starts here
@@ -13,11 +13,32 @@ VREFN = 0.5
 SETTLE_BAND = 0.4e-3
 COLUMNS = ("v(vdc)", "v(dcbit)", "qp", "qn")
 
-# MEASURED PATTERN PERIODS
-# Level, first bit of the 1024-bit period that is measured. Each period follows the settling wait.
-WINDOWS = {512: 1024, 511: 3072, 256: 6496, 768: 10336}
+# PATTERN SEQUENCE
+# Level and its length in pattern periods, in the order fed; the last period of each is measured.
+# A step of 0.2 V or more is followed by three periods, which leaves under 0.01 mV of it in the
+# mean at ss_hot. 727 is the complement of 297, the level of the largest ripple by the ideal
+# ladder at the fastest corner.
+SEGMENTS = ((512, 2), (511, 2), (256, 4), (768, 4), (727, 3))
 LEVELS = (256, 512, 768)
-STEP_BIT = 7520  # from k = 256 to k = 768
+SETTLED_LEVEL = 768   # settling is read from the step into this level
+END_BIT = PERIOD_BITS * sum(periods for _, periods in SEGMENTS)
+
+
+def first_bits():
+    """First bit of each segment, in the order of SEGMENTS."""
+    starts, bit = [], 0
+    for _, periods in SEGMENTS:
+        starts.append(bit)
+        bit += periods * PERIOD_BITS
+    return starts
+
+
+def bits():
+    """The bench's whole bit sequence."""
+    sequence = []
+    for level, periods in SEGMENTS:
+        sequence += patterns.pattern(level) * periods
+    return sequence
 
 
 def ideal(level):
@@ -46,9 +67,9 @@ def _mean(time, values):
     return np.sum(np.diff(time) * (values[1:] + values[:-1])) / 2 / (time[-1] - time[0])
 
 
-def settle_time(time, vdc, step, final):
-    """Time from the step until VDC stays within the band about its final level."""
-    after = time >= step
+def settle_time(time, vdc, step, final, stop):
+    """Time from the step until VDC stays within the band about its final level up to stop."""
+    after = (time >= step) & (time <= stop)
     t = time[after]
     error = np.abs(vdc[after] - final)
     if error[0] <= SETTLE_BAND:
@@ -72,18 +93,25 @@ def figures(data):
     if high == 0.0:
         raise records.MeasurementError(f"DCBIT reaches only {dcbit.max():.3g} V")
 
-    result = {}
     level_errors = {}
     ripples = {}
     currents = {}
-    for level, first in WINDOWS.items():
-        start, stop = bit_time(first), bit_time(first + PERIOD_BITS)
+    for (level, periods), first in zip(SEGMENTS, first_bits()):
+        measured = first + (periods - 1) * PERIOD_BITS
+        start, stop = bit_time(measured), bit_time(measured + PERIOD_BITS)
 
         # PATTERN CHECK
-        span_time, span_bit = _span(time, dcbit, start, stop)
-        ones = _mean(span_time, span_bit) / high * PERIOD_BITS
-        if abs(ones - level) > 0.5:
-            raise records.MeasurementError(f"the period from {start * 1e6:.3f} us carries {ones:.2f} ones, not {level}")
+        # DCBIT is read in the middle of each bit and must be the level's pattern bit for bit.
+        centres = bit_time(measured + np.arange(PERIOD_BITS)) + BIT / 2
+        if centres[-1] > time[-1]:
+            raise records.MeasurementError(
+                f"the record ends at {time[-1] * 1e6:.3f} us, before the period of k = {level} ends")
+        read = (np.interp(centres, time, dcbit) > high / 2).astype(int)
+        wrong = np.nonzero(read != np.array(patterns.pattern(level)))[0]
+        if wrong.size:
+            raise records.MeasurementError(
+                f"the period of k = {level} from {start * 1e6:.3f} us carries {read.sum()} ones "
+                f"and differs from its pattern in {wrong.size} bits, first bit {wrong[0]}")
 
         # LEVEL AND RIPPLE
         span_time, span_vdc = _span(time, vdc, start, stop)
@@ -97,15 +125,18 @@ def figures(data):
         currents[level] = (abs(charge_p[1] - charge_p[0]) + abs(charge_n[1] - charge_n[0])) / (stop - start)
 
     # SETTLING
-    step = bit_time(STEP_BIT)
-    final = ideal(768) + level_errors[768]
-    settle = settle_time(time, vdc, step, final)
+    index = [level for level, _ in SEGMENTS].index(SETTLED_LEVEL)
+    step = bit_time(first_bits()[index])
+    final = ideal(SETTLED_LEVEL) + level_errors[SETTLED_LEVEL]
+    stop = bit_time(first_bits()[index] + SEGMENTS[index][1] * PERIOD_BITS)
+    settle = settle_time(time, vdc, step, final, stop)
 
-    for level in sorted(WINDOWS):
-        if level in LEVELS:
-            result[f"level_{level}_err_mv"] = level_errors[level] * 1e3
+    result = {}
+    for level in sorted(level_errors):
+        result[f"level_{level}_err_mv"] = level_errors[level] * 1e3
         result[f"ripple_{level}_mv"] = ripples[level] * 1e3
     result["level_err_mv"] = max(abs(level_errors[level]) for level in LEVELS) * 1e3
+    result["level_spread_mv"] = (max(level_errors.values()) - min(level_errors.values())) * 1e3
     result["ripple_mv"] = max(ripples.values()) * 1e3
     result["settle_us"] = settle * 1e6
     result["ref_current_ua"] = max(currents.values()) * 1e6

@@ -75,7 +75,7 @@ def random_pattern():
 
 # Memory B writes: label, pattern, STROBE phase
 WRITES = (("zeros", patterns.pattern(0), 1), ("ones", patterns.pattern(1024), 2),
-          ("alternating", patterns.pattern(512), 3), ("random", random_pattern(), 0),
+          ("alternating", patterns.first_order(512), 3), ("random", random_pattern(), 0),
           ("level_333", patterns.pattern(333), 2))
 
 
@@ -359,7 +359,7 @@ def main():
     # MEMORY B
     edges = active_edges(rows)
     start = cycles("product")[0] + stages
-    preset = patterns.pattern(patterns.RESET_LEVEL)
+    preset = patterns.RESET_PATTERN
     running = range(start, cycles("product")[-1] + 1)
     check(all(trace[index][DC_BIT] == preset[(index - start) % patterns.MEMORY_BITS]
               for index in running), "reset leaves level 512 in memory B, read from bit 0")

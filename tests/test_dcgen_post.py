@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,39 +9,39 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from duntone import ladder, patterns
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("dcgen", ROOT / "benches" / "dcgen.py")
 dcgen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dcgen)
 
 STEP = 25e-9
-STOP = 2840e-6
+STOP = 3840e-6
 VDD = 1.8
-SEGMENTS = ((0, 512), (2048, 511), (4096, 256), (7520, 768))  # first bit, level
-END_BIT = 11360
+SEGMENTS = tuple(zip(dcgen.first_bits(), (level for level, _ in dcgen.SEGMENTS)))  # first bit, level
+END_BIT = dcgen.END_BIT
+SETTLED = [level for level, _ in dcgen.SEGMENTS].index(dcgen.SETTLED_LEVEL)
 
 
-def pattern(level):
-    n = np.arange(1024)
-    return ((n + 1) * level // 1024 > n * level // 1024).astype(float)
-
-
-def bits(levels=None):
-    """The bench's bit sequence, with the level of any segment replaced through levels."""
+def bits(levels=None, replaced=None):
+    """The bench's bit sequence, with the pattern of any segment replaced through levels (by
+    another level's) or replaced (by given bits)."""
     sequence = np.zeros(END_BIT)
     for index, (first, level) in enumerate(SEGMENTS):
         last = SEGMENTS[index + 1][0] if index + 1 < len(SEGMENTS) else END_BIT
-        chosen = pattern((levels or {}).get(level, level))
+        chosen = np.array((replaced or {}).get(level) or patterns.pattern((levels or {}).get(level, level)))
         sequence[first:last] = chosen[np.arange(last - first) % 1024]
     return sequence
 
 
 def record(folder, errors=None, ripples=None, currents=None, tau=50e-6, levels=None, drop=(),
-           stop=STOP):
+           stop=STOP, replaced=None):
     """The bench's record: VDC, DCBIT and the charges through VREFP and VREFN.
 
     errors and ripples map a level to its offset and to the amplitude of a 1 MHz sine on VDC in
     that level's segment, and currents to the mean current from VREFP and into VREFN there.
+    VDC steps at once between segments, except into the settled level, where it settles with tau.
     """
     errors = errors or {}
     ripples = ripples or {}
@@ -49,7 +50,7 @@ def record(folder, errors=None, ripples=None, currents=None, tau=50e-6, levels=N
 
     position = (time - dcgen.GRID_START) / dcgen.BIT
     index = np.floor(position + 1e-9).astype(int)
-    sequence = np.append(bits(levels), 0.0)
+    sequence = np.append(bits(levels, replaced), 0.0)
     dcbit = sequence[np.minimum(index, END_BIT)]
     boundary = np.abs(position - np.round(position)) < 1e-9
     dcbit[boundary] = (sequence[index[boundary] - 1] + sequence[index[boundary]]) / 2
@@ -58,11 +59,12 @@ def record(folder, errors=None, ripples=None, currents=None, tau=50e-6, levels=N
     segment = np.maximum(np.searchsorted([first for first, _ in SEGMENTS], position - 1e-9) - 1, 0)
     level_of = np.array([level for _, level in SEGMENTS])[segment]
     vdc = np.array([dcgen.ideal(level) + errors.get(level, 0.0) for level in level_of])
-    step = dcgen.bit_time(dcgen.STEP_BIT)
-    start = dcgen.ideal(256) + errors.get(256, 0.0)
-    final = dcgen.ideal(768) + errors.get(768, 0.0)
-    after = time >= step
-    vdc[after] = final + (start - final) * np.exp(-(time[after] - step) / tau)
+    step = dcgen.bit_time(SEGMENTS[SETTLED][0])
+    before = SEGMENTS[SETTLED - 1][1]
+    start = dcgen.ideal(before) + errors.get(before, 0.0)
+    final = dcgen.ideal(dcgen.SETTLED_LEVEL) + errors.get(dcgen.SETTLED_LEVEL, 0.0)
+    settling = (time >= step) & (segment == SETTLED)
+    vdc[settling] = final + (start - final) * np.exp(-(time[settling] - step) / tau)
     for level, amplitude in ripples.items():
         vdc[level_of == level] += amplitude * np.sin(2 * math.pi * 1e6 * time[level_of == level])
 
@@ -119,6 +121,29 @@ def test_level_outside_the_levels_is_left_out(tmp_path):
     assert figures(tmp_path)["level_err_mv"] < 1e-3
 
 
+@pytest.mark.parametrize("low, high", [(0.1e-3, -0.05e-3), (-0.05e-3, 0.1e-3)])
+def test_level_spread_in_both_orders(tmp_path, low, high):
+    record(tmp_path, errors={256: low, 512: 0.02e-3, 768: high})
+    result = figures(tmp_path)
+    assert result["level_spread_mv"] == pytest.approx(0.15, abs=1e-3)
+    assert result["level_err_mv"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_a_common_offset_has_no_spread(tmp_path):
+    record(tmp_path, errors={level: 0.3e-3 for level, _ in dcgen.SEGMENTS})
+    result = figures(tmp_path)
+    assert result["level_spread_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert result["level_err_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("level", [511, 727])
+def test_spread_takes_every_level_the_bench_runs(tmp_path, level):
+    record(tmp_path, errors={level: -0.2e-3})
+    result = figures(tmp_path)
+    assert result["level_spread_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert result[f"level_{level}_err_mv"] == pytest.approx(-0.2, abs=1e-3)
+
+
 @pytest.mark.parametrize("first, second", [(0.1e-3, 0.35e-3), (0.35e-3, 0.1e-3)])
 def test_worst_ripple_in_both_orders(tmp_path, first, second):
     record(tmp_path, ripples={256: first, 511: second})
@@ -159,8 +184,39 @@ def test_unsettled_record_fails(tmp_path):
 
 def test_wrong_pattern_fails(tmp_path):
     record(tmp_path, levels={256: 257})
-    with pytest.raises(RuntimeError, match="ones"):
+    with pytest.raises(RuntimeError, match="257 ones"):
         figures(tmp_path)
+
+
+def test_pattern_with_the_right_count_but_other_runs_fails(tmp_path):
+    record(tmp_path, replaced={511: patterns.first_order(511)})
+    with pytest.raises(RuntimeError, match="511 ones and differs"):
+        figures(tmp_path)
+
+
+def test_worst_computed_level_and_511_are_run():
+    run = [level for level, _ in dcgen.SEGMENTS]
+    sizes = {level: ladder.ripple(patterns.pattern(level), ladder.FASTEST_RC) for level in range(256, 769)}
+    worst = max(sizes.values())
+    assert 511 in run and set(dcgen.LEVELS) <= set(run)
+    assert any(sizes[level] == worst for level in run)
+
+
+def test_deck_runs_past_the_last_bit():
+    deck = (ROOT / "benches" / "dcgen.sp").read_text()
+    stop = float(re.search(r"^tran \S+ (\d+)u", deck, re.M).group(1)) * 1e-6
+    assert dcgen.bit_time(END_BIT) <= stop < dcgen.bit_time(END_BIT) + 1e-6
+
+
+def test_source_file_carries_the_bench_bits():
+    text = (ROOT / "benches" / "dcgen_dcbit.spice").read_text()
+    words = re.search(r"pwl\(([^)]*)\)", text.replace("\n+", " ")).group(1).split()
+    times = np.array([float(word[:-1]) * 1e-9 for word in words[0::2]])
+    values = np.array([word != "0" for word in words[1::2]], dtype=float)
+    centres = dcgen.bit_time(np.arange(END_BIT)) + dcgen.BIT / 2
+    centres[0] = 0.0
+    read = np.interp(centres, times, values, right=values[-1])
+    assert np.array_equal(read, bits())
 
 
 def test_missing_column_fails(tmp_path):
@@ -175,8 +231,8 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    record(tmp_path, stop=2700e-6)
-    with pytest.raises(RuntimeError, match="record spans"):
+    record(tmp_path, stop=3700e-6)
+    with pytest.raises(RuntimeError, match="record"):
         figures(tmp_path)
 
 
