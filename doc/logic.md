@@ -131,13 +131,15 @@ A memory B frame is 1026 bits long and is shifted in this order:
 | STROBE phase | 2 | first, most significant bit first | clocks, 0 to 3 |
 | pattern | 1024 | bit 0 first, bit 1023 last | one bit of DCBIT a clock |
 
-Level k (0 to 1024) is the pattern with k ones, where bit n is one when floor((n+1)k/1024) is
-greater than floor(nk/1024). Its ones are spread as evenly as the count allows, and no run is
-longer than the ceiling of 1024 - k over k, or of k over 1024 - k. `pattern()` and `frame()` in
+Level k (0 to 1024) is a pattern with k ones. From k = 256 to 768 it holds exactly 256 runs of
+ones, placed by a search for the least ripple at VDC, so that the DC generator's switches make
+the same number of edges at every level (the dcgen cell note gives the rule). Outside that range
+bit n is one when floor((n+1)k/1024) is greater than floor(nk/1024). `pattern()` and `frame()` in
 `python/duntone/patterns.py` write the pattern and the frame.
 
-Reset presets the ring to level 512 (bit 0 low, then alternating), which puts the generator at
-mid-scale, and the STROBE phase to 0. DCBIT reads bit 0 of the preset pattern on the loop's
+Reset presets the ring to 512 ones, bit 0 low and then alternating, which puts the generator at
+mid-scale, and the STROBE phase to 0. This preset has 512 runs, not the 256 of `pattern(512)`,
+so its level carries the edge error of 512 runs. DCBIT reads bit 0 of the preset pattern on the loop's
 first step.
 
 Writing memory B:

@@ -12,6 +12,11 @@ period is
 which is 0.78 mV a step with the bench references of 1.3 and 0.5 V. Levels from k = 256 to 768
 are used.
 
+Every pattern in that range holds exactly 256 runs of ones, so SW makes 512 edges a period at
+every level. Each edge of SW carries a small charge error, and with a fixed edge count that error
+becomes one offset shared by all levels instead of an error that follows k. The patterns come
+from `patterns.pattern(k)` (rule below) and are written into memory B by the test program.
+
 | port | direction | use |
 |---|---|---|
 | VDDA, VSS | supply | the input inverter; VSS also takes the ladder's capacitors |
@@ -48,14 +53,37 @@ in the kit's model), the wire and the comparator's 0.1 pF add about 0.3 pF to ea
 the kit's corner values and the resistor's temperature coefficient, RC is 20.6 us at tt, 25.3 us
 at ss_cold, 27.6 us at ss_hot and 17.3 us at ff_hot.
 
+### Patterns
+A pattern whose runs of ones all had the ideal length k/256 and sat one every 4 bits would put
+only a fundamental at 1 MHz and its harmonics on SW. With whole bits, some runs must be longer
+or shorter than others, and where that happens the running error of the pattern moves. The
+generator places the runs so that as little of this error as it can find reaches VDC:
+
+- Each run is 1 to 3 ones followed by 1 to 6 zeros, and the period must close on exactly 256
+  runs and k ones.
+- A beam search places the runs one after another and keeps the partial patterns whose VDC,
+  computed through the ideal ladder at the fastest corner (RC = 17.3 us), has the least peak to
+  peak plus rms. The phase of the runs against one each 4 bits and the running count error in
+  ones are bounded, so that the period closes without a slip.
+- Twelve settings of the bounds and weights are tried, and the pattern with the least computed
+  ripple is kept (`patterns.SEARCHES`).
+- k = 257 to 512 are searched. Above 512 the pattern is the complement of pattern(1024 - k),
+  which has the same runs and the same ripple. The search gives 1000, 1100 and 0111 repeated at
+  k = 256, 512 and 768.
+
+The search takes about 2 s a level, so the patterns are kept in
+`python/duntone/dcgen_patterns.txt`, written by `scripts/dcgen_patterns.py -j 2` (4 minutes).
+Outside 256 to 768 there are too few ones or zeros for 256 runs, and those levels keep the
+evenly spread rule, bit n one where floor((n+1)k/1024) > floor(nk/1024). Memory B's reset
+pattern is still 01 repeated (k = 512 with 512 runs).
+
 ### Ripple
-At k = 256, 512 and 768 the pattern repeats every 4 or 2 bits, so VDC carries only the pattern's
-fundamental at k fclk/1024 (1 MHz at k = 256 and 768, 2 MHz at k = 512) and its harmonics. The
-fundamental of a one-bit wave of 0.8 V has an amplitude of (1.6 V/pi) sin(pi k/1024), and the
-ladder passes 1/(2 pi f RC)^2 of it. Between these levels the pattern does not repeat within 1024
-bits, and next to mid scale its slow error reaches VDC nearly unfiltered
-(`doc/notes/dcgen-ripple-mid-scale.md`). The expected ripple below is the Fourier series of each
-pattern through the ideal ladder.
+The ripple of each pattern is the Fourier series of the 1024-bit pattern through the ideal
+ladder, 1 / (1 + 3 sRC + (sRC)^2), read at 8 points a bit (`ladder.ripple`). Far above the slow
+mode the ladder integrates twice, so the ripple of the irregular patterns falls as 1/RC^2 and
+is largest at ff_hot. The evenly spread patterns used before left their slow error next to
+simple fractions, up to 1.29 mV at k = 511 at tt (see the note on DC level ripple next to mid
+scale).
 
 ### Switch resistance and edges
 The switches' on-resistance adds to R while each is on. A difference Rn - Rp moves the level by
@@ -63,9 +91,17 @@ The switches' on-resistance adds to R while each is on. A difference Rn - Rp mov
     dV = (k/1024) (1 - k/1024) (VREFP - VREFN) (Rn - Rp) / R
 
 which is 0.1 mV per kohm at k = 512 with R = 2 Mohm. A one that lasts dt longer than its bits
-moves the level by (VREFP - VREFN) dt times the number of runs of ones a second, which is 1.6 mV
-per ns at k = 512 and 0.8 mV per ns at k = 256 and 768. A difference in on-resistance also
-skews the edges of SW by (Rn - Rp) C_sw.
+moves the level by (VREFP - VREFN) dt times the number of runs of ones a second. With 256 runs a
+period at every level this is 0.8 mV per ns at every k, the same offset for all levels. A
+difference in on-resistance also skews the edges of SW by (Rn - Rp) C_sw.
+
+What remains that follows k is the first equation. Between k = 256 (or 768) and 512 the factor
+k/1024 (1 - k/1024) changes by 0.0625, so the level spread is
+
+    0.0625 (VREFP - VREFN) |Rn - Rp| / R
+
+which is 0.025 mV per kohm. From the on-resistances above it is 0.005, 0.012, 0.008 and
+0.0005 mV at tt, ss_cold, ss_hot and ff_hot.
 
 The PMOS has 1.3 V of gate drive at every corner, because its source and well sit on VREFP. The
 NMOS has VDDA - 0.5 V with 0.5 V of body bias, 1.12 V at ss_cold, and it is weakest at ss_hot.
@@ -76,7 +112,8 @@ difference is 0.48 kohm at ss_cold, 0.05 mV by the first equation.
 ### Reference current
 The ladder takes (k/1024)(VREFP - V)/R from VREFP and returns as much into VREFN, 0.1 uA each at
 k = 512. SW's capacitance is charged from VREFP at each rising edge and emptied into VREFN at
-each falling one, C_sw (VREFP - VREFN) f_edges from each, with 2 MHz of rising edges at k = 512.
+each falling one, C_sw (VREFP - VREFN) f_edges from each, with 1 MHz of rising edges at every
+level in use.
 
 ### Noise
 Every capacitor of a passive network at one temperature holds kT/C of noise, so VDC carries
@@ -85,66 +122,70 @@ isnoisy=0, which ngspice does not know and drops, so the resistors do make therm
 `.noise` (a 2 Mohm res_high_po into 10 pF read 20.2 uV against 20.3 uV for kT/C).
 
 ## Bench
-`benches/dcgen.sp` feeds the patterns (bit n is one where floor((n+1)k/1024) > floor(nk/1024))
-as pulse sources with 1 ns edges through 500 ohm and 50 fF, the references through the bench's
-100 ohm, and loads VDC with 100 fF for the comparator. One run takes k = 512 for 512 us, then
-k = 511 for two periods, k = 256 for 856 us and k = 768 for 960 us. Both ladder nodes start at
-the level of k = 512 (`.ic`), with the pattern in the middle of a zero bit, where the first stage
-passes its mean. The first 256 us are not measured, which leaves at most 1 % of the start error
-in the mean at ss_hot. Every other level is reached by a real step. Levels, ripple and currents
-are read over the last 1024-bit period of each pattern, 600 us or more after a step of 0.2 V or
-more (256 us after the one-step change to k = 511), and the settling time from the step from
-k = 256 to 768. The post script checks that each measured
-period carries exactly k ones. The noise is a `.noise` run with DCBIT low, where the NMOS holds
-the ladder, so it is an estimate for a clocked circuit.
+`benches/dcgen.sp` feeds the patterns of `patterns.pattern` as one PWL source with 1 ns edges
+through 500 ohm and 50 fF, the references through the bench's 100 ohm, and loads VDC with 100 fF
+for the comparator. The source and the starting state are written into
+`benches/dcgen_dcbit.spice` by `scripts/dcgen_bench_source.py` from the level sequence in
+`benches/dcgen.py`:
+
+| level | periods | reason |
+|---|---|---|
+| 512 | 2 | mid scale, started at its level |
+| 511 | 2 | next to mid scale, where the evenly spread patterns had their largest ripple |
+| 256 | 4 | a quarter of the span |
+| 768 | 4 | three quarters; the step from 256 gives the settling time |
+| 727 | 3 | the complement of 297, the largest computed ripple of k = 256 to 768 |
+
+Both ladder nodes start (`.ic`) where the ideal ladder at tt puts them in the middle of bit 0 of
+k = 512. The last period of each level is measured. A step of 0.2 V or more is followed by three
+periods, which leaves under 0.01 mV of it in the mean at ss_hot. The step from 768 to 727 is
+followed by two, which leaves up to about 0.03 mV of slope in the measured period at ss_hot and
+under 0.002 mV at ff_hot, where the ripple is largest. The post script checks that DCBIT carries
+the level's pattern bit for bit in each measured period, and reads the levels, their spread, the
+ripple, the reference currents and the settling time. The noise is a `.noise` run with DCBIT
+low, where the NMOS holds the ladder, so it is an estimate for a clocked circuit.
 
 ## Figures
-Schematic, `signoff sim signoff/duntone.toml dcgen -j 2` of commit dfd8e7f, repeated with the same
-figures after the comments of the netlist changed. Expected figures are
-from the equations above with the kit's corner values of R and C.
+Schematic, `signoff sim signoff/duntone.toml dcgen --corner tt --out ...` (with its 8 mismatch
+samples) and `signoff sim signoff/duntone.toml dcgen --corner ss_cold,ss_hot,ff_hot -j 2
+--samples 0 --out ...` of commit 1f6f467. Expected ripple is `ladder.ripple` of the pattern with
+the corner's RC, and expected spread is the equation above.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| level error at k = 256, mV | -0.072 | -0.104 | +0.163 | -0.088 |
-| level error at k = 512, mV | -0.135 | -0.198 | +0.281 | -0.176 |
-| level error at k = 768, mV | -0.073 | -0.111 | +0.143 | -0.088 |
-| settling 256 to 768 within 0.4 mV, expected, us | 380 | 467 | 510 | 319 |
-| settling, simulated, us | 385.7 | 462.7 | 504.6 | 319.7 |
-| ripple at k = 256, expected, mV | 0.043 | 0.029 | 0.024 | 0.061 |
-| ripple at k = 256, simulated, mV | 0.047 | 0.053 | 0.076 | 0.064 |
-| ripple at k = 768, simulated, mV | 0.045 | 0.040 | 0.049 | 0.064 |
-| ripple at k = 512, expected, mV | 0.015 | 0.010 | 0.009 | 0.022 |
-| ripple at k = 512, simulated, mV | 0.016 | 0.015 | 0.018 | 0.022 |
-| ripple at k = 511, expected, mV | 1.30 | 1.02 | 0.92 | 1.58 |
-| ripple at k = 511, simulated, mV | 1.282 | 1.040 | 0.940 | 1.583 |
-| reference current, worst period, uA | 0.528 | 0.524 | 0.549 | 0.532 |
-| noise at VDC, 1 Hz to 1 MHz, expected, uV rms | 20.1 | 16.7 | 21.8 | 24.3 |
+| level error at k = 256, mV | -0.073 | -0.109 | +0.150 | -0.088 |
+| level error at k = 511, mV | -0.076 | -0.113 | +0.163 | -0.089 |
+| level error at k = 512, mV | -0.078 | -0.118 | +0.152 | -0.089 |
+| level error at k = 727, mV | -0.073 | -0.107 | +0.159 | -0.088 |
+| level error at k = 768, mV | -0.072 | -0.109 | +0.146 | -0.088 |
+| level spread, expected, mV | 0.005 | 0.012 | 0.008 | 0.001 |
+| level spread, simulated, mV | 0.0052 | 0.0111 | 0.0162 | 0.0014 |
+| ripple at k = 256, expected / simulated, mV | 0.044 / 0.044 | 0.029 / 0.032 | 0.025 / 0.030 | 0.063 / 0.064 |
+| ripple at k = 511, expected / simulated, mV | 0.241 / 0.239 | 0.161 / 0.167 | 0.139 / 0.145 | 0.344 / 0.351 |
+| ripple at k = 512, expected / simulated, mV | 0.059 / 0.059 | 0.039 / 0.041 | 0.033 / 0.045 | 0.083 / 0.086 |
+| ripple at k = 727, expected / simulated, mV | 0.309 / 0.308 | 0.225 / 0.241 | 0.196 / 0.222 | 0.402 / 0.410 |
+| worst expected ripple, k = 256 to 768, mV | 0.309 (297) | 0.228 (285) | 0.200 (285) | 0.402 (297) |
+| settling 256 to 768 within 0.4 mV, us | 385.8 | 462.8 | 505.7 | 320.7 |
+| reference current, worst period, uA | 0.362 | 0.354 | 0.358 | 0.370 |
 | noise at VDC, `.noise` estimate, uV rms | 20.13 | 16.75 | 21.89 | 24.66 |
 
-Over 8 mismatch samples at tt the worst level error reads 0.115 to 0.151 mV (sample 7), against
-0.135 mV without mismatch.
+Over 8 mismatch samples at tt the worst level error reads 0.067 to 0.085 mV (sample 7) and the
+spread 0.0049 to 0.0054 mV.
 
-The level errors follow the number of edges (k = 512 has twice as many runs of ones as 256 and
-768), so they come mostly from the edges of SW. The equations account for part of them: the
-resistance difference gives at most 0.05 mV and the edge skew (Rn - Rp) C_sw 0.05 to 0.08 mV
-at ss_cold and ss_hot. We have not broken the rest down. The likeliest source is the window of gate
-voltage in which neither switch conducts, from VREFP - |Vtp| to VREFN + Vtn, which the gate's
-edge crosses in a time that differs between rising and falling. The worst, 0.28 mV at ss_hot,
-is 35 % of the budget.
+Every level now carries nearly the same offset, the one the edges gave k = 256 and 768 before
+(-0.072 and +0.163 mV at tt and ss_hot). The spread was 0.063 to 0.138 mV over the corners with
+the evenly spread patterns, whose edge count followed k, and it is now 0.001 to 0.016 mV. At
+ss_hot the irregular patterns (511 and 727) read about 0.01 mV above the regular ones, more than
+the on-resistance term gives. We have not broken that down.
 
-The bench's largest step is 25 ns, and the edges of SW fall between the sources' breakpoints.
-To check that the step does not move the level, we ran the first 60 us of the bench at tt and
-ss_hot with a largest step of 0.1 ns as well (copies of the bench's decks, not kept). The mean of
-SW over 80 periods of k = 512, which is the level in the steady state, read -0.134 and +0.287 mV
-from the ideal against -0.135 and +0.284 mV with the bench's step.
-
-The reference current reads 0.2 uA from the ladder at k = 512 plus about 0.33 uA of edge charge,
-an effective C_sw of about 0.1 pF.
-
-Ripple at k = 256, 512 and 768 is a fifth of the budget or less. At k = 511 it is three to four
-times the budget at every corner, as the ideal ladder predicts, and dcgen_ripple stays open.
+The ripple of the irregular patterns agrees with the ideal ladder within 3 % at tt and ff_hot.
+At ss_cold and ss_hot the simulated figures sit 0.005 to 0.026 mV higher, in part from the slope
+left after the step into 727. At ff_hot, k = 727 reads 0.410 mV against 0.4, so dcgen_ripple is
+missed there by 0.01 mV. The search's worst level computes to 0.402 mV at that corner, and four
+levels (297, 330, 694 and 727) compute above 0.4 mV. The other corners keep at least 0.16 mV of
+margin.
 
 ## Cost
-A run takes about 20 s on one core here, the kit's load included (`signoff sim` at tt alone:
-20 s). The twelve runs of a sign-off (four corners and 8 mismatch samples) took 118 s on two
-cores and 233 s of CPU, about 3.9 core-minutes. The bench's limit is 3 minutes a run.
+A run takes about 25 s on one core here, the kit's load included (`signoff sim` at tt alone with
+`-j 1 --samples 0`: 25.0 s wall). The run is 3840 us of pattern, 35 % longer than before, for the
+waits after the steps and the extra level. The bench's limit stays at 3 minutes a run.
