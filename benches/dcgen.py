@@ -15,10 +15,10 @@ COLUMNS = ("v(vdc)", "v(dcbit)", "qp", "qn")
 
 # PATTERN SEQUENCE
 # Level and its length in pattern periods, in the order fed; the last period of each is measured.
-# A step of 0.2 V or more is followed by three periods, which leaves under 0.01 mV of it in the
-# mean at ss_hot. 727 is the complement of 297, the level of the largest ripple by the ideal
+# A step of 0.05 V or more is followed by three periods, which leaves under 0.01 mV of it in the
+# mean at ss_hot. 682 is the complement of 342, the level of the largest ripple by the ideal
 # ladder at the fastest corner.
-SEGMENTS = ((512, 2), (511, 2), (256, 4), (768, 4), (727, 3))
+SEGMENTS = ((512, 2), (511, 2), (256, 4), (768, 4), (682, 4))
 LEVELS = (256, 512, 768)
 SETTLED_LEVEL = 768   # settling is read from the step into this level
 END_BIT = PERIOD_BITS * sum(periods for _, periods in SEGMENTS)

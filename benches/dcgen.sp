@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 * PATTERNS
 * Bits of 250 ns, bit m from -125 ns + m x 250 ns, so that t = 0 falls in the middle of bit 0.
 * The source and the start of the ladder are written from the level sequence in benches/dcgen.py:
-*   k = 512 for 2 periods of 1024 bits, 511 for 2, 256 for 4, 768 for 4, 727 for 3
+*   k = 512 for 2 periods of 1024 bits, 511 for 2, 256 for 4, 768 for 4, 682 for 4
 .include benches/dcgen_dcbit.spice
 
 * DCBIT FROM THE LOGIC
@@ -37,7 +37,7 @@ print noise_uv
 
 * PATTERNS
 save v(vdc) v(dcbit) i(vrefp) i(vrefn)
-tran 50n 3840u 0 25n
+tran 50n 4096u 0 25n
 let qp = integ(i(vrefp))
 let qn = integ(i(vrefn))
 linearize v(vdc) v(dcbit) qp qn

@@ -17,7 +17,7 @@ dcgen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dcgen)
 
 STEP = 25e-9
-STOP = 3840e-6
+STOP = 4096e-6
 VDD = 1.8
 SEGMENTS = tuple(zip(dcgen.first_bits(), (level for level, _ in dcgen.SEGMENTS)))  # first bit, level
 END_BIT = dcgen.END_BIT
@@ -136,7 +136,7 @@ def test_a_common_offset_has_no_spread(tmp_path):
     assert result["level_err_mv"] == pytest.approx(0.3, abs=1e-3)
 
 
-@pytest.mark.parametrize("level", [511, 727])
+@pytest.mark.parametrize("level", [511, 682])
 def test_spread_takes_every_level_the_bench_runs(tmp_path, level):
     record(tmp_path, errors={level: -0.2e-3})
     result = figures(tmp_path)
@@ -231,7 +231,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    record(tmp_path, stop=3700e-6)
+    record(tmp_path, stop=3950e-6)
     with pytest.raises(RuntimeError, match="record"):
         figures(tmp_path)
 

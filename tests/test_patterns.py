@@ -6,7 +6,6 @@ import pytest
 from duntone import ladder, patterns, resonator
 
 RTL = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "duntone_logic.sv"
-RIPPLE_FASTEST = 0.41e-3  # the table reaches 0.402 mV at k = 297 and 727, just over the budget
 
 
 # FIRST-ORDER PATTERNS
@@ -115,7 +114,7 @@ def test_ripple_of_every_level_in_use_is_within_budget(corner):
 
 def test_ripple_at_the_fastest_ladder():
     sizes = [ladder.ripple(patterns.pattern(level), ladder.FASTEST_RC) for level in range(256, 769)]
-    assert max(sizes) <= RIPPLE_FASTEST
+    assert max(sizes) <= 0.39e-3
 
 
 def test_first_order_patterns_miss_the_budget_next_to_mid_scale():
