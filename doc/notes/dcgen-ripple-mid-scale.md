@@ -44,28 +44,29 @@ the run lengths to second order does not rescue fixed blocks near the ends of th
 k = 257 one run must hold two ones and all others one, and moving a 1-bit run within its block
 (at most 1.5 bits either way) shifts the running error by at most 0.375 of a bit, less than the
 one bit that the longer run adds. The runs must be allowed to drift away from the 4-bit grid,
-which the search does (up to 3 to 6 bits, depending on the setting).
+which the search does (up to 3 to 7 bits, depending on the setting).
 
 The search is written for the fastest ladder (ff_hot, 17.3 us), where the ripple of the
 irregular patterns is largest, since above the slow mode it falls as 1/RC^2.
 
 ## Result
-Ideal ladder, all levels from 256 to 768 (`ladder.ripple` on `patterns.pattern`, written by
-`scripts/dcgen_patterns.py -j 2` at commit 1f6f467):
+Ideal ladder, all levels from 256 to 768 (`ladder.ripple` on `patterns.pattern`, table written by
+`scripts/dcgen_patterns.py -j 2` at commit 4bd7ef9):
 
 | corner | worst ripple | at k | levels over 0.4 mV |
 |---|---|---|---|
-| tt | 0.309 mV | 297, 727 | 0 |
-| ss_cold | 0.228 mV | 285, 739 | 0 |
-| ss_hot | 0.200 mV | 285, 739 | 0 |
-| ff_hot | 0.402 mV | 297, 727 | 4 (297, 330, 694, 727) |
+| tt | 0.286 mV | 325, 699 | 0 |
+| ss_cold | 0.210 mV | 345, 679 | 0 |
+| ss_hot | 0.185 mV | 345, 679 | 0 |
+| ff_hot | 0.385 mV | 342, 682 | 0 |
 
-On the schematic (dcgen bench, commit 1f6f467, commands in the cell note) the worst measured
-level, k = 727, reads 0.308, 0.241, 0.222 and 0.410 mV at tt, ss_cold, ss_hot and ff_hot, and
-k = 511 reads 0.239 to 0.351 mV. The level spread over k = 256, 511, 512, 727 and 768 is 0.001
+On the schematic (dcgen bench, commit 4bd7ef9, commands in the cell note) the worst measured
+level, k = 682, reads 0.284, 0.211, 0.181 and 0.393 mV at tt, ss_cold, ss_hot and ff_hot, and
+k = 511 reads 0.145 to 0.351 mV. The level spread over k = 256, 511, 512, 682 and 768 is 0.001
 to 0.016 mV, against 0.063 to 0.138 mV between k = 256, 512 and 768 before.
 
-dcgen_ripple is met at tt, ss_cold and ss_hot and missed at ff_hot by 0.01 mV. About 5 % more RC
-in the ladder (2.1 Mohm resistors) would bring the worst level near 0.37 mV at ff_hot, since the
-ripple of these patterns falls as 1/RC^2, and lengthen the wait after a step by 5 %. We have not
-simulated that change.
+dcgen_ripple is met at every corner, with 0.007 mV to spare at ff_hot. The search's first twelve
+settings left 0.402 mV at k = 297 (0.410 mV simulated at k = 727, commit 1f6f467), and five more, picked from a
+random set of 80 tried on the 21 worst levels, brought the worst to 0.385 mV. If more margin is
+needed, about 5 % more RC in the ladder (2.1 Mohm resistors) would take some 10 % off the ripple
+of these patterns and lengthen the wait after a step by 5 %. We have not simulated that change.

@@ -65,14 +65,14 @@ generator places the runs so that as little of this error as it can find reaches
   computed through the ideal ladder at the fastest corner (RC = 17.3 us), has the least peak to
   peak plus rms. The phase of the runs against one each 4 bits and the running count error in
   ones are bounded, so that the period closes without a slip.
-- Twelve settings of the bounds and weights are tried, and the pattern with the least computed
+- Seventeen settings of the bounds and weights are tried, and the pattern with the least computed
   ripple is kept (`patterns.SEARCHES`).
 - k = 257 to 512 are searched. Above 512 the pattern is the complement of pattern(1024 - k),
   which has the same runs and the same ripple. The search gives 1000, 1100 and 0111 repeated at
   k = 256, 512 and 768.
 
 The search takes about 2 s a level, so the patterns are kept in
-`python/duntone/dcgen_patterns.txt`, written by `scripts/dcgen_patterns.py -j 2` (4 minutes).
+`python/duntone/dcgen_patterns.txt`, written by `scripts/dcgen_patterns.py -j 2` (7 minutes).
 Outside 256 to 768 there are too few ones or zeros for 256 runs, and those levels keep the
 evenly spread rule, bit n one where floor((n+1)k/1024) > floor(nk/1024). Memory B's reset
 pattern is still 01 repeated (k = 512 with 512 runs).
@@ -134,37 +134,35 @@ for the comparator. The source and the starting state are written into
 | 511 | 2 | next to mid scale, where the evenly spread patterns had their largest ripple |
 | 256 | 4 | a quarter of the span |
 | 768 | 4 | three quarters; the step from 256 gives the settling time |
-| 727 | 3 | the complement of 297, the largest computed ripple of k = 256 to 768 |
+| 682 | 4 | the complement of 342, the largest computed ripple of k = 256 to 768 at ff_hot |
 
 Both ladder nodes start (`.ic`) where the ideal ladder at tt puts them in the middle of bit 0 of
-k = 512. The last period of each level is measured. A step of 0.2 V or more is followed by three
-periods, which leaves under 0.01 mV of it in the mean at ss_hot. The step from 768 to 727 is
-followed by two, which leaves up to about 0.03 mV of slope in the measured period at ss_hot and
-under 0.002 mV at ff_hot, where the ripple is largest. The post script checks that DCBIT carries
+k = 512. The last period of each level is measured. A step of 0.05 V or more is followed by
+three periods, which leaves under 0.01 mV of it in the mean at ss_hot. The post script checks that DCBIT carries
 the level's pattern bit for bit in each measured period, and reads the levels, their spread, the
 ripple, the reference currents and the settling time. The noise is a `.noise` run with DCBIT
 low, where the NMOS holds the ladder, so it is an estimate for a clocked circuit.
 
 ## Figures
-Schematic, `signoff sim signoff/duntone.toml dcgen --corner tt --out ...` (with its 8 mismatch
-samples) and `signoff sim signoff/duntone.toml dcgen --corner ss_cold,ss_hot,ff_hot -j 2
---samples 0 --out ...` of commit 1f6f467. Expected ripple is `ladder.ripple` of the pattern with
-the corner's RC, and expected spread is the equation above.
+Schematic, `signoff sim signoff/duntone.toml dcgen --corner tt -j 2 --out ...` (with its 8
+mismatch samples) and `signoff sim signoff/duntone.toml dcgen --corner ss_cold,ss_hot,ff_hot
+-j 2 --samples 0 --out ...` of commit 4bd7ef9. Expected ripple is `ladder.ripple` of the pattern
+with the corner's RC, and expected spread is the equation above.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | level error at k = 256, mV | -0.073 | -0.109 | +0.150 | -0.088 |
 | level error at k = 511, mV | -0.076 | -0.113 | +0.163 | -0.089 |
 | level error at k = 512, mV | -0.078 | -0.118 | +0.152 | -0.089 |
-| level error at k = 727, mV | -0.073 | -0.107 | +0.159 | -0.088 |
+| level error at k = 682, mV | -0.075 | -0.113 | +0.153 | -0.088 |
 | level error at k = 768, mV | -0.072 | -0.109 | +0.146 | -0.088 |
 | level spread, expected, mV | 0.005 | 0.012 | 0.008 | 0.001 |
-| level spread, simulated, mV | 0.0052 | 0.0111 | 0.0162 | 0.0014 |
+| level spread, simulated, mV | 0.0052 | 0.0092 | 0.0162 | 0.0014 |
 | ripple at k = 256, expected / simulated, mV | 0.044 / 0.044 | 0.029 / 0.032 | 0.025 / 0.030 | 0.063 / 0.064 |
 | ripple at k = 511, expected / simulated, mV | 0.241 / 0.239 | 0.161 / 0.167 | 0.139 / 0.145 | 0.344 / 0.351 |
 | ripple at k = 512, expected / simulated, mV | 0.059 / 0.059 | 0.039 / 0.041 | 0.033 / 0.045 | 0.083 / 0.086 |
-| ripple at k = 727, expected / simulated, mV | 0.309 / 0.308 | 0.225 / 0.241 | 0.196 / 0.222 | 0.402 / 0.410 |
-| worst expected ripple, k = 256 to 768, mV | 0.309 (297) | 0.228 (285) | 0.200 (285) | 0.402 (297) |
+| ripple at k = 682, expected / simulated, mV | 0.286 / 0.284 | 0.204 / 0.211 | 0.177 / 0.181 | 0.385 / 0.393 |
+| worst expected ripple, k = 256 to 768, mV | 0.286 (325) | 0.210 (345) | 0.185 (345) | 0.385 (342) |
 | settling 256 to 768 within 0.4 mV, us | 385.8 | 462.8 | 505.7 | 320.7 |
 | reference current, worst period, uA | 0.362 | 0.354 | 0.358 | 0.370 |
 | noise at VDC, `.noise` estimate, uV rms | 20.13 | 16.75 | 21.89 | 24.66 |
@@ -175,17 +173,15 @@ spread 0.0049 to 0.0054 mV.
 Every level now carries nearly the same offset, the one the edges gave k = 256 and 768 before
 (-0.072 and +0.163 mV at tt and ss_hot). The spread was 0.063 to 0.138 mV over the corners with
 the evenly spread patterns, whose edge count followed k, and it is now 0.001 to 0.016 mV. At
-ss_hot the irregular patterns (511 and 727) read about 0.01 mV above the regular ones, more than
-the on-resistance term gives. We have not broken that down.
+ss_hot k = 511 reads about 0.01 mV above the other levels, more than the on-resistance term
+gives. We have not broken that down.
 
-The ripple of the irregular patterns agrees with the ideal ladder within 3 % at tt and ff_hot.
-At ss_cold and ss_hot the simulated figures sit 0.005 to 0.026 mV higher, in part from the slope
-left after the step into 727. At ff_hot, k = 727 reads 0.410 mV against 0.4, so dcgen_ripple is
-missed there by 0.01 mV. The search's worst level computes to 0.402 mV at that corner, and four
-levels (297, 330, 694 and 727) compute above 0.4 mV. The other corners keep at least 0.16 mV of
-margin.
+The ripple of the irregular patterns agrees with the ideal ladder within 2 % at tt and ff_hot and
+reads up to 4 % higher at ss_cold and ss_hot. dcgen_ripple is met at every corner. The margin is
+small at ff_hot, where k = 682 reads 0.393 mV against 0.4 and the worst computed level is
+0.385 mV. The other corners keep at least 0.11 mV.
 
 ## Cost
-A run takes about 25 s on one core here, the kit's load included (`signoff sim` at tt alone with
-`-j 1 --samples 0`: 25.0 s wall). The run is 3840 us of pattern, 35 % longer than before, for the
+A run takes about 26 s on one core here, the kit's load included (`signoff sim` at tt alone with
+`-j 1 --samples 0`: 26.0 s wall, with one other run on the machine). The run is 4096 us of pattern, 44 % longer than before, for the
 waits after the steps and the extra level. The bench's limit stays at 3 minutes a run.
