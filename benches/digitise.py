@@ -192,7 +192,7 @@ def main():
                                       design.VCM)
         step = (design.VREFP - design.VREFN) / digitise.PATTERN_BITS
         waits = []
-        previous = patterns.RESET_LEVEL
+        previous = patterns.MIDDLE_LEVEL   # memory B's reset content, 01 repeated
         for level in level_set:
             change = digitise.dc_level(level, design.VREFP, design.VREFN) - \
                 digitise.dc_level(previous, design.VREFP, design.VREFN)

@@ -107,7 +107,8 @@ def test_a_garbled_ladder_response_fails():
 # LEVEL ERROR FROM THE EDGES
 
 def test_edges_are_counted_around_the_ring():
-    assert digitiser_model.edges(patterns.pattern(512)) == 1024
+    assert digitiser_model.edges(patterns.RESET_PATTERN) == 1024
+    assert digitiser_model.edges(patterns.pattern(512)) == 512
     assert digitiser_model.edges(patterns.pattern(256)) == 512
     assert digitiser_model.edges(patterns.pattern(768)) == 512
     assert digitiser_model.edges([1, 1, 0, 0]) == 2
@@ -117,7 +118,7 @@ def test_the_edge_step_gives_back_the_level_errors():
     jump = -2.0e-6
     errors = {k: jump * RC * digitiser_model.edges(patterns.pattern(k)) / (1024 * CLOCK)
               for k in (256, 512, 768)}
-    assert errors[512] == pytest.approx(2 * errors[256])
+    assert errors[512] == pytest.approx(errors[256])
     step, misfit = digitiser_model.edge_step(errors, RC)
     assert step == pytest.approx(jump, rel=1e-9)
     assert misfit == pytest.approx(0, abs=1e-12)
@@ -191,7 +192,7 @@ def test_the_ladder_module_follows_a_step_from_reset(binary, tmp_path, edge_step
 
     # Reset's pattern while the new one is written, then the new one from its bit 0
     start = 1026 + wait
-    sequence = [patterns.pattern(512)[n % 1024] for n in range(1026)]
+    sequence = [patterns.RESET_PATTERN[n % 1024] for n in range(1026)]
     sequence += [patterns.pattern(300)[n % 1024] for n in range(start - 1026 + 4 * window)]
     vdc = strobes_in_python(taus, sequence, edge_step, digitiser_model.timing())[start // 4:]
     assert summary["wait"][0] == wait
@@ -205,7 +206,7 @@ def test_the_edge_step_moves_the_mean_by_its_charge(binary, tmp_path):
     paths = [params(tmp_path / "plain.txt"), params(tmp_path / "edges.txt", edge_step=jump)]
     runs = digitiser_model.run(binary, paths, tmp_path, sine(size=2048), [512], [8000], window=1024)
     shift = runs[1][1]["mean"][0] - runs[0][1]["mean"][0]
-    assert shift == pytest.approx(jump * RC * design.FCLK, rel=0.01)   # an edge every clock
+    assert shift == pytest.approx(jump * RC * design.FCLK / 2, rel=0.01)   # an edge every other clock
 
 
 # CMP MODULE

@@ -150,7 +150,7 @@ def build(folder, passes=1):
 
 
 def run(binary, params, folder, ain, level_set, waits, window=digitise.WINDOW,
-        start_level=patterns.RESET_LEVEL, timeout=1800):
+        start=patterns.RESET_PATTERN, timeout=1800):
     """The digitiser over the level set, once for each parameter file in params.
 
     Returns, for each file, the decisions as levels x samples and the VDC summary.
@@ -164,7 +164,7 @@ def run(binary, params, folder, ain, level_set, waits, window=digitise.WINDOW,
         raise ModelError(f"AIN must be a row of {window} or more finite samples")
     (folder / "ain.txt").write_text("".join(f"{value:.12e}\n" for value in record))
     (folder / "levels.txt").write_text("".join(f"{k} {wait}\n" for k, wait in zip(level_set, waits)))
-    rows = [patterns.pattern(start_level)] + [patterns.pattern(k) for k in level_set]
+    rows = [list(start)] + [patterns.pattern(k) for k in level_set]
     (folder / "patterns.txt").write_text("".join("".join(str(bit) for bit in row) + "\n" for row in rows))
     for name in ("decisions.txt", "summary.txt"):
         (folder / name).unlink(missing_ok=True)
