@@ -303,8 +303,9 @@ Fifth review
 ------------
 
 The plan of the DC level generator, the comparator and the digitiser was reviewed before they were
-built (R17 to R21). The blocks now exist on the schematic. The digitiser's model and the
-comparator on the tone bench do not, so R20 is not covered yet.
+built (R17 to R21). The blocks exist on the schematic, the whole digitiser runs in the model
+(digitise bench), and the tone bench runs the comparator on OUT with memory B written while the
+tone starts.
 
 .. list-table::
    :header-rows: 1
@@ -328,11 +329,14 @@ comparator on the tone bench do not, so R20 is not covered yet.
    * - R18
      - The ladder settles and filters more slowly than the plan said.
      - blocks the dcgen rows
-     - Evenly spread patterns (python/duntone/patterns.py), two stages of 2 Mohm and 10 pF, a
-       wait from the slow time constant, and levels from k = 256 to 768.
-     - dcgen_level, dcgen_level_mismatch, dcgen_ripple and dcgen_ref_current on the dcgen bench
-       (tests/test_dcgen_post.py, tests/test_patterns.py). The ripple is not met next to mid
-       scale (doc/notes/dcgen-ripple-mid-scale.md) and stands in signoff/pending.
+     - Patterns of 256 runs of ones for every level from k = 256 to 768, placed by a search for
+       the least ripple through the ideal ladder (python/duntone/patterns.py), so the switch
+       edges give every level the same offset; two stages of 2 Mohm and 10 pF, a wait from the
+       slow time constant.
+     - dcgen_level, dcgen_level_mismatch, dcgen_level_spread, dcgen_ripple and dcgen_ref_current
+       on the dcgen bench at every corner (tests/test_dcgen_post.py, tests/test_patterns.py,
+       tests/test_ladder.py) and the fault dcgen_switch_widths. Schematic: ripple 0.18 to
+       0.393 mV, level spread 0.001 to 0.016 mV.
    * - R19
      - The levels do not cover the tone.
      - blocks the digitiser
@@ -340,14 +344,19 @@ comparator on the tone bench do not, so R20 is not covered yet.
        on VCM, so k = 256 to 768 cover AIN from 0.5 to 1.3 V.
      - The cmp bench, whose trip points at AIN 0.5 to 1.3 V follow VCM + 2 (VDC - VCM), and
        tests/test_digitise.py, which digitises a known tone through the same thresholds.
+       digitise_amplitude on the digitise bench, whose levels k = 248 to 776 reach 12 mV past
+       both references (doc/notes/digitiser.md).
    * - R20
      - A digitiser record per level cannot run on transistors.
      - blocks CI
      - The whole digitiser is to run in the model, and about 100 decisions at one level inside
        the long tone run.
-     - Not covered yet. python/duntone/digitise.py holds the procedure and its fit; the model's
-       dcgen and cmp modules, the digitise bench and tone.cmp_errors are still to be built
-       (digitiser in signoff/pending).
+     - model/dcgen.sv, model/cmp.sv and model/digitiser.sv run the whole digitiser on the
+       product tone at every corner, with block figures simulated by the digitise bench
+       (tests/test_digitiser_model.py, tests/test_digitise_bench.py). digitise_amplitude is met;
+       digitise_thd is not, set by the comparator's trip bow and the floor of a 1024-sample
+       window (doc/notes/digitiser.md, signoff/pending). On transistors tone_cmp_errors judges
+       about 490 decisions at level 576 inside the tone run at every corner.
    * - R21
      - A decision-dependent kick lands in the converter's sample.
      - blocks the purity budget
@@ -355,7 +364,10 @@ comparator on the tone bench do not, so R20 is not covered yet.
        island that tracks without a reset.
      - The rtl bench checks STROBE's phase and the capture, and the flow reports STROBE's delay
        from CKL. cmp_ain_kick (at most 0.05 mV at the next converter sample) and cmp_vdc_kick on
-       the cmp bench: 0.0001 to 0.0033 mV and 0.0024 to 0.0084 mV on the schematic.
+       the cmp bench: 0.0001 to 0.0033 mV and 0.0024 to 0.0084 mV on the schematic. In the tone
+       bench the island that reconnects after a decision kicks OUT by up to 2 mV, so memory B's
+       frame sets STROBE 311.5 ns after the converter's sample and the kick lands in the next
+       track, 430 ns before the sample (doc/notes/tone-bench-comparator.md).
 
 Change after review
 -------------------
