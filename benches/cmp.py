@@ -8,7 +8,7 @@ import numpy as np
 from duntone import design, records
 
 LEVELS = (0.5, 0.7, 0.9, 1.1, 1.3)
-SEARCH_CYCLES = 12
+SEARCH_CYCLES = 14
 TEST_OVERDRIVES = (0.3e-3, -0.3e-3, 0.3e-3, -0.4, 0.3e-3, 0.4, -0.3e-3, -0.3e-3, 0.3e-3)
 DECISION_LIMIT = 100e-9
 STROBE_WINDOW = (1e-9, 20e-9)  # STROBE after the converter's sample
@@ -18,6 +18,11 @@ COLUMNS = ("v(ain)", "v(ainref)", "v(vdc)", "v(vdc_source)", "v(est)", "v(strobe
            "v(track)", "v(xcmp.outp)", "v(xcmp.outn)", "v(xcmp.a)", "v(xcmp.c)", "v(xcmp.latch)",
            "i(vddc)")
 NOISE_FILES = ("cmp_noise_ac.txt", "cmp_noise_bd.txt")
+BOW_LEVELS = (0.5, 0.9, 1.3)  # the ends and the middle of the AIN range
+
+# The two 0.4 V overdrives take AIN outside the range that it spans in use. Switch stress is
+# judged without them, from the sample that brings the first to the sample two after the second.
+OVERDRIVES = (3, 5)
 
 # Post-overdrive decisions, each against the same overdrive after a small opposite one
 HYSTERESIS_PAIRS = ((4, 2), (6, 1))
@@ -30,7 +35,7 @@ def level_name(level):
     return f"{level:.1f}"
 
 
-def level_figures(data, level, vdd):
+def level_figures(data, level, vdd, oxide=None):
     missing = [name for name in ("time", *COLUMNS) if name not in data]
     if missing:
         raise records.MeasurementError(f"level {level_name(level)}: the record has no {', '.join(missing)}")
@@ -110,7 +115,7 @@ def level_figures(data, level, vdd):
     inside = (time >= start) & (time <= stop)
     current = -np.trapezoid(data["i(vddc)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
-    return {
+    result = {
         "trip_mv": (trip - ideal) * 1e3,
         "wrong": wrong,
         "decision_ns": max(delays) * 1e9,
@@ -122,6 +127,17 @@ def level_figures(data, level, vdd):
         "current_ua": current * 1e6,
         "strobe_ns": lags.max() * 1e9,
     }
+
+    # SWITCH OXIDE
+    if oxide is not None:
+        stress_time, stress = oxide
+        start, stop = samples[SEARCH_CYCLES + OVERDRIVES[0]], samples[SEARCH_CYCLES + OVERDRIVES[-1] + 2]
+        if stress_time[0] > samples[0] or stress_time[-1] < samples[cycles]:
+            raise records.MeasurementError(f"level {level_name(level)}: the switch record does not cover the decisions")
+        outside = (stress_time < start) | (stress_time > stop)
+        result["switch_oxide_v"] = stress[outside].max()
+        result["switch_oxide_overdrive_v"] = stress.max()
+    return result
 
 
 def read_noise(folder):
@@ -140,11 +156,29 @@ def read_noise(folder):
     return float(np.sqrt(sum(value**2 for value in values)))
 
 
-def figures(folder, levels, vdd, noise):
+def read_oxide(folder, level):
+    path = os.path.join(folder, f"cmp_oxide_{level_name(level)}.txt")
+    data = records.read_wrdata(path)
+    if "oxide" not in data:
+        raise records.MeasurementError(f"{path}: no oxide column")
+    return data["time"], data["oxide"]
+
+
+def bow_figures(trips):
+    low, middle, high = (trips[level] for level in BOW_LEVELS)
+    span = (BOW_LEVELS[-1] - BOW_LEVELS[0]) * 1e3
+    return {
+        "trip_bow_mv": abs(middle - (low + high) / 2),
+        "trip_gain_pct": (high - low) / span * 100,
+    }
+
+
+def figures(folder, levels, vdd, noise, oxide=True):
     per_level = {}
     for level in levels:
         data = records.read_wrdata(os.path.join(folder, f"cmp_{level_name(level)}.txt"))
-        per_level[level] = level_figures(data, level, vdd)
+        stress = read_oxide(folder, level) if oxide else None
+        per_level[level] = level_figures(data, level, vdd, stress)
 
     trips = {level: result["trip_mv"] for level, result in per_level.items()}
     middle = trips.get(design.VCM, next(iter(trips.values())))
@@ -163,6 +197,12 @@ def figures(folder, levels, vdd, noise):
     }
     for level, trip in trips.items():
         result[f"trip_{level_name(level).replace('.', 'v')}_mv"] = trip
+    if all(level in trips for level in BOW_LEVELS):
+        result.update(bow_figures(trips))
+    if oxide:
+        result["switch_oxide_v"] = max(result["switch_oxide_v"] for result in per_level.values())
+        result["switch_oxide_overdrive_v"] = max(
+            result["switch_oxide_overdrive_v"] for result in per_level.values())
     if noise:
         result["noise_uv"] = read_noise(folder) * 1e6
     return result
@@ -172,11 +212,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--levels", type=float, nargs="+", default=LEVELS)
     parser.add_argument("--no-noise", action="store_true")
+    parser.add_argument("--no-oxide", action="store_true")
     arguments = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        result = figures(folder, arguments.levels, vdd, not arguments.no_noise)
+        result = figures(folder, arguments.levels, vdd, not arguments.no_noise, not arguments.no_oxide)
     except (OSError, ValueError, IndexError) as error:
         print(f"cmp: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ option numdgt=9
 * The trip search and the test pattern at 0.9 V only
 foreach level 0.9
   alter vbase dc = $level
-  tran 0.5n 22.8u 0 20n
+  tran 0.5n 24.8u 0 20n
   wrdata cmp_{$level}.txt v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track) v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
   destroy all
 end

@@ -60,15 +60,17 @@ xl5 latch latchb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xl6 latch latchb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT SWITCHES
-* Boost lifted from VCM, so neither AIN nor VDC supplies a boost capacitor's bottom plate.
-xsa VDDA VSS trk VCM AIN A bswr
-xsb VDDA VSS trk VCM VCM B bswr
-xsc VDDA VSS trk VCM VDC C bswr
-xsd VDDA VSS trk VCM VDC D bswr
+* A's boost is lifted from AIN, the others' from VCM, so that VDC supplies no boost capacitor's
+* bottom plate. A boost lifted from VCM cannot both keep A's switch on at 1.3 V and ss_cold and
+* keep its oxide within 1.98 V at 0.5 V and ff.
+xsa VDDA VSS trk AIN AIN A bswc
+xsb VDDA VSS trk VCM VCM B bswc
+xsc VDDA VSS trk VCM VDC C bswc
+xsd VDDA VSS trk VCM VDC D bswc
 
 * JOIN SWITCHES
-xjp VDDA VSS join VCM A B bswr   $ same cell as the input switches, so all four islands carry alike
-xjn VDDA VSS join VCM C D bswr
+xjp VDDA VSS join VCM A B bswj   $ one on each side, so all four islands carry alike
+xjn VDDA VSS join VCM C D bswj
 
 * ISLAND CAPACITORS
 * The ratio of one half rests on A and B being equal, and C and D mirror them so that the step,

@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.8
 STEP = 2e-9
-STOP = 22.8e-6
+STOP = 24.8e-6
 FIRST = 1.69e-6
-CYCLES = 23
-SEARCH = 12
+CYCLES = 25
+SEARCH = 14
 TEST = (1, 0, 1, 0, 1, 1, 0, 0, 1)
 LEVELS = (0.5, 0.7, 0.9, 1.1, 1.3)
 NAMES = ("time", "v(ain)", "v(ainref)", "v(vdc)", "v(vdc_source)", "v(est)", "v(strobe)", "v(cmp)",
@@ -35,12 +35,14 @@ def pulses(time, starts, width, length):
 
 
 def record(folder, level, trip_mv=0.0, delays=None, wrong=(), spread_mv=None, ain_kicks=None,
-           vdc_kicks=None, current_ua=20.0, strobe_lag=2e-9, drop=(), search=None):
+           vdc_kicks=None, current_ua=20.0, strobe_lag=2e-9, drop=(), search=None, oxide=None):
     """The cmp bench's record at one level.
 
     delays maps a test decision's index to its STROBE to CMP delay (default 10 ns), wrong lists
     the test decisions that come out inverted, spread_mv maps a test decision to the islands'
     difference as the latch fires, and ain_kicks and vdc_kicks map one to the kick read after it.
+    oxide maps a test decision's index to the switch stress in the cycle that it samples (1.5 V
+    elsewhere).
     """
     time = np.arange(0, STOP, STEP)
     samples = FIRST + np.arange(CYCLES) * 1e-6
@@ -100,6 +102,13 @@ def record(folder, level, trip_mv=0.0, delays=None, wrong=(), spread_mv=None, ai
     with open(os.path.join(folder, f"cmp_{level:.1f}.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+
+    stress = np.full_like(time, 1.5)
+    for index, value in (oxide or {}).items():
+        stress[np.abs(time - (samples[SEARCH + index] + 0.5e-6)) < 0.2e-6] = value
+    with open(os.path.join(folder, f"cmp_oxide_{level:.1f}.txt"), "w") as handle:
+        handle.write("time oxide\n")
+        np.savetxt(handle, np.column_stack([time, stress]), fmt="%.9e")
 
 
 def noise(folder, ac=3e-4, bd=4e-4):
@@ -261,3 +270,70 @@ def test_decision_dependent_kick(tmp_path):
     result = figures(tmp_path)
     assert result["ain_kick_decision_mv"] == pytest.approx(0.04, abs=1e-5)
     assert result["ain_kick_mv"] == pytest.approx(0.04, abs=1e-5)
+
+
+def test_bow_and_gain(tmp_path):
+    bench(tmp_path, {0.5: {"trip_mv": 1.0}, 0.9: {"trip_mv": 1.5}, 1.3: {"trip_mv": 1.8}})
+    result = figures(tmp_path)
+    assert result["trip_bow_mv"] == pytest.approx(0.1, abs=1e-5)
+    assert result["trip_gain_pct"] == pytest.approx(0.1, abs=1e-5)
+
+
+@pytest.mark.parametrize("middle, bow", [(0.2, 0.2), (-0.3, 0.3)])
+def test_bow_reads_as_its_size(tmp_path, middle, bow):
+    bench(tmp_path, {0.9: {"trip_mv": middle}})
+    assert figures(tmp_path)["trip_bow_mv"] == pytest.approx(bow, abs=1e-5)
+
+
+def test_falling_trip_gives_negative_gain(tmp_path):
+    bench(tmp_path, {0.5: {"trip_mv": 0.4}, 1.3: {"trip_mv": -0.4}})
+    result = figures(tmp_path)
+    assert result["trip_gain_pct"] == pytest.approx(-0.1, abs=1e-5)
+    assert result["trip_bow_mv"] == pytest.approx(0, abs=1e-5)
+
+
+def test_middle_level_alone_has_no_bow(tmp_path):
+    record(tmp_path, 0.9, trip_mv=1.25)
+    result = figures(tmp_path, "--levels", "0.9", "--no-noise", "--no-oxide")
+    assert "trip_bow_mv" not in result
+    assert "switch_oxide_v" not in result
+
+
+@pytest.mark.parametrize("first, second", [(1.7, 1.9), (1.9, 1.7)])
+def test_switch_oxide_in_both_orders(tmp_path, first, second):
+    bench(tmp_path, {0.5: {"oxide": {0: first}}, 1.3: {"oxide": {8: second}}})
+    result = figures(tmp_path)
+    assert result["switch_oxide_v"] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_switch_oxide_leaves_out_the_overdrives(tmp_path):
+    bench(tmp_path, {0.5: {"oxide": {3: 2.2, 5: 2.1, 7: 1.6}}})
+    result = figures(tmp_path)
+    assert result["switch_oxide_v"] == pytest.approx(1.6, abs=1e-6)
+    assert result["switch_oxide_overdrive_v"] == pytest.approx(2.2, abs=1e-6)
+
+
+def test_missing_oxide_fails(tmp_path):
+    bench(tmp_path)
+    (tmp_path / "cmp_oxide_0.7.txt").unlink()
+    with pytest.raises(RuntimeError, match="cmp_oxide_0.7.txt"):
+        figures(tmp_path)
+
+
+def test_garbled_oxide_fails(tmp_path):
+    bench(tmp_path)
+    path = tmp_path / "cmp_oxide_1.1.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RuntimeError):
+        figures(tmp_path)
+
+
+def test_short_oxide_record_fails(tmp_path):
+    bench(tmp_path)
+    path = tmp_path / "cmp_oxide_0.9.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:5000]) + "\n")
+    with pytest.raises(RuntimeError, match="switch record"):
+        figures(tmp_path)
