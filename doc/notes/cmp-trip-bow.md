@@ -45,7 +45,9 @@ back in the real circuit.
   islands were still millivolts apart when the latch fired, which bowed the trip by 1 to 16 mV.
 
 ## Still open
-The comparator keeps its gates on the islands, so the bow stands at about 1.6 mV. A cure needs
+The comparator keeps its gates on the islands. With the smaller input switches of `bswc`
+(`doc/notes/cmp-switch-oxide.md`) the bow reads 1.99 to 2.41 mV over the corners (cmp bench,
+schematic, commit 61059ee). A cure needs
 the pair's gates to sample one voltage equal to VDC on both sides without VDC supplying their
 charge (a follower with an input range down to 0.7 V at ss_cold and an error of a few mV), and
 join switches that stay on through the step without taking charge from the joined nodes, for
