@@ -26,12 +26,12 @@ wrdata ladder_ac.txt real(v(ladvdc)) imag(v(ladvdc)) real(v(xladder.mid)) imag(v
 destroy all
 
 * TRIP POINTS
-* The search of the comparator bench alone, as far as the 13th sample, where the trip is read
+* The search of the comparator bench alone, as far as the 15th sample, where the trip is read
 delete all
 save v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track) v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
 foreach level 0.5 0.7 1.1 1.3
   alter vbase dc = $level
-  tran 0.5n 13.75u 0 20n
+  tran 0.5n 15.75u 0 20n
   wrdata trip_{$level}.txt v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track) v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
   destroy all
 end
@@ -39,7 +39,7 @@ end
 * MIDDLE LEVEL
 * The whole test pattern, for the hysteresis after the 0.4 V overdrives
 alter vbase dc = 0.9
-tran 0.5n 22.8u 0 20n
+tran 0.5n 24.8u 0 20n
 wrdata trip_0.9.txt v(ain) v(ainref) v(vdc) v(vdc_source) v(est) v(strobe) v(cmp) v(track) v(xcmp.outp) v(xcmp.outn) v(xcmp.a) v(xcmp.c) v(xcmp.latch) i(vddc)
 destroy all
 

@@ -68,7 +68,7 @@ def test_a_record_that_never_follows_the_tone_fails():
 # TRIP POINT
 
 def trip_record(est=0.9031, vdc=0.9010, decisions=(1, 0) * 8):
-    time = np.arange(0, 14e-6, 0.5e-9)
+    time = np.arange(0, 16e-6, 0.5e-9)
     first = 1.6895e-6
     since = (time - first + 0.5e-6) % 1e-6
     track = np.where((time > first - 0.5e-6) & (since < 0.5e-6), VDD, 0.0)
