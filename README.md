@@ -16,7 +16,7 @@ temperature without trim.
  │ resonator with sigma- ├buf_2►│ dac ├─────►│   int1   ├───►│  int2  ├───►│ rcout ├───► 2 pF ADC
  │ delta, a1 shift, a2 mux│     └─────┘      │ OTA, CDS │◄───┤  OTA   │    │ R, C  │     sampling C
  └───────────────────────┘    VREFP VREFN    └──────────┘ V2 └────────┘    └───────┘
- IREF ──► bias ──► IB1, IB2        VCM = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V (bench)
+ IREF ──► bias ──► IB1, IB2, IB3   VCM = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V (bench)
 
  logic: memory B ──DCBIT──► dcgen ──VDC──►┌─────┐
         STROBE ──────────────────────────►│ cmp ├──CMP──► logic: cmp_out, cmp_first
@@ -26,9 +26,10 @@ temperature without trim.
 For self-test of the converter's input, the same core can digitise a periodic signal. Memory B
 holds a one-bit pattern whose mean sets a DC level, dcgen averages it into VDC, and the comparator
 decides at each STROBE whether AIN lies above VCM + 2 (VDC - VCM). Counting the decisions at
-each of many levels gives every sample of the record. dcgen, cmp and the logic are built and
-signed off as blocks. The bias block has no IB3 yet, and the digitiser's model and the chain
-with the comparator on OUT are not built (`signoff/pending`).
+each of many levels gives every sample of the record. dcgen, cmp and the logic are built on the
+schematic and signed off as blocks, the tone bench runs the comparator on OUT with memory B written
+while the tone starts, and the whole digitiser runs in the model (digitise bench). The digitised
+THD is not yet within 3 dB of the tone's, because of the comparator's trip bow (`signoff/pending`).
 
 The datasheet, with the pins, the programming sequence and the electrical characteristics of a
 sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). Its characteristics are still those of an earlier run, because

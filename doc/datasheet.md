@@ -14,19 +14,27 @@ trim. The block is specified for 52 dB SNDR over 0 to 100 kHz, a supply of 1.62 
                            │                                       │
                  ┌─────────┴───────┐       ┌───────────────────────┴─────────────────────────┐
   RST ──────────►│ resonator       ├─BIT──►│ BITIN ─► buf_2 ─► dac ─► int1 ─► int2 ─► rcout  ├─► OUT ─► 2 pF ADC
-  cfg_data ─────►│ logic, with its │       │                    ▲      ▲          │          │         sampling C
-  cfg_enable ───►│ sigma-delta     │       │         VREFP, VREFN      └────V2────┘          │
-  overload ◄─────┤ loop            │◄─CKL──┤ CKL ◄─ clkgen ◄─ CLK      VCM                   │
-  out_of_range ◄─┤                 │       │ bias ◄─ IREF                                    │
-                 └─────────────────┘       └─────────────────────────────────────────────────┘
+  cfg_data ─────►│ logic, with its │       │                    ▲      ▲          │          │   │     sampling C
+  cfg_enable ───►│ sigma-delta     │       │         VREFP, VREFN      └────V2────┘          │   │
+  cfg_target ───►│ loop, memory B, │◄─CKL──┤ CKL ◄─ clkgen ◄─ CLK      VCM                   │   │
+  overload ◄─────┤ STROBE and the  │       │ bias ◄─ IREF   (IB3 to cmp)                     │   │
+  out_of_range ◄─┤ CMP capture     │       └─────────────────────────────────────────────────┘   │
+  cmp_out ◄──────┤                 ├─DCBIT─► buf_2 ─► dcgen ─VDC─►┌─────┐                          │
+  cmp_first ◄────┤                 ├─STROBE► buf_2 ──────────────►│ cmp │◄─AIN────────────────────┘
+                 │                 │◄─CMP───────────────────────── └─────┘
+                 └─────────────────┘
 ```
 
 The analog chain contains the clock generator (clkgen), which makes the non-overlapping phases
 P1 and P2, their early copies and the logic clock CKL from CLK, and the bias block, which
-mirrors IREF to both amplifiers. A kit buffer (sky130_fd_sc_hd__buf_2) on VDDD takes the
+mirrors IREF to both amplifiers and the comparator. A kit buffer (sky130_fd_sc_hd__buf_2) on VDDD takes the
 bitstream into the DAC. int1 integrates in P2 and samples its own offset in P1, and int2
 samples V1 at the end of P2 and integrates in P1. rcout is a two-stage RC ladder of res_high_po
 and MIM between V2 and OUT: 3.2 kohm into 30 pF, then 1.8 kohm into 20 pF at OUT.
+
+Beside the stimulus sit the digitiser's blocks. dcgen averages memory B's 1024-bit pattern into
+VDC through a reference-switched inverter and two stages of 2 Mohm and 10 pF. cmp samples AIN and
+VDC on capacitor islands and decides at each STROBE whether AIN lies above VCM + 2 (VDC - VCM).
 
 ## Pins
 
@@ -47,16 +55,24 @@ BITIN of the chain, and CKL of the chain clocks the logic.
 | BITIN | input | chain | bitstream from the logic | BIT |
 | CKL | output | chain | logic clock from clkgen | to the logic's clock input |
 | RST | input | logic | reset, active high, asserted asynchronously and released through two flip-flops on CKL | released in P1 of clock 4 |
-| cfg_data | input | logic | serial configuration data, sampled on the rising edge of CKL | tied low |
-| cfg_enable | input | logic | low to shift a frame, rising to load it | tied low |
+| cfg_data | input | logic | serial configuration data, sampled on the rising edge of CKL | memory B's frame while the tone starts |
+| cfg_enable | input | logic | low to shift a frame, rising to load it | high from reset, low while memory B shifts |
+| cfg_target | input | logic | low for the resonator's frame, high for memory B | high around memory B's frame |
+| AIN | input | cmp | the signal to digitise, OUT or the converter's own input | OUT |
 | BIT | output | logic | bitstream, high for the +2 level | to BITIN |
+| cmp_out | output | logic | the comparator's last decision, taken on the edge on which STROBE falls | read once a clock |
+| cmp_first | output | logic | high while cmp_out holds the first sample of a record | open |
 | overload | output | logic | sticky flag, the loop has overloaded | open |
 | out_of_range | output | logic | sticky flag, x1 has left its range | open |
 
+DCBIT, STROBE, CMP and IB3 are internal: DCBIT and STROBE leave the logic through kit buffers,
+and IB3 is the bias block's third output (10 uA, sunk by the comparator).
+
 The references and IREF are fixed in the testbenches and do not follow the supply corner. In
-every chain testbench the logic runs in d_cosim from its reset presets, which are the product
-tone. Its wrapper ties cfg_data and cfg_enable low and leaves both flags open, so the
-configuration pins are verified in the RTL benches alone.
+every chain testbench that runs the logic (tone, idd and agree), it runs in d_cosim from its reset
+presets, which are the product tone. cfg_enable is high from reset, so the loop loads its preset
+frame on its first step, and memory B is written with level 576 and STROBE phase 2 between clocks
+9 and 1034. The resonator's own frame is verified in the RTL benches alone.
 
 ## Operation
 
@@ -92,6 +108,24 @@ first:
    The loop keeps running on its old words meanwhile.
 3. Raise cfg_enable and hold it high. The first rising edge with cfg_enable high loads the
    frame, clears the modulator and both flags, and takes the place of one loop step.
+
+Memory B is written in the same way with cfg_target high: raise cfg_target, then hold cfg_enable
+low for 1026 edges while cfg_data carries the STROBE phase (two bits, most significant first) and
+then pattern bits 0 to 1023, then raise cfg_enable, and lower cfg_target an edge later. The
+resonator's enable stays high throughout, so the tone runs on. The patterns of levels 256 to 768
+hold 256 runs of ones each (`python/duntone/patterns.py`), so that every level carries the same
+offset from the switches' edges. After a new pattern the ladder needs up to about 0.5 ms to
+settle within 0.4 mV.
+
+### Digitising
+
+For each level k of a set, the test program writes pattern k, waits for the ladder, and reads one
+decision a sample (cmp_out after each STROBE) over 1024 samples from the record's first sample,
+which cmp_first marks. A sample's value is the number of levels below it, and the tone's amplitude
+and harmonics are fitted at their known frequencies. The STROBE phase must put STROBE after the
+converter's sample and the island's reconnection, 260 ns after STROBE, where its kick of up to
+2 mV has decayed by the next sample: with the testbenches' converter, phase 2 (STROBE 311.5 ns
+after the sample).
 
 The port table, the bit positions of the frame, the thresholds of both flags and the largest
 amplitude that the configuration accepts at each frequency are given in
