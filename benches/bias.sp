@@ -8,7 +8,7 @@ rref irefsrc 0 10meg
 cref irefsrc 0 1p
 vmref irefsrc iref 0
 
-xdut vdda 0 iref ib1 ib2 ib3 bias
+xdut vdda 0 iref ib1 ib2 bias
 
 * OTA INPUT DIODES
 vm1 ib1 d1 0
@@ -16,11 +16,7 @@ xd1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm2 ib2 d2 0
 xd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* COMPARATOR INPUT DIODE
-vm3 ib3 d3 0
-xd3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-.save i(vmref) i(vm1) i(vm2) i(vm3) i(vdda) v(ib1) v(iref)
+.save i(vmref) i(vm1) i(vm2) i(vdda) v(ib1) v(iref)
 .tran 10n 10u
 
 * FIGURES
@@ -29,14 +25,11 @@ xd3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .meas tran ib2_avg avg i(vm2) from=8u to=10u
 .meas tran ib1_ratio param='ib1_avg/iref_avg'
 .meas tran ib2_ratio param='ib2_avg/iref_avg'
-.meas tran ib3_avg avg i(vm3) from=8u to=10u
-.meas tran ib3_ratio param='ib3_avg/iref_avg'
 .meas tran iref_ua param='1e6*iref_avg'
 .meas tran idd_ua avg par('-1e6*i(vdda)') from=8u to=10u
 .meas tran vib1 avg v(ib1) from=8u to=10u
-* Start-up ends when every output last enters 5% of its 12.5 or 10 uA.
+* Start-up ends when both outputs last enter 5% of their 12.5 and 10 uA.
 .meas tran ready1 when par('abs(i(vm1)-12.5u)')=0.625u cross=last
 .meas tran ready2 when par('abs(i(vm2)-10u)')=0.5u cross=last
-.meas tran ready3 when par('abs(i(vm3)-10u)')=0.5u cross=last
-.meas tran startup_us param='1e6*max(max(ready1, ready2), ready3)'
+.meas tran startup_us param='1e6*max(ready1, ready2)'
 .end

@@ -1,14 +1,14 @@
-duntone idd: analog supply current with the tone and the digitiser running, and the first clocks after power-up
+duntone idd: analog supply current with the tone running, and the first clocks after power-up
 
 .include circuits/chain.spice
 .include benches/adc_load.spice
-.include rtl/duntone_logic.spice
+.include rtl/resonator_logic.spice
 
 * SUPPLIES RAMP UP IN 1 US
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 .include benches/setup.spice
-.include benches/digitiser_setup.spice
+.include benches/logic_setup.spice
 
 .param clock=250n ramp=1u
 .param working={0.9*vdd} boost_level={0.9 + 0.8*vdd}

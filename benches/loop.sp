@@ -33,7 +33,7 @@ vresetb resetb 0 {vdd}
 .ic v(xdut.v1)=0.9 v(xdut.v2)=0.9 v(out)=0.9 v(xdut.xint1.s)=0.9 v(xdut.xint1.y)=0.9 v(xdut.xint2.s2)=0.9
 
 * DEVICE UNDER TEST
-xdut vdda vddd 0 clk iref vrefp vrefn vcm bitin ckl out ib3 chain
+xdut vdda vddd 0 clk iref vrefp vrefn vcm bitin ckl out chain
 xadc out adc vcm track trackb reset resetb 0 vdda adc_load
 
 * INJECTION

@@ -11,8 +11,8 @@ iref_loop 0 iref_loop 10u
 riref_loop iref_loop 0 10meg
 iref_slew 0 iref_slew 10u
 riref_slew iref_slew 0 10meg
-xbias_loop vdda 0 iref_loop ib1a ib2a ib3a bias
-xbias_slew vdda 0 iref_slew ib1s ib2s ib3s bias
+xbias_loop vdda 0 iref_loop ib1a ib2a bias
+xbias_slew vdda 0 iref_slew ib1s ib2s bias
 
 * LOOP GAIN IN THE TRANSFER PHASE
 * The loop is broken at the inverting input, which a 10 pF MIM drives and a res_high_po from the

@@ -8,7 +8,7 @@ vcm cm 0 {vcm}
 rcm cm vcm 100
 iref 0 iref 10u
 riref iref 0 10meg
-xbias vdda 0 iref ib1 ib2 ib3 bias
+xbias vdda 0 iref ib1 ib2 bias
 
 * GAIN AGAINST OUTPUT LEVEL
 * Inverting loops of two equal res_high_po resistors hold INN near VCM while the input sweeps the

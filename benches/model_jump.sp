@@ -9,7 +9,7 @@ vcm cm 0 {vcm}
 rcm cm vcm 100
 iref 0 iref 10u
 riref iref 0 10meg
-xbias vdda 0 iref ib1 ib2 ib3 bias
+xbias vdda 0 iref ib1 ib2 bias
 
 * CLOCK PHASES
 * P1 from 0 to 122 ns and P2 from 125 to 247 ns, as the clock generator gives them.

@@ -20,9 +20,9 @@ rbit bit_source bitin 50
 * the sampling in P1 takes it out. c carries the same 5 mV only while P2 is high, so the sampling
 * never sees it, as in an integrator without offset sampling whose summing node is reset to VCM.
 * b is the reference. Each chain has its own ADC load capacitor on OUT.
-xa vdda vddd 0 clk iref vrefp vrefn vcm bitin ckla outa ib3a chain
-xb vdda vddd 0 clk irefb vrefp vrefn vcm bitin cklb outb ib3b chain
-xc vdda vddd 0 clk irefc vrefp vrefn vcm bitin cklc outc ib3c chain
+xa vdda vddd 0 clk iref vrefp vrefn vcm bitin ckla outa chain
+xb vdda vddd 0 clk irefb vrefp vrefn vcm bitin cklb outb chain
+xc vdda vddd 0 clk irefc vrefp vrefn vcm bitin cklc outc chain
 cadca outa 0 2p
 cadcb outb 0 2p
 cadcc outc 0 2p

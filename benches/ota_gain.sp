@@ -5,7 +5,7 @@ ota and ota2 DC gain against output level, both inputs near VCM
 * SUPPLY, REFERENCES AND BIAS
 vdda vdda 0 {vdd}
 .include benches/references.spice
-xbias vdda 0 iref ib1 ib2 ib3 bias
+xbias vdda 0 iref ib1 ib2 bias
 
 * INVERTING LOOPS
 * Two equal res_high_po resistors of about 0.5 Mohm hold INN near VCM while the input sweeps the

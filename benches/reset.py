@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from duntone import resonator  # noqa: E402
 
-SOURCES = ["rtl/resonator.sv", "rtl/duntone_logic.sv", "rtl/duntone_logic_cosim.sv",
-           "benches/reset_tb.sv"]
+SOURCES = ["rtl/resonator.sv", "rtl/duntone_logic.sv", "rtl/resonator_cosim.sv",
+           "rtl/duntone_logic_cosim.sv", "benches/reset_tb.sv"]
 MINIMUM_EDGES = 4000
 
 # RELEASE SWEEP

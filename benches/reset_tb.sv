@@ -1,4 +1,4 @@
-// Counts unknown outputs of the resonator, the logic and its d_cosim wrapper from reset on.
+// Counts unknown outputs of the resonator, the logic and their d_cosim wrappers from reset on.
 
 `timescale 1ns / 1ps
 
@@ -10,7 +10,7 @@ module reset_tb;
   logic cfg_enable = 1'b0;
   logic cfg_target = 1'b0;
   logic cmp = 1'b0;
-  logic bit_out, overload, out_of_range;
+  logic bit_out, overload, out_of_range, bitstream;
   logic [6:0] logic_outputs, wrapper_outputs;
   logic checking = 1'b0;
   int   edges = 0;
@@ -49,6 +49,11 @@ module reset_tb;
     .clk, .rst, .cfg_data, .cfg_enable, .bit_out, .overload, .out_of_range
   );
 
+  resonator_cosim wrapper (
+    .controls  ({rst, clk}),
+    .bitstream (bitstream)
+  );
+
   duntone_logic top (
     .clk, .rst, .cfg_data, .cfg_enable, .cfg_target, .cmp,
     .bit_out      (logic_outputs[6]),
@@ -70,7 +75,7 @@ module reset_tb;
   // The XOR reduction is unknown when any bit is x or z, and works where $isunknown of a
   // concatenation does not.
   function automatic logic any_unknown();
-    return ^{bit_out, overload, out_of_range, logic_outputs, wrapper_outputs} === 1'bx;
+    return ^{bit_out, overload, out_of_range, bitstream, logic_outputs, wrapper_outputs} === 1'bx;
   endfunction
 
   // Outputs are sampled at each rising edge and again 1 ns after it.
@@ -140,7 +145,7 @@ module reset_tb;
           @(posedge clk);
           #2;
           core_bits = {core_bits, bit_out === 1'b1 ? "1" : bit_out === 1'b0 ? "0" : "x"};
-          wrapper_bits = {wrapper_bits, wrapper_outputs[6] === 1'b1 ? "1" : wrapper_outputs[6] === 1'b0 ? "0" : "x"};
+          wrapper_bits = {wrapper_bits, bitstream === 1'b1 ? "1" : bitstream === 1'b0 ? "0" : "x"};
         end
       join
       $display("release %.3f %s %s", offset, core_bits, wrapper_bits);

@@ -16,5 +16,5 @@ vresetb resetb_source 0 pulse({vdd} 0 2.0365u 2n 2n 146n 1u)
 rresetb resetb_source resetb 50
 
 * CHAIN INTO THE CONVERTER
-xdut vdda vddd 0 clk iref vrefp vrefn vcm bitin ckl out ib3 chain
+xdut vdda vddd 0 clk iref vrefp vrefn vcm bitin ckl out chain
 xadc out adc vcm track trackb reset resetb 0 vdda adc_load

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from duntone import chain, design, measure, memory_write, records, resonator
+from duntone import chain, design, measure, records, resonator
 
 CLOCK = 1 / design.FCLK
 AMPLITUDE_CLOCKS = (400, 800)  # the specification's fit window, counted from reset
@@ -19,8 +19,6 @@ BITS = CLOCKS
 BIT_DELAY = 40e-9  # into P1, so that the last read lands before the run ends
 V2_LEAD = 3e-9  # before P1 falls, where int2 has settled and its input switch still closes
 START_LIMIT = 0.01  # of the fitted tone's span
-DECISION_GUARD = 10e-3  # about the comparator's threshold, over its 5 mV offset budget and its bow
-MINIMUM_DECISIONS = 100
 
 
 def main(folder):
@@ -58,25 +56,8 @@ def main(folder):
     v2_purity = measure.fit_harmonics(v2, design.F0, design.FCLK)
 
     # BITSTREAM AGAINST THE MODEL
-    # The logic's enable is high from reset, so the loop loads its preset on its first step.
     bits, _ = chain.read_bits(time, data["v(xdut.bit)"], data["v(xdut.p1)"], vdd, RESET, BIT_DELAY)
-    errors = chain.bit_errors(bits, chain.model_bits(BITS, enable=1))
-
-    # MEMORY B, STROBE AND THE COMPARATOR
-    # The model's outputs after each edge from the first after reset, against reads from the
-    # first clock after the release.
-    logic_model = memory_write.model_outputs(memory_write.sequence(), memory_write.RESET_CLOCK + BITS)
-    logic_model = np.array(logic_model[memory_write.RESET_CLOCK:])
-    reads = {name: chain.read_bits(time, data[f"v({name})"], data["v(xdut.p1)"], vdd, RESET, BIT_DELAY)
-             for name in ("dcbit", "strobe", "cmp_out")}
-    dcbit_errors = chain.bit_errors(reads["dcbit"][0], logic_model[:, 0])
-    strobe_errors = chain.bit_errors(reads["strobe"][0], logic_model[:, 1])
-    cmp_errors, judged, closest = chain.comparator_errors(
-        time, data["v(out)"], data["v(vdc)"], data["v(vcm)"], data["v(strobe)"], reads["strobe"],
-        reads["cmp_out"], vdd, DECISION_GUARD)
-    if judged < MINIMUM_DECISIONS:
-        raise SystemExit(f"only {judged} comparator decisions stand {DECISION_GUARD * 1e3:.0f} mV "
-                         f"or more from the threshold")
+    errors = chain.bit_errors(bits, chain.model_bits(BITS))
 
     # START OF THE VALID TONE
     expected = chain.tone_at(instants, held_amplitude, held_phase, held_offset, design.F0,
@@ -102,12 +83,6 @@ def main(folder):
     print(f"out_amp_err_pct = {abs(out_amplitude - predicted) / predicted * 100:.4f}")
     print(f"offset_mv = {(held_offset - design.VCM) * 1e3:.3f}")
     print(f"bit_errors = {errors}")
-    print(f"dcbit_errors = {dcbit_errors}")
-    print(f"strobe_errors = {strobe_errors}")
-    print(f"cmp_errors = {cmp_errors}")
-    print(f"cmp_judged = {judged}")
-    print(f"cmp_closest_mv = {closest * 1e3:.3f}")
-    print(f"vdc_end_v = {data['v(vdc)'][-1]:.5f}")
     print(f"fit_residual_mv = {residual * 1e3:.3f}")
     if valid is not None:
         print(f"start_us = {(valid - RESET) * 1e6:.3f}")

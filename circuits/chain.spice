@@ -1,7 +1,7 @@
-.subckt chain VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT IB3
+.subckt chain VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT
 
 * BIAS AND CLOCKS
-xbias VDDA VSS IREF IB1 IB2 IB3 bias
+xbias VDDA VSS IREF IB1 IB2 bias
 xclock VDDA VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKL clkgen
 
 * BITSTREAM INTO THE DAC
@@ -30,5 +30,4 @@ Cwv2 V2 VSS 30f
 Cwout OUT VSS 20f
 Cwib1 IB1 VSS 15f
 Cwib2 IB2 VSS 15f
-Cwib3 IB3 VSS 15f
 .ends chain

@@ -303,9 +303,9 @@ Fifth review
 ------------
 
 The plan of the DC level generator, the comparator and the digitiser was reviewed before they were
-built (R17 to R21). The blocks exist on the schematic, the whole digitiser runs in the model
-(digitise bench), and the tone bench runs the comparator on OUT with memory B written while the
-tone starts.
+built (R17 to R21). The blocks exist on the schematic and the whole digitiser runs in the model
+(digitise bench). The tone bench does not carry the comparator yet, so R20 is covered in the
+model only.
 
 .. list-table::
    :header-rows: 1
@@ -355,8 +355,8 @@ tone starts.
        product tone at every corner, with block figures simulated by the digitise bench
        (tests/test_digitiser_model.py, tests/test_digitise_bench.py). digitise_amplitude is met;
        digitise_thd is not, set by the comparator's trip bow and the floor of a 1024-sample
-       window (doc/notes/digitiser.md, signoff/pending). On transistors tone_cmp_errors judges
-       about 490 decisions at level 576 inside the tone run at every corner.
+       window (doc/notes/digitiser.md, signoff/pending). The decisions at one level inside the
+       tone run were built and run at tt but taken back (doc/notes/tone-bench-comparator.md).
    * - R21
      - A decision-dependent kick lands in the converter's sample.
      - blocks the purity budget
@@ -364,10 +364,9 @@ tone starts.
        island that tracks without a reset.
      - The rtl bench checks STROBE's phase and the capture, and the flow reports STROBE's delay
        from CKL. cmp_ain_kick (at most 0.05 mV at the next converter sample) and cmp_vdc_kick on
-       the cmp bench: 0.0001 to 0.0033 mV and 0.0024 to 0.0084 mV on the schematic. In the tone
-       bench the island that reconnects after a decision kicks OUT by up to 2 mV, so memory B's
-       frame sets STROBE 311.5 ns after the converter's sample and the kick lands in the next
-       track, 430 ns before the sample (doc/notes/tone-bench-comparator.md).
+       the cmp bench: 0.0098 to 0.0401 mV and 0.0019 to 0.0068 mV on the schematic. With the
+       comparator on OUT in a tone run the reconnecting island kicks OUT by up to 2 mV, which
+       STROBE phase 2 moves into the next track (doc/notes/tone-bench-comparator.md).
 
 Change after review
 -------------------

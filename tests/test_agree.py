@@ -325,8 +325,8 @@ def test_flat_deck_reads_in_every_include():
     text = "\n".join(lines)
     assert not any(line.lower().lstrip().startswith(".include") for line in lines)
     assert "$ROOT" not in text
-    assert f'simulation="{ROOT}/build/cosim_logic/duntone_logic_cosim.so"' in text
-    assert {"chain", "adc_load", "duntone_logic"} <= bench.subcircuits(lines)
+    assert f'simulation="{ROOT}/build/cosim/resonator_cosim.so"' in text
+    assert {"chain", "adc_load", "resonator_logic"} <= bench.subcircuits(lines)
     assert "vrefp refp 0 {vrefp}" in text
     assert f"tran 20n {bench.STOP * 1e6:.4f}u 0 20n" in text
 

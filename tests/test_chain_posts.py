@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from duntone import chain, design, resonator
-from test_tone_post import logic_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATE = 50e6
@@ -32,7 +31,7 @@ def write(path, columns):
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
 
 
-def tone_record(folder, amplitude, droop=0.0, logic=None):
+def tone_record(folder, amplitude, droop=0.0):
     time = np.arange(0, STOP, 1 / RATE)
     tone = 0.9 + amplitude * np.sin(2 * math.pi * design.F0 * time + 0.4)
     phase = (time - 1.1885e-6) % 1e-6
@@ -44,17 +43,15 @@ def tone_record(folder, amplitude, droop=0.0, logic=None):
         if np.isnan(adc[index]):
             adc[index] = 0.9 if phase[index] > 0.85e-6 else adc[index - 1]
     # BIT carries model bit k from 20 ns into P2 of clock 5 + k, and P1 is high late in each clock.
-    # The logic's enable is high from reset, as in the bench.
-    bits = chain.model_bits(2005, enable=1)
-    clock = np.floor((time - 20e-9) / 250e-9).astype(int)
-    index = clock - 5
+    bits = chain.model_bits(2005)
+    index = np.floor((time - 20e-9) / 250e-9).astype(int) - 5
     bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * 1.8
     offset = time % 250e-9
     p1 = 1.8 * np.clip(np.minimum(offset - 110e-9, 250e-9 - offset) / 40e-9, 0.0, 1.0)
-    columns = {"time": time, "v(out)": tone - droop, "v(adc)": adc, "v(track)": track,
-               "v(xdut.v2)": tone, "v(xdut.bit)": bit, "v(xdut.p1)": p1}
-    columns.update(logic_columns(time, clock, tone - droop, **(logic or {})))
-    write(os.path.join(folder, "tone.txt"), columns)
+    write(os.path.join(folder, "tone.txt"), {"time": time, "v(out)": tone - droop,
+                                            "v(adc)": adc, "v(track)": track,
+                                            "v(xdut.v2)": tone, "v(xdut.bit)": bit,
+                                            "v(xdut.p1)": p1})
 
 
 def test_tone_reads_the_held_samples(tmp_path):

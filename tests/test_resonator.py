@@ -376,7 +376,7 @@ def test_enable_through_reset_loads_on_the_third_edge():
 def test_rtl_presets_match_the_model():
     rtl = pathlib.Path(__file__).parent.parent / "rtl"
     core = (rtl / "resonator.sv").read_text()
-    wrapper = (rtl / "duntone_logic_cosim.sv").read_text()
+    wrapper = (rtl / "resonator_cosim.sv").read_text()
     product = resonator.product_setting()
     example = resonator.example_setting()
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from duntone import chain, design, memory_write
+from duntone import chain, design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATE = 50e6
@@ -38,14 +38,13 @@ def distortion(time, harmonics):
 
 
 def tone_record(folder, settling=None, ripple=None, burst=0.0, flips=(), drop=(), harmonics=None,
-                v2_harmonics=None, logic=None):
+                v2_harmonics=None):
     """A tone run as the bench writes it: held samples, OUT, BIT and P1.
 
     settling(t) is added to the tone that the converter holds, ripple(k) is the peak size of a
     4 MHz cosine on OUT in hold k, burst is added to OUT while the converter tracks, flips are
     bit indices to invert and drop are columns to leave out. harmonics and v2_harmonics map an
-    order to its amplitude in dBc, added to the held tone and to V2. logic holds the options of
-    logic_columns.
+    order to its amplitude in dBc, added to the held tone and to V2.
     """
     time = np.arange(0, STOP, 1 / RATE)
     tone = 0.9 + design.predicted_amplitude(1.0) * np.sin(2 * math.pi * design.F0 * time + 0.4)
@@ -73,11 +72,9 @@ def tone_record(folder, settling=None, ripple=None, burst=0.0, flips=(), drop=()
         else:
             adc[index] = adc[index - 1]
 
-    # The logic's enable is high from reset, as in the bench.
-    bits = chain.model_bits(2005, enable=1)
+    bits = chain.model_bits(2005)
     bits[list(flips)] ^= 1
-    clock = np.floor((time - 20e-9) / CLOCK).astype(int)
-    index = clock - 5
+    index = np.floor((time - 20e-9) / CLOCK).astype(int) - 5
     bit = np.where(index >= 0, bits[np.clip(index, 0, None)], 0) * VDD
     offset = time % CLOCK
     # P1 crosses VDD/2 at 130 ns and 230 ns on 40 ns ramps, which the 20 ns samples resolve.
@@ -85,32 +82,10 @@ def tone_record(folder, settling=None, ripple=None, burst=0.0, flips=(), drop=()
 
     columns = {"time": time, "v(out)": out, "v(adc)": adc, "v(track)": np.where(tracking, VDD, 0.0),
                "v(xdut.v2)": v2, "v(xdut.bit)": bit, "v(xdut.p1)": p1}
-    columns.update(logic_columns(time, clock, out, **(logic or {})))
     names = [name for name in columns if name not in drop]
     with open(os.path.join(folder, "tone.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
-
-
-def logic_columns(time, clock, ain, vdc=0.95, gain=0.5, flip_dcbit=None, invert=False):
-    """DCBIT, STROBE and cmp_out of the logic's model after each edge from 20 ns on, and a
-    comparator that decides AIN against VCM + (VDC - VCM)/gain at each STROBE."""
-    outputs = np.array(memory_write.model_outputs(memory_write.sequence(), 2010))
-    if flip_dcbit is not None:
-        outputs[flip_dcbit, 0] ^= 1
-    decided = np.zeros(len(outputs) + 1, dtype=int)
-    for edge in range(1, len(outputs)):
-        decided[edge + 1] = decided[edge]
-        if outputs[edge - 1, 1]:
-            instant = edge * CLOCK + 20e-9
-            above = np.interp(instant, time, ain) > 0.9 + (vdc - 0.9) / gain
-            decided[edge + 1] = int(above) ^ int(invert)
-    after = np.clip(clock - 1, 0, len(outputs) - 1)
-    valid = clock >= 1
-    return {"v(vcm)": np.full(time.size, 0.9), "v(vdc)": np.full(time.size, vdc),
-            "v(dcbit)": np.where(valid, outputs[after, 0], 0) * VDD,
-            "v(strobe)": np.where(valid, outputs[after, 1], 0) * VDD,
-            "v(cmp_out)": np.where(valid, decided[np.clip(clock, 0, None)], 0) * VDD}
 
 
 def test_clean_run_figures(tmp_path):
@@ -214,39 +189,3 @@ def test_v2_harmonics_are_read_at_the_end_of_p1(tmp_path):
 def test_a_missing_v2_column_fails(tmp_path):
     tone_record(tmp_path, drop=("v(xdut.v2)",))
     assert run_tone(tmp_path).returncode != 0
-
-
-def test_tone_reads_memory_b_strobe_and_the_comparator(tmp_path):
-    tone_record(tmp_path)
-    result = figures(tmp_path)
-    assert result["dcbit_errors"] == 0
-    assert result["strobe_errors"] == 0
-    assert result["cmp_errors"] == 0
-    assert result["cmp_judged"] > 400
-    assert result["cmp_closest_mv"] >= 10
-
-
-def test_tone_counts_a_memory_b_bit_read_wrong(tmp_path):
-    tone_record(tmp_path, logic={"flip_dcbit": 1500})
-    assert figures(tmp_path)["dcbit_errors"] == 1
-
-
-def test_tone_counts_inverted_decisions(tmp_path):
-    tone_record(tmp_path, logic={"invert": True})
-    result = figures(tmp_path)
-    assert result["cmp_errors"] == result["cmp_judged"]
-
-
-def test_tone_catches_a_comparator_at_unit_gain(tmp_path):
-    # Unit gain trips at AIN = 0.95 V in place of 1.0 V, so samples between them decide wrong.
-    tone_record(tmp_path, logic={"gain": 1.0})
-    result = figures(tmp_path)
-    assert 5 < result["cmp_errors"] < result["cmp_judged"] / 4
-
-
-def test_comparator_errors_refuses_a_guard_of_zero():
-    time = np.linspace(0, 1e-6, 11)
-    flat = np.zeros(11)
-    with pytest.raises(chain.MeasurementError):
-        chain.comparator_errors(time, flat, flat, flat, flat, (np.zeros(2), np.zeros(2)),
-                                (np.zeros(2), np.zeros(2)), 1.8, 0.0)

@@ -40,19 +40,18 @@ def low_windows(time, values, threshold):
 
 # BITSTREAM
 
-def model_bits(count, setting=None, enable=0):
+def model_bits(count, setting=None):
     """BIT after each of the first CKL edges that follow the release of reset, 1 for the +2 level.
 
     The reset synchroniser holds the loop for RESET_STAGES edges, so the stream starts with
-    that many zeros before the loop's first bit. With the loop's enable held high from reset,
-    its first step loads the preset frame instead of stepping, and the stream starts a clock later.
+    that many zeros before the loop's first bit.
     """
     if count < 1:
         raise ValueError(f"bit count {count} must be positive")
     model = resonator.Resonator(setting or resonator.product_setting())
     bits = []
     for _ in range(count):
-        model.clock(enable=enable)
+        model.clock()
         bits.append(model.bit)
     return np.array(bits)
 
@@ -156,53 +155,3 @@ def hold_ripple(time, values, track, vdd, after, guard=HOLD_GUARD):
     starts, ends = low_windows(time, track, vdd / 2)
     inside = starts >= after
     return window_ripple(time, values, starts[inside] + guard, ends[inside] - guard)
-
-
-# COMPARATOR ON OUT
-
-def comparator_errors(time, ain, vdc, vcm, strobe, strobe_read, decision_read, vdd, guard,
-                      skip=2):
-    """Decisions taken from cmp_out that disagree with AIN against the threshold at their STROBE.
-
-    strobe_read and decision_read are STROBE and cmp_out read once a clock. A decision leaves on
-    cmp_out in the clock after STROBE, and was taken at STROBE's last rise before the read that
-    found it high. CMP should be high for AIN above VCM + 2 (VDC - VCM). Decisions whose AIN lies
-    within guard of that threshold are not judged, and the first skip are left out while the
-    comparator's islands start. A decision read at neither rail counts as wrong.
-    Returns the count of wrong decisions, the count judged, and the smallest judged overdrive.
-    """
-    time = _time(time)
-    ain = _column(ain, time.size, "AIN")
-    vdc = _column(vdc, time.size, "VDC")
-    vcm = _column(vcm, time.size, "VCM")
-    strobe = _column(strobe, time.size, "STROBE")
-    strobe_bits, read_times = strobe_read
-    decisions = np.asarray(decision_read[0])
-    if not guard > 0:
-        raise MeasurementError(f"guard {guard} must be positive")
-    if np.asarray(read_times).shape != decisions.shape:
-        raise MeasurementError("STROBE and cmp_out must be read at the same instants")
-    if np.any(np.asarray(strobe_bits) < 0):
-        raise MeasurementError("STROBE read at neither rail")
-
-    rises = rising_edges(time, strobe, vdd / 2)
-    wrong = judged = 0
-    closest = np.inf
-    high = np.flatnonzero(np.asarray(strobe_bits) == 1)
-    for index in high[skip:]:
-        if index + 1 >= decisions.size:
-            break
-        before = rises[rises < read_times[index]]
-        if before.size == 0:
-            raise MeasurementError(f"STROBE read high at {read_times[index]:.4e} s with no rise before it")
-        instant = before[-1]
-        threshold = np.interp(instant, time, vcm) + 2 * (np.interp(instant, time, vdc)
-                                                         - np.interp(instant, time, vcm))
-        overdrive = np.interp(instant, time, ain) - threshold
-        if abs(overdrive) < guard:
-            continue
-        judged += 1
-        closest = min(closest, abs(overdrive))
-        if decisions[index + 1] != (1 if overdrive > 0 else 0):
-            wrong += 1
-    return wrong, judged, closest

@@ -16,7 +16,7 @@ temperature without trim.
  │ resonator with sigma- ├buf_2►│ dac ├─────►│   int1   ├───►│  int2  ├───►│ rcout ├───► 2 pF ADC
  │ delta, a1 shift, a2 mux│     └─────┘      │ OTA, CDS │◄───┤  OTA   │    │ R, C  │     sampling C
  └───────────────────────┘    VREFP VREFN    └──────────┘ V2 └────────┘    └───────┘
- IREF ──► bias ──► IB1, IB2, IB3   VCM = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V (bench)
+ IREF ──► bias ──► IB1, IB2        VCM = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V (bench)
 
  logic: memory B ──DCBIT──► dcgen ──VDC──►┌─────┐
         STROBE ──────────────────────────►│ cmp ├──CMP──► logic: cmp_out, cmp_first
@@ -27,8 +27,8 @@ For self-test of the converter's input, the same core can digitise a periodic si
 holds a one-bit pattern whose mean sets a DC level, dcgen averages it into VDC, and the comparator
 decides at each STROBE whether AIN lies above VCM + 2 (VDC - VCM). Counting the decisions at
 each of many levels gives every sample of the record. dcgen, cmp and the logic are built on the
-schematic and signed off as blocks, the tone bench runs the comparator on OUT with memory B written
-while the tone starts, and the whole digitiser runs in the model (digitise bench). The digitised
+schematic and signed off as blocks, and the whole digitiser runs in the model (digitise bench).
+The bias block has no IB3 yet and the tone bench does not carry the comparator, and the digitised
 THD is not yet within 3 dB of the tone's, because of the comparator's trip bow (`signoff/pending`).
 
 The datasheet, with the pins, the programming sequence and the electrical characteristics of a
@@ -203,7 +203,13 @@ run of bd05442, schematic:
 | cmp current with IB3, uA | at most 60 | 11.6 | 11.4 | 11.6 | 16.1 |
 | cmp AIN-referred noise, `.noise` estimate, uV |  | 241 | 185 | 261 | 300 |
 
-The ripple row is missed next to mid scale. A pattern of k = 511 ones keeps its error at
+These are the figures of the first cut. Since then the patterns hold 256 runs of ones at every
+level (ripple 0.18 to 0.393 mV, level spread at most 0.016 mV), the comparator's switches divide
+their boost (oxide at most 1.918 V) and its trip bow reads 1.99 to 2.41 mV, and the digitise bench
+runs the whole digitiser in the model (amplitude within 0.003 to 0.069 %, THD 25.2 to 28.0 dB from
+OUT's), in the clean-clone CI run of f417f0d, which also held the comparator on the tone bench and
+missed clock_feedthrough and agree_thd with it (`doc/notes/dcgen.md`, `doc/notes/cmp.md`,
+`doc/notes/digitiser.md`, `doc/notes/tone-bench-comparator.md`). Of the first cut: the ripple row is missed next to mid scale. A pattern of k = 511 ones keeps its error at
 fclk/1024, which the ladder barely filters, while k = 256, 512 and 768 read 0.015 to 0.076 mV
 (`doc/notes/dcgen-ripple-mid-scale.md`). Three to four times the RC, or patterns with a
 second-order error, would be needed. The comparator's offset over eight mismatch samples at tt
@@ -341,7 +347,7 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 
 | block | file | ports |
 |---|---|---|
-| bias | circuits/bias.spice | VDDA VSS IREF IB1 IB2 IB3 |
+| bias | circuits/bias.spice | VDDA VSS IREF IB1 IB2 |
 | clkgen | circuits/clkgen.spice | VDDA VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKL |
 | bsw, bsw_small | circuits/bsw.spice, circuits/bsw_small.spice | VDDA VSS CK A B |
 | bswr | circuits/bswr.spice | VDDA VSS CK R A B |
@@ -351,10 +357,10 @@ covers each, and `doc/notes/` the design failures met on the way, each with its 
 | int2 | circuits/int2.spice | VDDA VSS IB2 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB V1 V2 |
 | rcout | circuits/rcout.spice | V2 OUT VSS (MID inside) |
 | dcgen | circuits/dcgen.spice | VDDA VSS DCBIT VREFP VREFN VDC |
-| cmp | circuits/cmp.spice | VDDA VSS IB3 VCM AIN VDC STROBE CMP |
-| chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT IB3 |
+| cmp | circuits/cmp.spice | VDDA VSS IB3 VCM AIN VDC STROBE CMP (IB3 not yet in bias) |
+| chain | circuits/chain.spice | VDDA VDDD VSS CLK IREF VREFP VREFN VCM BITIN CKL OUT |
 | logic | rtl/resonator.sv, rtl/duntone_logic.sv | CKL RST cfg_data cfg_enable cfg_target CMP BIT DCBIT STROBE cmp_out cmp_first overload out_of_range; ports and frames in doc/logic.md |
-| logic in d_cosim | rtl/duntone_logic_cosim.sv with rtl/duntone_logic.spice | every port |
+| logic in d_cosim | rtl/resonator_cosim.sv with rtl/resonator_logic.spice, rtl/duntone_logic_cosim.sv with rtl/duntone_logic.spice | VDDD VSS CKL RST BIT for the chain benches, and every port |
 
 ## Running it
 

@@ -17,7 +17,7 @@ trim. The block is specified for 52 dB SNDR over 0 to 100 kHz, a supply of 1.62 
   cfg_data ─────►│ logic, with its │       │                    ▲      ▲          │          │   │     sampling C
   cfg_enable ───►│ sigma-delta     │       │         VREFP, VREFN      └────V2────┘          │   │
   cfg_target ───►│ loop, memory B, │◄─CKL──┤ CKL ◄─ clkgen ◄─ CLK      VCM                   │   │
-  overload ◄─────┤ STROBE and the  │       │ bias ◄─ IREF   (IB3 to cmp)                     │   │
+  overload ◄─────┤ STROBE and the  │       │ bias ◄─ IREF                                    │   │
   out_of_range ◄─┤ CMP capture     │       └─────────────────────────────────────────────────┘   │
   cmp_out ◄──────┤                 ├─DCBIT─► buf_2 ─► dcgen ─VDC─►┌─────┐                          │
   cmp_first ◄────┤                 ├─STROBE► buf_2 ──────────────►│ cmp │◄─AIN────────────────────┘
@@ -27,7 +27,7 @@ trim. The block is specified for 52 dB SNDR over 0 to 100 kHz, a supply of 1.62 
 
 The analog chain contains the clock generator (clkgen), which makes the non-overlapping phases
 P1 and P2, their early copies and the logic clock CKL from CLK, and the bias block, which
-mirrors IREF to both amplifiers and the comparator. A kit buffer (sky130_fd_sc_hd__buf_2) on VDDD takes the
+mirrors IREF to both amplifiers. A kit buffer (sky130_fd_sc_hd__buf_2) on VDDD takes the
 bitstream into the DAC. int1 integrates in P2 and samples its own offset in P1, and int2
 samples V1 at the end of P2 and integrates in P1. rcout is a two-stage RC ladder of res_high_po
 and MIM between V2 and OUT: 3.2 kohm into 30 pF, then 1.8 kohm into 20 pF at OUT.
@@ -55,24 +55,23 @@ BITIN of the chain, and CKL of the chain clocks the logic.
 | BITIN | input | chain | bitstream from the logic | BIT |
 | CKL | output | chain | logic clock from clkgen | to the logic's clock input |
 | RST | input | logic | reset, active high, asserted asynchronously and released through two flip-flops on CKL | released in P1 of clock 4 |
-| cfg_data | input | logic | serial configuration data, sampled on the rising edge of CKL | memory B's frame while the tone starts |
-| cfg_enable | input | logic | low to shift a frame, rising to load it | high from reset, low while memory B shifts |
-| cfg_target | input | logic | low for the resonator's frame, high for memory B | high around memory B's frame |
-| AIN | input | cmp | the signal to digitise, OUT or the converter's own input | OUT |
+| cfg_data | input | logic | serial configuration data, sampled on the rising edge of CKL | tied low |
+| cfg_enable | input | logic | low to shift a frame, rising to load it | tied low |
+| cfg_target | input | logic | low for the resonator's frame, high for memory B | tied low |
+| AIN | input | cmp | the signal to digitise, OUT or the converter's own input | a bench source in the cmp bench |
 | BIT | output | logic | bitstream, high for the +2 level | to BITIN |
-| cmp_out | output | logic | the comparator's last decision, taken on the edge on which STROBE falls | read once a clock |
+| cmp_out | output | logic | the comparator's last decision, taken on the edge on which STROBE falls | RTL benches |
 | cmp_first | output | logic | high while cmp_out holds the first sample of a record | open |
 | overload | output | logic | sticky flag, the loop has overloaded | open |
 | out_of_range | output | logic | sticky flag, x1 has left its range | open |
 
-DCBIT, STROBE, CMP and IB3 are internal: DCBIT and STROBE leave the logic through kit buffers,
-and IB3 is the bias block's third output (10 uA, sunk by the comparator).
+DCBIT, STROBE, CMP and IB3 are internal. IB3 (10 uA, sunk by the comparator) is not yet an
+output of the bias block, and the comparator's testbench feeds it.
 
 The references and IREF are fixed in the testbenches and do not follow the supply corner. In
-every chain testbench that runs the logic (tone, idd and agree), it runs in d_cosim from its reset
-presets, which are the product tone. cfg_enable is high from reset, so the loop loads its preset
-frame on its first step, and memory B is written with level 576 and STROBE phase 2 between clocks
-9 and 1034. The resonator's own frame is verified in the RTL benches alone.
+every chain testbench the logic runs in d_cosim from its reset presets, which are the product
+tone. Its wrapper ties cfg_data, cfg_enable and cfg_target low and leaves both flags open, so the
+configuration pins are verified in the RTL benches alone.
 
 ## Operation
 

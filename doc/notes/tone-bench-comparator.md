@@ -1,5 +1,15 @@
 # The comparator on OUT in the tone bench
 
+The tone bench does not carry the comparator yet. We built the version below and ran it at tt,
+and the clean-clone CI run of f417f0d then found two rows that had been met missed with it:
+clock_feedthrough read 2.225 mV at ff_hot against 2 mV, with the comparator's switches of
+bswc and bswj, whose A switch takes its boost charge from AIN when the island opens inside the
+converter's hold, and agree_thd read -4.08 dB at tt against 3 dB, because the bitstream started a
+clock later (below) and the held THD of a 1600-clock window follows the modulator noise that
+falls in it. The tone, idd and agree benches were taken back to the resonator logic with
+cfg_enable low, and the bias block to two outputs, until both are mended. The text below is the
+built version, kept for that work.
+
 The tone bench runs the whole logic (`rtl/duntone_logic.spice`), writes memory B with level 576
 (VDC 0.95 V, so the comparator trips at AIN = 1.0 V, inside the tone) through the configuration
 interface between clocks 9 and 1034, and puts the DC level generator and the comparator on OUT,

@@ -13,9 +13,6 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Clock feedthrough at OUT, median hold window | 4 MHz ripple while the converter holds | 4.2 (ss_cold) | 5 | 6.5 (ff_hot) | mVpp | aim: at most 2 mVpp | aim not met | tone bench, int1 extracted, rest schematic |
 | Clock feedthrough at OUT, worst hold window | 4 MHz ripple while the converter holds | 9.5 (ss_hot) | 11.7 | 12.7 (ff_hot) | mVpp | at most 2 mVpp | missed | tone bench, int1 extracted, rest schematic |
 | Bit errors against the integer model | 2000 bits after reset | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
-| Memory B read back against the logic model | written while the tone starts, 2000 clocks | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
-| STROBE against the logic model | 2000 clocks | 0 (every corner) | 0 | 0 (every corner) | bits | at most 0 bits | met | tone bench, int1 extracted, rest schematic |
-| Comparator on OUT, wrong decisions | OUT 10 mV or more from the threshold at level 576 | 0 (every corner) | 0 | 0 (every corner) | decisions | at most 0 decisions | met | tone bench, int1 extracted, rest schematic |
 | THD of the held tone, harmonics 2 to 5 | held samples of the last 1600 of 2000 clocks | -79.8 (ss_cold) | -66.5 | -59.4 (ss_hot) | dBc | at most -60 dBc, stretch at most -70 dBc | missed, stretch missed | tone bench, int1 extracted, rest schematic |
 | SINAD of the held samples, 0 to 500 kHz | held samples of the last 1600 of 2000 clocks | 55.7 (ss_hot) | 57.1 | 58 (ss_cold) | dB | – | no limit | tone bench, int1 extracted, rest schematic |
 | THD of V2 at the end of P1 | last 1600 of 2000 clocks | -74.5 (ss_cold) | -70.7 | -59.5 (ss_hot) | dBc | stretch at most -76 dBc | stretch missed | tone bench, int1 extracted, rest schematic |
