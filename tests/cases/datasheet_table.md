@@ -55,6 +55,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Level error at k = 256, 512 and 768 | pattern fed from a bench source | 0.1352 (tt) | 0.1352 | 0.2813 (ss_hot) | mV | at most 0.8 mV | met | dcgen bench, schematic |
 | Level error with mismatch | 8 fixed-seed samples at tt, typ is their median | 0.1146 (sample 1) | 0.1397 | 0.1508 (sample 7) | mV | at most 0.8 mV | met | dcgen bench, schematic |
 | Ripple at VDC, worst level run | – | 0.9401 (ss_hot) | 1.282 | 1.583 (ff_hot) | mVpp | at most 0.4 mVpp | missed | dcgen bench, schematic |
+| Spread of the level errors over the levels run | – | 0.0014 (ff_hot) | 0.0052 | 0.0162 (ss_hot) | mV | at most 0.05 mV | met | dcgen bench, schematic |
 | Settling from k = 256 to 768 within 0.4 mV | – | 319.7 (ff_hot) | 385.7 | 504.6 (ss_hot) | us | – | no limit | dcgen bench, schematic |
 | Mean current from the references | – | 0.5243 (ss_cold) | 0.5282 | 0.5489 (ss_hot) | uA | at most 1 uA | met | dcgen bench, schematic |
 
@@ -67,6 +68,8 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 | Hysteresis after 0.4 V of opposite overdrive | – | 0.0663 (ff_hot) | 0.1153 | 0.1153 (tt) | mV | at most 0.3 mV | met | cmp bench, schematic |
 | AIN disturbed at the next converter sample | – | 0.0001 (tt) | 0.0001 | 0.0033 (ff_hot) | mV | at most 0.05 mV | met | cmp bench, schematic |
 | VDC disturbed | – | 0.0024 (ss_cold) | 0.0029 | 0.0084 (ss_hot) | mV | at most 0.1 mV | met | cmp bench, schematic |
+| Trip bow, 0.9 V against the mean of 0.5 and 1.3 V | referred to AIN | 1.99 (ss_hot) | 2.36 | 2.41 (ff_hot) | mV | at most 0.05 mV | missed | cmp bench, schematic |
+| Largest voltage across a switch's gate oxide | AIN from 0.5 to 1.3 V | 1.574 (ss_cold) | 1.748 | 1.918 (ff_hot) | V | at most 1.98 V | met | cmp bench, schematic |
 | Supply current | with 10 uA at IB3 | 11.36 (ss_cold) | 11.57 | 16.09 (ff_hot) | uA | at most 60 uA | met | cmp bench, schematic |
 | Input noise, AIN-referred (estimate) | sampled kT/C from .noise while tracking | 205 (ss_cold) | 241.4 | 262 (ss_hot) | uV rms | – | no limit | cmp bench, schematic |
 | Offset, AIN-referred, with mismatch | 8 fixed-seed samples at tt, typ is their median | 1.06 (sample 1) | 2.127 | 3.373 (sample 2) | mV | at most 5 mV | met | cmp_offset bench, schematic |
@@ -114,6 +117,7 @@ Figures from the signoff run of 0000000: duntone verdict OPEN, int1 verdict OPEN
 - Supply ripple rejection: 28 (ff_hot) to 34.3 dB (ss_hot) against stretch at least 40 dB (ripple bench, int1 extracted, rest schematic).
 - Time constants of rcout in one 500 ns track: 4.6 (ss_hot) to 7.86 (ff_hot) against at least 6 (rcout bench, schematic).
 - Ripple at VDC, worst level run: 0.9401 (ss_hot) to 1.583 mVpp (ff_hot) against at most 0.4 mVpp (dcgen bench, schematic).
+- Trip bow, 0.9 V against the mean of 0.5 and 1.3 V: 1.99 (ss_hot) to 2.41 mV (ff_hot) against at most 0.05 mV (cmp bench, schematic).
 - Digitised THD less OUT's, magnitude: 19.28 (ss_hot) to 26.37 dB (ff_hot) against at most 3 dB (digitise bench, model).
 - int1 settling in int1's own sign-off: 90.8 ns (ss_hot), held open (report: bias, clkgen, dac, int2, rcout has no layout yet; met on the schematic) (settle bench, int1 extracted, rest schematic).
 
