@@ -99,9 +99,8 @@ class Ladder:
 # LEVEL ERROR FROM THE EDGES
 
 def edges(bits):
-    """Edges of a pattern around its ring."""
-    bits = list(bits)
-    return sum(bit != before for bit, before in zip(bits, bits[-1:] + bits[:-1]))
+    """Edges of a pattern around its ring, two for each run of ones."""
+    return 2 * patterns.runs(bits)
 
 
 def edge_step(level_errors, tau1, clock=1 / design.FCLK):
