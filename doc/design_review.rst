@@ -367,6 +367,12 @@ model only.
        the cmp bench: 0.0098 to 0.0401 mV and 0.0019 to 0.0068 mV on the schematic. With the
        comparator on OUT in a tone run the reconnecting island kicks OUT by up to 2 mV, which
        STROBE phase 2 moves into the next track (doc/notes/tone-bench-comparator.md).
+   * - R22
+     - Documents promised the tone through any memory B write and oxide within 1.98 V for
+       accepted tones, omitted the converter's phase, and called the digitiser unbuilt.
+     - misleads users
+     - The documents were corrected.
+     - No bench.
 
 Change after review
 -------------------

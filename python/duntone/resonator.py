@@ -37,7 +37,9 @@ V2_RANGE = (0.270, 1.351)                         # int2's ota2, V
 # GATE OXIDE
 # xsy and xscds (bswr) lift their gate from VCM while their channel sits at V1. At 1.98 V and
 # -40 C with high MIM capacitance the gate reaches 2.64 V (bswr_gate recorded bench, schematic,
-# ff), so V1 must stay above 0.66 V to hold the oxide at 1.98 V.
+# ff), so V1 must stay above 0.66 V to hold the oxide at 1.98 V. The bound covers the running
+# tone only: each start from reset takes V1 below it whatever the tone, and the turn-on
+# overshoot of the boosted gates is not in it (Resonator logic, section Configuration limits).
 OXIDE_LIMIT = 1.98                                # V across a thin gate oxide
 BOOSTED_GATE = 2.64                               # V, bswr's gate with its reference at VCM
 V1_LOWEST = BOOSTED_GATE - OXIDE_LIMIT

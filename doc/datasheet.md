@@ -75,13 +75,19 @@ configuration pins are verified in the RTL benches alone.
 
 ## Operation
 
-The converter is assumed to sample OUT at fclk/4 (1 MHz), with 500 ns of track and 500 ns of
-hold, and to return its capacitor to VCM in the 150 ns before each track, as a converter that
-reuses its array would. The testbenches model it with two bootstrapped switches and 2 pF. Each track shares the charge of rcout's 20 pF at OUT with a capacitor at
-VCM, and the ladder refills OUT from its 30 pF and from V2 within the track. Its slow mode of
-about 170 ns leaves the held samples some 0.3 % of the swing low at tt and 0.6 % at ss_hot, which
-the tone and DC rows include. The tone amplitude is defined by the samples that the converter
-holds.
+The converter is assumed to sample OUT at fclk/4 (1 MHz), with 500 ns of track and 500 ns of hold,
+and to return its capacitor to VCM in the 150 ns before each track, as a converter that reuses its
+array would. The testbenches model it with two bootstrapped switches and 2 pF. Its phase against
+CLK is the user's to set. P2 follows each rising edge of CLK and P1 each falling edge. In the
+testbenches the reset starts 36.5 ns after a rising edge of CLK, early in P2, and the track starts
+and ends 188.5 ns after one, in P1. The reset must start early in P2 or in P1: it draws the
+capacitor's charge through the VCM pin, which int1 takes as its reference, and a reset late in P2
+disturbs V1 after it has settled and leaves int1 outside its 0.1 % settling when P2E ends. The
+settling figure in the characteristics comes from the settle testbench, which holds the converter
+in track. Each track shares the charge of rcout's 20 pF at OUT with a capacitor at VCM, and the
+ladder refills OUT from its 30 pF and from V2 within the track. Its slow mode of about 170 ns
+leaves the held samples some 0.3 % of the swing low at tt and 0.6 % at ss_hot, which the tone and
+DC rows include. The tone amplitude is defined by the samples that the converter holds.
 
 VREFP, VREFN and VCM come from sources of 100 ohm in every testbench, and the figures below hold
 for sources of at most that. The DAC draws its charge from VREFP and VREFN and both integrators
@@ -108,10 +114,14 @@ first:
 3. Raise cfg_enable and hold it high. The first rising edge with cfg_enable high loads the
    frame, clears the modulator and both flags, and takes the place of one loop step.
 
-Memory B is written in the same way with cfg_target high: raise cfg_target, then hold cfg_enable
-low for 1026 edges while cfg_data carries the STROBE phase (two bits, most significant first) and
-then pattern bits 0 to 1023, then raise cfg_enable, and lower cfg_target an edge later. The
-resonator's enable stays high throughout, so the tone runs on. The patterns of levels 256 to 768
+Memory B is written in the same way with cfg_target high. The write starts with cfg_enable high:
+raise cfg_target, then hold cfg_enable low for 1026 edges while cfg_data carries the STROBE phase
+(two bits, most significant first) and then pattern bits 0 to 1023, then raise cfg_enable, and
+lower cfg_target an edge later. The tone runs on through the write only when cfg_enable has been
+high since reset or since the last resonator load. After a reset with cfg_enable low, the
+resonator's shift register has shifted cfg_data on every edge, so the first rise of cfg_enable or
+of cfg_target replaces the tone with whatever that register holds. Load the product frame first
+(steps 2 and 3), or hold cfg_enable high through reset. The patterns of levels 256 to 768
 hold 256 runs of ones each (`python/duntone/patterns.py`), so that every level carries the same
 offset from the switches' edges. After a new pattern the ladder needs up to about 0.5 ms to
 settle within 0.4 mV.
@@ -304,14 +314,25 @@ work behind them is this:
   row (Distortion of the held tone, section Floor of the window). Part of V2's figure is also
   the simulator's step error at the chain testbenches' tolerances (note "Filter model against
   the transistors on THD").
-- The reset preset takes V1 down to 0.625 V (integer model and the design equations), which
-  puts 2.01 V across the gate oxide of int1's switches xsy and xscds at ff, 1.98 V and -40 C with
-  high MIM capacitance (bswr_gate recorded bench, schematic). configure() refuses that tone and
-  accepts at most 0.415 of full scale at 9.95 kHz until the boost of those switches is lowered
-  (Resonator logic, section Configuration limits).
+- int1's switches xsy and xscds lift their gate from VCM while their channel follows V1, so the
+  stress on their gate oxide grows as V1 falls. configure()'s V1 bound of 0.66 V covers the
+  running tone only, and leaves out the turn-on overshoot of the boosted gates (Resonator logic,
+  section Configuration limits). In the running tone the reset preset takes V1 down to 0.625 V
+  (integer model and the design equations), which puts 2.01 V across the oxide of xsy and xscds at
+  ff, 1.98 V and -40 C with high MIM capacitance (bswr_gate recorded bench, schematic, with the
+  channel held at fixed levels), so configure() refuses that tone and accepts at most 0.415 of
+  full scale at 9.95 kHz. Each start from reset, and each restart of the clock on powered
+  integrators, takes V1 below the bound and puts more than 1.98 V across the oxide of xsy and
+  xscds at every corner, whatever the tone, and the preset tone's own turn-on overshoot of the
+  boosted gates also passes 1.98 V at tt and ff_hot. No testbench records these gates in the
+  chain.
 - The start time at the other corners is set by the integrators' rail start. A reset of V1 and
   V2 to VCM with the logic's reset would leave only the loop's own settling (Start time of the
   tone, section Fix).
 
-The memory-encoded DC level generator, the comparator that digitises the converter's response
-and the digitiser are later work of the specification and are not built.
+The DC level generator (dcgen) and the comparator (cmp) are built on the schematic and pass their
+own block testbenches, except the comparator's trip bow. Neither is on the chain: the tone
+testbench carries neither, and the bias block has no IB3 output yet, so the comparator's
+testbench feeds it. The digitiser runs in the model only (digitise testbench), where its
+amplitude row is met and its THD row is not: the trip bow sets most of the miss, and the floor of
+a 1024-sample window would leave the row short without it.

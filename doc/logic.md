@@ -143,7 +143,8 @@ so its level carries the edge error of 512 runs. DCBIT reads bit 0 of the preset
 first step.
 
 Writing memory B:
-1. With cfg_enable high, raise cfg_target.
+1. With cfg_enable high, raise cfg_target. The tone runs on through the write only when
+   cfg_enable has been high since reset or since the last resonator load.
 2. Hold cfg_enable low and present the 1026 frame bits on cfg_data, one per rising edge. Extra
    leading bits fall out of the frame, so only the last 1026 count. DCBIT carries the bits that
    leave the ring while it is written.
@@ -151,8 +152,11 @@ Writing memory B:
    DCBIT shows pattern bit 0 after that edge and bit n after n more edges.
 4. Lower cfg_target while cfg_enable is high.
 
-The shift and the load take 1027 clocks. The tone runs on through them, and the record counter below is not
-touched.
+The shift and the load take 1027 clocks. With cfg_enable high since reset or since the last
+resonator load, the tone runs on through them and the record counter below is not touched. After
+a reset with cfg_enable low, the resonator's shift register has shifted cfg_data on every edge, so
+the first rise of cfg_enable or of cfg_target replaces the tone with whatever that register holds.
+Load the product frame first (Programming sequence), or hold cfg_enable high through reset.
 
 ## STROBE and the comparator's samples
 
@@ -195,7 +199,7 @@ finds.
 
 | quantity | bound | margin | origin |
 |---|---|---|---|
-| V1 | 0.66 to 1.209 V | 5 mV | int1's gate oxide, and int1's ota (70 dB at ss_hot) |
+| V1 | 0.66 to 1.209 V | 5 mV | int1's gate oxide in the running tone, and int1's ota (70 dB at ss_hot) |
 | V2 | 0.270 to 1.351 V | 5 mV | int2's ota2 (70 dB at ss_hot) |
 | x1 | 0.56 of full scale | 0.005 of full scale | the range flag |
 | x2 | 7 | none | an eighth under saturation |
@@ -204,9 +208,16 @@ finds.
 The amplifier ranges come from the ota_gain bench on the schematic at ss_hot, the worst of the
 four locked corners for both amplifiers. The lower bound of V1 is set by int1's switches xsy and
 xscds, whose gate is lifted about 1.74 V above VCM at 1.98 V and -40 C with high MIM capacitance
-(2.64 V at ff, bswr_gate recorded bench on the schematic), while their channel sits at V1. V1 must stay above 0.66 V to keep 1.98 V or less across the
-oxide. Both bounds are applied to either side of VCM, so the tighter side counts. Tones with
-frequencies below fclk/65536 are refused, because the check would not cover a whole period.
+(2.64 V at ff, bswr_gate recorded bench on the schematic, with the channel held at fixed levels),
+while their channel sits at V1. With that gate, V1 must stay above 0.66 V to keep 1.98 V or less
+across the oxide. Both bounds are applied to either side of VCM, so the tighter side counts. Tones
+with frequencies below fclk/65536 are refused, because the check would not cover a whole period.
+
+The oxide bound of 0.66 V covers the running tone only, and leaves out the turn-on overshoot of
+the boosted gates. Each start from reset, and each restart of the clock on powered integrators,
+takes V1 below it and puts more than 1.98 V across the oxide of xsy and xscds at every corner,
+whatever the tone, and the preset tone's own turn-on overshoot of the boosted gates also passes
+1.98 V at tt and ff_hot. No testbench records these gates in the chain.
 
 The largest amplitude that `configure()` accepts at each of four starting phases (0, π/4, π/2
 and 3π/4), in steps of 0.005 of full scale, at a 4 MHz clock (integer model and the design
@@ -243,11 +254,11 @@ Two effects shape the limit. At low frequencies a tone that starts away from zer
 the filter, and V1 rings beyond its steady swing. Above about fclk/60 the modulator's noise on
 x1 and the swing of x2 grow, and a smaller shift reaches higher tones.
 
-Note that the reset preset itself, at half of full scale and 9.95 kHz, takes V1 to 0.625 V
-(integer model and the design equations, 131072 clocks), which puts 2.01 V across the oxide of
-xsy at that corner. `configure()` refuses that tone, and the preset stands open
-(int1_switch_oxide in `signoff/pending`) until the boost of int1's switches is lowered, as the
-note on V1's swing against the gate oxide of int1's switches describes.
+Note that the reset preset itself, at half of full scale and 9.95 kHz, takes V1 to 0.625 V in
+the running tone (integer model and the design equations, 131072 clocks), which puts 2.01 V
+across the oxide of xsy at that corner. `configure()` refuses that tone, and the preset stands
+open (int1_switch_oxide in `signoff/pending`), as the note on V1's swing against the gate oxide
+of int1's switches describes.
 
 ## Verification
 
