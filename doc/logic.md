@@ -152,11 +152,11 @@ Writing memory B:
    DCBIT shows pattern bit 0 after that edge and bit n after n more edges.
 4. Lower cfg_target while cfg_enable is high.
 
-The shift and the load take 1027 clocks. With cfg_enable high since reset or since the last
-resonator load, the tone runs on through them and the record counter below is not touched. After
-a reset with cfg_enable low, the resonator's shift register has shifted cfg_data on every edge, so
-the first rise of cfg_enable or of cfg_target replaces the tone with whatever that register holds.
-Load the product frame first (Programming sequence), or hold cfg_enable high through reset.
+The shift and the load take 1027 clocks. Under step 1's condition the tone runs on through them
+and the record counter below is not touched. After a reset with cfg_enable low, the resonator's
+shift register has shifted cfg_data on every edge, so the first rise of cfg_enable or of
+cfg_target replaces the tone with whatever that register holds. Load the product frame first
+(Programming sequence), or hold cfg_enable high through reset.
 
 ## STROBE and the comparator's samples
 

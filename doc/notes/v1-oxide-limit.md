@@ -34,19 +34,17 @@ accepted amplitude against frequency is tabled in the logic's document.
 
 ## Still open
 The reset preset, half of full scale at 9.95 kHz, takes V1 to 0.625 V in the same model (131072
-clocks), which puts 2.01 V across xsy's oxide at ff_cold_oxide, and configure() refuses that
-tone. The largest accepted amplitude at 9.95 kHz is 0.415 of full scale. With a quasi-static
-gate 50 mV lower at that corner (2.59 V), the preset would be accepted and the largest amplitude
-at 9.95 kHz would rise to 0.525. V1's own offset at the end
-of P2 (-22 mV at tt, `int2-offset-dc-level.md`) is not in the check. The preset stands in
-`signoff/pending` as int1_switch_oxide.
+clocks), which puts 2.01 V across xsy's oxide at ff_cold_oxide, and configure() refuses that tone.
+The largest accepted amplitude at 9.95 kHz is 0.415 of full scale. With a quasi-static gate 50 mV
+lower at that corner (2.59 V), the preset would be accepted and the largest amplitude at 9.95 kHz
+would rise to 0.525. V1's own offset at the end of P2 (-22 mV at tt, `int2-offset-dc-level.md`) is
+not in the check. The preset stands in `signoff/pending` as int1_switch_oxide.
 
 The bound of 0.66 V covers the running tone only, and leaves out the turn-on overshoot of the
 boosted gates. Each start from reset, and each restart of the clock on powered integrators, takes
 V1 below it and puts more than 1.98 V across the oxide of xsy and xscds at every corner, whatever
 the tone, and the preset tone's own turn-on overshoot of the boosted gates also passes 1.98 V at
-tt and ff_hot. bswr_gate holds the channel at fixed levels, and no testbench records these gates
-in the chain.
+tt and ff_hot. No testbench records these gates in the chain.
 
 int1's bias was later raised from 10 to 12.5 uA (Distortion of the held tone), which moved the top
 of its ota's 70 dB range at ss_hot from 1.256 to 1.209 V. The oxide bound at 0.66 V still sets
