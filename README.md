@@ -32,11 +32,11 @@ The bias block has no IB3 yet and the tone bench does not carry the comparator, 
 THD is not yet within 3 dB of the tone's, because of the comparator's trip bow (`signoff/pending`).
 
 The datasheet, with the pins, the programming sequence and the electrical characteristics of a
-sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). Its characteristics are still those of an earlier run, because
-`scripts/datasheet.py` refuses a report with rows that it does not show, and the rows of dcgen
-and cmp have no datasheet rows yet. The logic's ports, configuration frame
-and flags, its reset and the largest amplitude the configuration accepts at each frequency are
-in [`doc/logic.md`](doc/logic.md).
+sign-off run, is [`doc/datasheet.md`](doc/datasheet.md). Its characteristics are still those of
+the clean-clone CI sign-off run of 3b8b101: `scripts/datasheet.py` has had rows for dcgen and cmp
+since ed8fb95, but the characteristics were not regenerated afterwards. The logic's ports,
+configuration frame and flags, its reset and the largest amplitude the configuration accepts at
+each frequency are in [`doc/logic.md`](doc/logic.md).
 
 ## Results
 
@@ -279,35 +279,40 @@ from it, and the two benches differ most at ss_cold (65.7 against 58.3 ns).
 
 ### Sign-off cost
 
-A clean-clone `bash .ci/run` of commit bd05442 on this machine (eight cores, empty HOME, with a
-copy of the shared lock beside it and little else running) took 78.5 minutes and 281.6
-core-minutes (user and system time of all its processes) and exited 0 (SIGNOFF OPEN for duntone, SIGNOFF PASS for int1). It ran the sign-off four
-runs at a time, which did not pay (`doc/notes/chain-run-time.md`), and `make signoff` is back on
-signoff's default of one run a core. The run of a127f4f, at eight runs at a time and without
-dcgen, cmp and memory B, took 49.1 minutes and 239.4 core-minutes. Either way the sign-off is at
-or over the 240 core-minutes, and a machine of our kind 2.8 times slower would need about
-twice the two cores' 240 (ci_budget in `signoff/pending`). The 17 chain runs that the locked
-rows ask for (four tone, twelve dc and the agree bench's own chain) take some 150 of them. The
-longest run of each bench, in the run of bd05442:
+A clean-clone `bash .ci/run` of commit 4eacb01 on this machine (eight cores, empty HOME, with a
+copy of the shared folder beside it and little else running) took 56.8 minutes and 344.6
+core-minutes (user and system time of all its processes, from `/usr/bin/time`) and exited 0
+(SIGNOFF OPEN for duntone, with only the rows in `signoff/pending` open, SIGNOFF PASS for int1),
+at signoff's default of one run a core. Earlier runs cost 281.6 core-minutes in 78.5 minutes
+(bd05442, four runs at a time, `doc/notes/chain-run-time.md`) and 239.4 in 49.1 minutes (a127f4f,
+without dcgen, cmp and memory B). The sign-off is over the 240 core-minutes, and a machine of our
+kind 2.8 times slower would need well over twice the two cores' 240 (ci_budget in
+`signoff/pending`). The 17 chain runs that the locked rows ask for (four tone, twelve dc and the
+agree bench's own chain) take some 150 of them. The longest run of each bench in the run of
+4eacb01, from the first to the last file that the run wrote, against its limit (every run took
+less than half of it):
 
 | bench | runs | longest run | limit |
 |---|---|---|---|
-| tone (2000 clocks, logic in d_cosim) | 4 | 1254 s | 125 min |
-| agree (its own 2000-clock chain and the model, tt) | 1 | 1159 s | 125 min |
-| flow (stock OpenROAD flow, two threads, with memory B) | 1 | 639 s | 64 min |
-| dc (600 clocks), with 8 mismatch samples | 12 | 455 s | 45 min |
-| cmp (five AIN levels) | 4 | 212 s | 26 min |
-| ripple (80 us) | 4 | 205 s | 20 min |
-| model (block figures and two Icarus records) | 4 | 190 s | 15 min |
-| loop | 4 | 108 s | 10 min |
-| settle | 8 | 88 s | 10 min |
-| idd | 1 | 56 s | 10 min |
-| cmp_offset, 8 mismatch samples | 8 | 44 s | 6 min |
-| dcgen, with 8 mismatch samples | 12 | 20 s | 3 min |
-| converter | 4 | 14 s | 3 min |
-| rtl | 1 | 9 s | none |
-| ota_gain | 4 | 3 s | 5 min |
-| reset | 1 | 3 s | none |
+| agree (its own 2000-clock chain and the model, tt) | 1 | 1431 s | 125 min |
+| tone (2000 clocks, logic in d_cosim) | 4 | 1407 s | 125 min |
+| flow (stock OpenROAD flow, two threads, with memory B) | 1 | 802 s | 64 min |
+| digitise (the digitiser in the model, with block runs) | 4 | 501 s | 40 min |
+| dc (600 clocks), with 8 mismatch samples | 12 | 464 s | 45 min |
+| cmp (five AIN levels) | 4 | 308 s | 26 min |
+| ripple (80 us) | 4 | 229 s | 20 min |
+| model (block figures and two Icarus records) | 4 | 189 s | 15 min |
+| loop | 4 | 129 s | 10 min |
+| settle (chain) | 4 | 74 s | 10 min |
+| cmp_offset, 8 mismatch samples | 8 | 74 s | 6 min |
+| idd | 1 | 53 s | 10 min |
+| dcgen, with 8 mismatch samples | 12 | 40 s | 3 min |
+| settle (int1 alone, `signoff/int1.toml`) | 4 | 19 s | 10 min |
+| converter | 4 | 15 s | 3 min |
+| rcout | 4 | 1 s | 5 min |
+| rtl | 1 | 13 s | none |
+| ota_gain | 4 | 4 s | 5 min |
+| reset | 1 | 4 s | none |
 | rcout | 4 | 1 s | 5 min |
 
 Any XSPICE instance makes ngspice drop trtol to 1 for the whole circuit, which had tripled the
